@@ -1,0 +1,13 @@
+* Link at 300 Mb/s
+.include $ROOT/circuits/led_driver.sp
+.include $ROOT/circuits/trim_sar.sp
+.include $ROOT/benches/led.sp
+.include $ROOT/benches/fixture.sp
+.param main_code=12 pe_code=13 dly_code=3 speed=1
+.param bit_s=3.3333n first_bit_s=4.5u
+
+* PRBS7 data
+.include $ROOT/build/stimulus/prbs7_300.sp
+
+.include $ROOT/benches/link_run.sp
+.end

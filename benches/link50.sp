@@ -1,0 +1,13 @@
+* Link at 50 Mb/s
+.include $ROOT/circuits/led_driver.sp
+.include $ROOT/circuits/trim_sar.sp
+.include $ROOT/benches/led.sp
+.include $ROOT/benches/fixture.sp
+.param main_code=12 pe_code=13 dly_code=3 speed=0
+.param bit_s=20n first_bit_s=4.5u
+
+* PRBS7 data
+.include $ROOT/build/stimulus/prbs7_50.sp
+
+.include $ROOT/benches/link_run.sp
+.end

@@ -1,0 +1,67 @@
+* Zero-level regulator loop gain
+.param vout=0.6
+
+.include $ROOT/benches/output_path.sp
+
+* output held at vout with every unit off
+vout out 0 {vout}
+xarray out 0 0 0 0 0 0 0 0 nbm nbp vcas vcz zg zs 0 output_array
+xamp en iamp vt zs za vdd 0 zero_amp
+
+* break the loop at ZG for voltage and current injection
+VINJ zg za dc 0 ac 1
+IINJ 0 zg dc 0 ac 0
+
+.control
+set num_threads=1
+option reltol=1e-4
+save v(za) v(zg) i(vinj)
+
+* inject voltage, then current
+ac dec 40 1k 20g
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 1k 20g
+
+* combine both injections
+let tv = -ac1.v(za) / ac1.v(zg)
+let ia = ac2.i(vinj)
+let ti = ia / (1 - ia)
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_db = db(loop)
+let loop_ph = 180 / pi * cph(loop)
+
+* read crossover and margins
+let ugf = -1
+let ph_ugf = 1000
+let f180 = -1
+let gain180 = 1000
+meas ac ugf when loop_db = 0 fall = 1
+meas ac ph_ugf find loop_ph when loop_db = 0 fall = 1
+meas ac f180 when loop_ph = -180 fall = 1
+meas ac gain180 find loop_db when loop_ph = -180 fall = 1
+if ugf < 0
+  echo "error: no unity-gain crossing"
+  quit 1
+end
+if ph_ugf > 999
+  echo "error: no phase at the crossing"
+  quit 1
+end
+if f180 < 0
+  echo "error: no -180 degree crossing"
+  quit 1
+end
+if gain180 > 999
+  echo "error: no gain at -180 degrees"
+  quit 1
+end
+
+* report
+let pm_deg = 180 + ph_ugf
+let ugf_mhz = ugf / 1e6
+let gm_db = -gain180
+let dc_gain_db = loop_db[0]
+print pm_deg ugf_mhz gm_db dc_gain_db
+.endc
+.end

@@ -1,0 +1,61 @@
+* Zero-level trim
+.include $ROOT/circuits/led_driver.sp
+.include $ROOT/circuits/trim_sar.sp
+.include $ROOT/benches/led.sp
+.include $ROOT/benches/fixture.sp
+.param main_code=12 pe_code=13 dly_code=3 speed=1
+
+* idle data through 200 ohm
+vdp dp_source 0 0
+vdn dn_source 0 {vdd}
+rdp dp_source dp 200
+rdn dn_source dn 200
+
+.csparam low_limit={0.3 * vdd} high_limit={0.7 * vdd} half_supply={vdd / 2}
+.option method=gear
+.tran 100n 6u
+.control
+set num_threads=1
+save i(lbond) v(xdut.cmp) v(clk) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(limit)
+run
+
+* check the comparator at every clock edge of the search
+let edge = 0
+let unknown = 0
+while edge < 58
+  let instant = 250n + edge * 100n
+  meas tran sample find v(xdut.cmp) at=$&instant
+  if sample > low_limit
+    if sample < high_limit
+      let unknown = unknown + 1
+      echo "comparator between levels at $&instant s"
+    end
+  end
+  let edge = edge + 1
+end
+
+* read the code found
+meas tran ready_at when v(ready)=$&half_supply rise=1
+let code = 0
+let bit = 0
+let weight = 1
+foreach node trim0 trim1 trim2 trim3 trim4
+  meas tran level find v($node) at=5.9u
+  if level > half_supply
+    let code = code + weight
+  end
+  let weight = 2 * weight
+end
+meas tran limit_level find v(limit) at=5.9u
+let ready_us = ready_at * 1e6
+echo "trim_code = $&code"
+echo "ready_us = $&ready_us"
+echo "limit = $&limit_level"
+if unknown > 0
+  echo "comparator_unknown = $&unknown"
+  echo "the comparator was between logic levels at a clock edge, so no trim figure is given"
+else
+  write trim.raw i(lbond)
+end
+.endc
+.end

@@ -1,0 +1,112 @@
+* output stage bias
+.subckt out_bias EN SPEED IB IT ZS VCAS VCZ NBM NBP VDDH_OK VDD VDDH VSS
+* Junction areas and perimeters are left at 0, so the kit computes them from w and ng.
+
+* buffer control inputs
+XIE1P ENB0 EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter
+XIE1N ENB0 EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
+XIE2P ENP ENB0 VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter
+XIE2N ENP ENB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
+XISP SPB SPEED VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter
+XISN SPB SPEED VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
+
+* hold IB and detect its current
+XPB IB IB VDD VDD sg13_lv_pmos w=2u l=1u m=5 $ 10 uA, gm/ID 10, l 1u
+XPBD BIASOK IB VDD VDD sg13_lv_pmos w=2u l=1u $ 2 uA copy of IB
+XNBD1 BIASOK VDD BD VSS sg13_lv_nmos w=0.5u l=20u $ about 0.5 uA load, loses to the 2 uA copy
+XNBD2 BD VDD VSS VSS sg13_lv_nmos w=0.5u l=20u $ about 0.5 uA load, loses to the 2 uA copy
+
+* enable only with EN high and IB flowing
+XGA1P ENBI ENP VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum gate
+XGA2P ENBI BIASOK VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum gate
+XGA1N ENBI ENP GA VSS sg13_lv_nmos w=1u l=0.13u $ minimum gate
+XGA2N GA BIASOK VSS VSS sg13_lv_nmos w=1u l=0.13u $ minimum gate
+XGIP ENI ENBI VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter
+XGIN ENI ENBI VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
+
+* bias the mirror cascodes
+XPV VBC IB VDD VDD sg13_lv_pmos w=2u l=1u $ 2 uA copy of IB
+XNV VBC VBC VSS VSS sg13_lv_nmos w=0.5u l=2u $ gm/ID 8 at 2 uA puts NT near 0.16 V
+
+* take IT
+* The IT diode and every copy run at the same drain voltage under a cascode, because these
+* lv devices lose about 20 percent per 0.4 V of drain voltage even at l=1u.
+XNTC IT VBC NT VSS sg13_lv_nmos w=12u l=0.5u $ gm/ID 20 cascode, 0.8 uA/um
+XNT NT IT VSS VSS sg13_lv_nmos w=3u l=1u m=2 $ gm/ID 15, 1.7 uA/um, l 1u
+XNTO IT ENBI VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulldown, off state only
+
+* source the mirror references
+XNR NR IT VSS VSS sg13_lv_nmos w=3u l=1u $ 5 uA copy of IT
+XNRC PD VBC NR VSS sg13_lv_nmos w=6u l=0.5u $ cascode at the IT density
+XPD PD PD VDD VDD sg13_lv_pmos w=2u l=1u m=4 $ 5 uA, gm/ID 13, l 1u
+XPDO PD ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ pullup, off state only
+XPM NBM PD VDD VDD sg13_lv_pmos w=2u l=1u m=30 $ 37.5 uA, 30 fingers of the diode
+XPP PS PD VDD VDD sg13_lv_pmos w=2u l=1u m=25 $ 31.25 uA, 25 fingers of the diode
+XPPS NBP SPB PS VDD sg13_lv_pmos w=4u l=0.13u $ switch, 40 mV at 31 uA
+XNMO NBM ENBI VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulldown, off state only
+XNPO1 NBP ENBI VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulldown, off state only
+XNPO2 NBP SPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulldown, off state only
+
+* source the cascode chains from VDDH
+XNH NH IT VSS VSS sg13_lv_nmos w=3u l=1u $ 5 uA copy of IT
+XNHK HC VBC NH VSS sg13_lv_nmos w=6u l=0.5u $ cascode, drain sees VDDH - 1 V
+XNHC HD VDD HC VSS sg13_hv_nmos w=2u l=0.45u $ shields the lv copy from VDDH
+XPH HD HD VDDH VDDH sg13_hv_pmos w=2.5u l=1u $ 5 uA, gm/ID 6, Vsd headroom is large
+XPHC VCAS HD VDDH VDDH sg13_hv_pmos w=5u l=1u $ 10 uA into VCAS
+XPHZ VCZ HD VDDH VDDH sg13_hv_pmos w=5u l=1u $ 10 uA into VCZ
+
+* set VCAS 0.3 V above the unit cascode's Vgs
+* Both resistors are set about 45 mV high because the one-finger replicas run at a lower Vgs
+* than the wide cascodes they copy.
+XCD VCAS VCAS CX VSS sg13_hv_nmos w=2u l=0.45u $ unit cascode density, 5 uA/um
+XCR CX VSS VSS rppd w=0.5u l=76u b=0 $ about 40 kohm, 0.4 V at 10 uA
+XCO VCAS ENBI VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulldown, hv because VCAS comes from VDDH
+
+* set VCZ 0.15 V above ZS
+* The chain current leaves ZS again through XZK, so the zero cell's resistor sees only the mismatch.
+XZD VCZ VCZ ZX VSS sg13_hv_nmos w=1.6u l=0.45u $ zero cascode density, 6.25 uA/um
+XZR ZX ZS VSS rppd w=0.5u l=38.8u b=0 $ 20 kohm, 0.2 V at 10 uA
+XZK ZS IT VSS VSS sg13_lv_nmos w=3u l=1u m=2 $ 10 uA, drain at ZS near 0.2 V
+XZO VCZ ENBI VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulldown, hv because VCZ comes from VDDH
+
+* bias the VDDH comparator
+XPC CB IB VDD VDD sg13_lv_pmos w=2u l=1u $ 2 uA copy of IB
+XNC CB CB VSS VSS sg13_lv_nmos w=1u l=1u $ 2 uA tail diode
+XNCT CT CB VSS VSS sg13_lv_nmos w=1u l=1u $ 2 uA tail
+XNCO CB ENBI VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulldown, off state only
+
+* divide VDDH by 11/5
+XDV1 VDDH DV1 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
+XDV2 DV1 DV2 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
+XDV3 DV2 DV3 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
+XDV4 DV3 DV4 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
+XDV5 DV4 DV5 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
+XDV6 DV5 DT VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
+XDV7 DT DV7 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
+XDV8 DV7 DV8 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
+XDV9 DV8 DV9 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
+XDV10 DV9 DV10 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
+XDV11 DV10 DVS VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
+XDVS DVS ENI VSS VSS sg13_hv_nmos w=2u l=0.45u $ switch, hv because the divider floats to VDDH
+
+* compare the tap with VDD
+* The tap rises to VDDH when the divider is switched off, so the pair is hv.
+XCPA CA DT CT VSS sg13_hv_nmos w=4u l=0.45u $ gm/ID 20 at 1 uA
+XCPB CO VDD CT VSS sg13_hv_nmos w=4u l=0.45u $ gm/ID 20 at 1 uA
+XCLA CA CA VDD VDD sg13_lv_pmos w=1u l=0.5u $ mirror load, 1 uA
+XCLB CO CA VDD VDD sg13_lv_pmos w=1u l=0.5u $ mirror load, 1 uA
+XCOO CO ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ pullup, off state only
+
+* gate VDDH_OK with the enable
+XOIP COB CO VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter
+XOIN COB CO VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
+XON1P OR1 COB VDD VDD sg13_lv_pmos w=2u l=0.13u $ minimum gate
+XON2P OKR ENBI OR1 VDD sg13_lv_pmos w=2u l=0.13u $ minimum gate
+XON1N OKR COB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum gate
+XON2N OKR ENBI VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum gate
+XOAP OKB OKR VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter
+XOAN OKB OKR VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
+XOBP VDDH_OK OKB VDD VDD sg13_lv_pmos w=2u l=0.13u $ output driver
+XOBN VDDH_OK OKB VSS VSS sg13_lv_nmos w=1u l=0.13u $ output driver
+
+.ends out_bias

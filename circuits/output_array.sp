@@ -1,0 +1,70 @@
+* output stage unit array
+.subckt output_array_unit D G NB VCAS PGND
+* Junction areas and perimeters are left at 0, so the kit computes them from w and ng.
+* cascode, source and switch
+XMC D VCAS X PGND sg13_hv_nmos w=120u l=0.45u ng=12 $ gm/ID 9, 5 uA/um, VDS 0.24 V at 0.6 V out, slow
+XMW X G S PGND sg13_lv_nmos w=24u l=0.13u ng=8 $ about 60 mV at 0.6 mA, slow; l 0.13u has the highest Vt for leakage
+XMS S NB PGND PGND sg13_lv_nmos w=48u l=0.5u ng=16 $ gm/ID 11, Vdsat 0.17 V, 12.5 uA/um, l 0.5u for matching
+.ends output_array_unit
+
+.subckt output_array OUT MG0 MG1 MG2 MG3 PG0 PG1 PG2 PG3 NBM NBP VCAS VCZ ZG ZS PGND
+
+* main group 3
+XM30 OUT MG3 NBM VCAS PGND output_array_unit
+XM31 OUT MG3 NBM VCAS PGND output_array_unit
+XM32 OUT MG3 NBM VCAS PGND output_array_unit
+XM33 OUT MG3 NBM VCAS PGND output_array_unit
+XM34 OUT MG3 NBM VCAS PGND output_array_unit
+XM35 OUT MG3 NBM VCAS PGND output_array_unit
+XM36 OUT MG3 NBM VCAS PGND output_array_unit
+XM37 OUT MG3 NBM VCAS PGND output_array_unit
+
+* main group 2
+XM20 OUT MG2 NBM VCAS PGND output_array_unit
+XM21 OUT MG2 NBM VCAS PGND output_array_unit
+XM22 OUT MG2 NBM VCAS PGND output_array_unit
+XM23 OUT MG2 NBM VCAS PGND output_array_unit
+
+* main groups 1 and 0
+XM10 OUT MG1 NBM VCAS PGND output_array_unit
+XM11 OUT MG1 NBM VCAS PGND output_array_unit
+XM00 OUT MG0 NBM VCAS PGND output_array_unit
+
+* pre-emphasis group 3
+XP30 OUT PG3 NBP VCAS PGND output_array_unit
+XP31 OUT PG3 NBP VCAS PGND output_array_unit
+XP32 OUT PG3 NBP VCAS PGND output_array_unit
+XP33 OUT PG3 NBP VCAS PGND output_array_unit
+XP34 OUT PG3 NBP VCAS PGND output_array_unit
+XP35 OUT PG3 NBP VCAS PGND output_array_unit
+XP36 OUT PG3 NBP VCAS PGND output_array_unit
+XP37 OUT PG3 NBP VCAS PGND output_array_unit
+
+* pre-emphasis group 2
+XP20 OUT PG2 NBP VCAS PGND output_array_unit
+XP21 OUT PG2 NBP VCAS PGND output_array_unit
+XP22 OUT PG2 NBP VCAS PGND output_array_unit
+XP23 OUT PG2 NBP VCAS PGND output_array_unit
+
+* pre-emphasis groups 1 and 0
+XP10 OUT PG1 NBP VCAS PGND output_array_unit
+XP11 OUT PG1 NBP VCAS PGND output_array_unit
+XP00 OUT PG0 NBP VCAS PGND output_array_unit
+
+* mirror references
+* The series device takes its gate from VCAS, the only always-on level in the array,
+* and is off with the references when VCAS is held at 0 V.
+XRMC NBM VCAS RMX PGND sg13_hv_nmos w=7.5u l=0.45u ng=1 $ one unit cascode finger, 1/16 of the unit
+XRMW RMX VCAS RMS PGND sg13_lv_nmos w=1.5u l=0.13u ng=1 $ switch at 1/16 density
+XRMS RMS NBM PGND PGND sg13_lv_nmos w=3u l=0.5u ng=1 $ one source finger, 1/16 of the unit, 37.5 uA
+XRPC NBP VCAS RPX PGND sg13_hv_nmos w=7.5u l=0.45u ng=1 $ one unit cascode finger, 1/16 of the unit
+XRPW RPX VCAS RPS PGND sg13_lv_nmos w=1.5u l=0.13u ng=1 $ switch at 1/16 density
+XRPS RPS NBP PGND PGND sg13_lv_nmos w=3u l=0.5u ng=1 $ one source finger, 1/16 of the unit, 31 uA
+
+* zero cell
+* The resistor unit is rsil w=2u l=56.4u b=0, 200 ohm at 27 C and rated for 1 mA.
+XZC OUT VCZ ZD PGND sg13_hv_nmos w=160u l=0.45u ng=16 $ VDS 0.24 V at 1 mA and 0.6 V out, slow
+XZN ZD ZG ZS PGND sg13_lv_nmos w=200u l=0.5u ng=20 $ gm/ID 13 at 1 mA keeps ZG near 0.67 V, slow
+XZR ZS PGND PGND rsil w=2u l=56.4u b=0 $ 200 ohm, 0.5 mA/um of width
+
+.ends output_array

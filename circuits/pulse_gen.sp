@@ -1,0 +1,116 @@
+* Pre-emphasis window generator
+.subckt pulse_gen D DLY0 DLY1 DLY2 SPEED IB DM WIN VDD VSS
+* Junction areas and perimeters are left at zero, so the kit computes them from w and ng.
+
+* input inverters
+XSPN SPEEDB SPEED VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static input, minimum
+XSPP SPEEDB SPEED VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; static input, twice the nmos
+XSIN SPEEDI SPEEDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static, minimum
+XSIP SPEEDI SPEEDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; static, twice the nmos
+XD0N DLYB0 DLY0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static input, minimum
+XD0P DLYB0 DLY0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; static input, twice the nmos
+XD1N DLYB1 DLY1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static input, minimum
+XD1P DLYB1 DLY1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; static input, twice the nmos
+XD2N DLYB2 DLY2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static input, minimum
+XD2P DLYB2 DLY2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; static input, twice the nmos
+XE0N DLYI0 DLYB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static, minimum
+XE0P DLYI0 DLYB0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; static, twice the nmos
+XE1N DLYI1 DLYB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static, minimum
+XE1P DLYI1 DLYB1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; static, twice the nmos
+XE2N DLYI2 DLYB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static, minimum
+XE2P DLYI2 DLYB2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; static, twice the nmos
+
+* bias from IB, cut at low speed
+* At low speed the clamp carries the 10 uA of the bias sink and the starving gates are off.
+XBD IB IB VDD VDD sg13_lv_pmos w=6u l=0.5u ; 10 uA at 0.49 V source-gate, starved-stage table
+XBO IB SPEEDI VDD VDD sg13_lv_pmos w=1u l=0.13u ; clamp to VDD at low speed
+XBM NB IB VDD VDD sg13_lv_pmos w=6u l=0.5u ; 1:1 copy of the diode, 10 uA
+XBN NB NB VSS VSS sg13_lv_nmos w=2u l=0.5u ; 10 uA diode, 0.40 V gate, starved-stage table
+XBF NB SPEEDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; holds NB at VSS when off
+
+* delay line input, held high at low speed
+XINA N1 D IA VSS sg13_lv_nmos w=0.6u l=0.13u ; two in series, data on top
+XINB IA SPEEDI VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; two in series
+XINP N1 D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; parallel pull-up
+XINQ N1 SPEEDI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; parallel pull-up
+
+* stage 1, starved rise
+XS1S T1 IB VDD VDD sg13_lv_pmos w=6u l=0.5u m=3 ; three diode copies, 30 uA
+XS1P O1 N1 T1 VDD sg13_lv_pmos w=1u l=0.13u ; switch, table stage
+XS1N O1 N1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; fast fall, table stage
+
+* stage 2, starved fall
+XS2P O2 O1 VDD VDD sg13_lv_pmos w=1u l=0.13u ; fast rise, table stage
+XS2N O2 O1 T2 VSS sg13_lv_nmos w=0.5u l=0.13u ; switch, table stage
+XS2S T2 NB VSS VSS sg13_lv_nmos w=2u l=0.5u m=3 ; three diode copies, 30 uA
+
+* stage 3, starved rise
+XS3S T3 IB VDD VDD sg13_lv_pmos w=6u l=0.5u m=3 ; three diode copies, 30 uA
+XS3P O3 O2 T3 VDD sg13_lv_pmos w=1u l=0.13u ; switch, table stage
+XS3N O3 O2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; fast fall, table stage
+
+* delay caps, two fixed units and 1, 2, 4 switched units a stage
+* The switch holds the bottom plate at VSS, so a cap loads its node over the whole swing
+* in both directions.
+XC1X O1 VSS cap_cmim w=1.8u l=1.8u
+XC1Y O1 VSS cap_cmim w=1.8u l=1.8u
+XC1A O1 B1A cap_cmim w=1.8u l=1.8u
+XC1B O1 B1B cap_cmim w=1.8u l=1.8u
+XC1C O1 B1B cap_cmim w=1.8u l=1.8u
+XC1D O1 B1D cap_cmim w=1.8u l=1.8u
+XC1E O1 B1D cap_cmim w=1.8u l=1.8u
+XC1F O1 B1D cap_cmim w=1.8u l=1.8u
+XC1G O1 B1D cap_cmim w=1.8u l=1.8u
+XW1A B1A DLYI0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; one unit cap
+XW1B B1B DLYI1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; two unit caps
+XW1D B1D DLYI2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ; four unit caps
+XC2X O2 VSS cap_cmim w=1.8u l=1.8u
+XC2Y O2 VSS cap_cmim w=1.8u l=1.8u
+XC2A O2 B2A cap_cmim w=1.8u l=1.8u
+XC2B O2 B2B cap_cmim w=1.8u l=1.8u
+XC2C O2 B2B cap_cmim w=1.8u l=1.8u
+XC2D O2 B2D cap_cmim w=1.8u l=1.8u
+XC2E O2 B2D cap_cmim w=1.8u l=1.8u
+XC2F O2 B2D cap_cmim w=1.8u l=1.8u
+XC2G O2 B2D cap_cmim w=1.8u l=1.8u
+XW2A B2A DLYI0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; one unit cap
+XW2B B2B DLYI1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; two unit caps
+XW2D B2D DLYI2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ; four unit caps
+XC3X O3 VSS cap_cmim w=1.8u l=1.8u
+XC3Y O3 VSS cap_cmim w=1.8u l=1.8u
+XC3A O3 B3A cap_cmim w=1.8u l=1.8u
+XC3B O3 B3B cap_cmim w=1.8u l=1.8u
+XC3C O3 B3B cap_cmim w=1.8u l=1.8u
+XC3D O3 B3D cap_cmim w=1.8u l=1.8u
+XC3E O3 B3D cap_cmim w=1.8u l=1.8u
+XC3F O3 B3D cap_cmim w=1.8u l=1.8u
+XC3G O3 B3D cap_cmim w=1.8u l=1.8u
+XW3A B3A DLYI0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; one unit cap
+XW3B B3B DLYI1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; two unit caps
+XW3D B3D DLYI2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ; four unit caps
+
+* restore delayed edge
+XRN DDB O3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; FO4-table unit
+XRP DDB O3 VDD VDD sg13_lv_pmos w=1u l=0.13u ; FO4-table unit
+
+* window gate
+XWA WX D WY VSS sg13_lv_nmos w=1u l=0.13u ; three in series, data on top
+XWB WY DDB WZ VSS sg13_lv_nmos w=1u l=0.13u ; three in series
+XWC WZ SPEEDI VSS VSS sg13_lv_nmos w=1u l=0.13u ; three in series
+XWP WX D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; parallel pull-up
+XWQ WX DDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; parallel pull-up
+XWR WX SPEEDI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; parallel pull-up
+XWN WIN WX VSS VSS sg13_lv_nmos w=1u l=0.13u ; drives eight predriver NAND inputs
+XWO WIN WX VDD VDD sg13_lv_pmos w=2u l=0.13u ; twice the nmos
+
+* matched data gate, same stack with the other inputs held on
+XMA MX D MY VSS sg13_lv_nmos w=1u l=0.13u ; matches XWA
+XMB MY VDD MZ VSS sg13_lv_nmos w=1u l=0.13u ; matches XWB
+XMC MZ VDD VSS VSS sg13_lv_nmos w=1u l=0.13u ; matches XWC
+XMP MX D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; matches XWP
+XMQ MX VDD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; off, matches the load of XWQ
+XMR MX VDD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; off, matches the load of XWR
+XMN DM MX VSS VSS sg13_lv_nmos w=1u l=0.13u ; matches XWN
+XMO DM MX VDD VDD sg13_lv_pmos w=2u l=0.13u ; matches XWO
+
+.ends pulse_gen

@@ -1,0 +1,1 @@
+# Link measurements of the red-LED driver

@@ -1,0 +1,139 @@
+# Eye opening of the light node
+
+import argparse
+import sys
+
+import numpy as np
+
+from measure import prbs, rawfile
+
+PHASES = 64
+
+
+class EyeError(ValueError):
+    """A waveform that can't give an eye."""
+
+
+def sample(time, value, start, bit_s, count, phase):
+    """Waveform values at one phase of each bit."""
+    instants = start + (np.arange(count) + phase) * bit_s
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise EyeError("the record does not cover the bits asked for")
+    return np.interp(instants, time, value)
+
+
+def align(time, value, bits, bit_s, first_bit_s, search_bits):
+    """Latency in whole bits that best matches the data, searched forward from the first bit."""
+    centred = 2 * np.asarray(bits) - 1
+    best_shift, best_score = None, -np.inf
+    for shift in range(search_bits):
+        start = first_bit_s + shift * bit_s
+        if start + len(bits) * bit_s > time[-1]:
+            break
+        samples = sample(time, value, start, bit_s, len(bits), 0.5)
+        score = np.dot(samples - samples.mean(), centred)
+        if score > best_score:
+            best_shift, best_score = shift, score
+    if best_shift is None:
+        raise EyeError("the record is too short to align the data")
+    return best_shift
+
+
+def settled_levels(samples, bits):
+    """One and zero levels at the last bit of the longest runs."""
+    levels = {}
+    for level in (0, 1):
+        longest, end, run = 0, None, 0
+        for index, bit in enumerate(bits):
+            run = run + 1 if bit == level else 0
+            if run > longest:
+                longest, end = run, index
+        if longest < 4:
+            raise EyeError(f"no run of four or more {level}s to settle on")
+        levels[level] = samples[end]
+    return levels[1], levels[0]
+
+
+def measure(time, value, bits, bit_s, first_bit_s, search_bits=8):
+    """Eye opening at the best phase as a share of the settled step, and the bits decided wrong there."""
+    bits = np.asarray(bits)
+    if len(bits) < 16:
+        raise EyeError("too few bits for an eye")
+    shift = align(time, value, bits, bit_s, first_bit_s, search_bits)
+    start = first_bit_s + shift * bit_s
+    # Scan the phase over one bit, with the level step read at each phase
+    best = None
+    for phase in (np.arange(PHASES) + 0.5) / PHASES:
+        samples = sample(time, value, start, bit_s, len(bits), phase)
+        one, zero = settled_levels(samples, bits)
+        step = one - zero
+        if step <= 0:
+            continue
+        opening = samples[bits == 1].min() - samples[bits == 0].max()
+        if best is None or opening / step > best[0]:
+            best = (opening / step, phase, samples, step)
+    if best is None:
+        raise EyeError("the settled one level is not above the zero level at any phase")
+    ratio, phase, samples, step = best
+    threshold = 0.5 * (samples[bits == 1].mean() + samples[bits == 0].mean())
+    errors = int(np.sum((samples > threshold) != (bits == 1)))
+    return {"eye_pct": 100 * ratio, "bit_errors": errors, "phase_ui": phase, "latency_bits": shift,
+            "step": step}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Eye of the light node from an ngspice raw file")
+    parser.add_argument("raw")
+    parser.add_argument("--node", default="v(light)")
+    parser.add_argument("--bit-ns", type=float, required=True)
+    parser.add_argument("--first-bit-ns", type=float, required=True, help="start of the pattern that is judged")
+    parser.add_argument("--repeats", type=int, default=1, help="patterns judged")
+    parser.add_argument("--plot", help="write an eye diagram to this PNG")
+    arguments = parser.parse_args()
+
+    print(f"reading {arguments.raw}", flush=True)
+    try:
+        vectors = rawfile.read(arguments.raw)
+        if arguments.node.lower() not in vectors or "time" not in vectors:
+            raise EyeError(f"{arguments.raw} has no {arguments.node} or time")
+        bits = prbs.pattern(arguments.repeats)
+        result = measure(vectors["time"], vectors[arguments.node.lower()], bits, arguments.bit_ns * 1e-9,
+                         arguments.first_bit_ns * 1e-9)
+    except (rawfile.RawFileError, EyeError) as error:
+        print(f"eye measurement failed: {error}", file=sys.stderr)
+        return 1
+    print(f"eye_pct = {result['eye_pct']:.3f}")
+    print(f"bit_errors = {result['bit_errors']}")
+    print(f"eye_phase_ui = {result['phase_ui']:.3f}")
+    print(f"latency_bits = {result['latency_bits']}")
+    if arguments.plot:
+        plot(vectors["time"], vectors[arguments.node.lower()], arguments, result)
+    return 0
+
+
+def plot(time, value, arguments, result):
+    """Fold the judged patterns onto two bits."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    bit_s = arguments.bit_ns * 1e-9
+    start = arguments.first_bit_ns * 1e-9 + result["latency_bits"] * bit_s
+    stop = start + len(prbs.pattern(arguments.repeats)) * bit_s
+    mask = (time >= start) & (time <= stop)
+    folded = ((time[mask] - start) % (2 * bit_s)) / bit_s
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    order = np.argsort(time[mask])
+    wraps = np.where(np.diff(folded[order]) < 0)[0] + 1
+    for piece_time, piece_value in zip(np.split(folded[order], wraps), np.split(value[mask][order], wraps)):
+        axes.plot(piece_time, piece_value, color="tab:red", linewidth=0.6, alpha=0.6)
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("light node (V)")
+    axes.set_title(f"eye {result['eye_pct']:.1f}% at {1e3 / arguments.bit_ns:.0f} Mb/s")
+    figure.tight_layout()
+    figure.savefig(arguments.plot)
+    print(f"wrote {arguments.plot}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,176 @@
+# Tests of the link measurements
+
+import struct
+
+import numpy as np
+import pytest
+
+from measure import compliance, eye, prbs, rawfile, settle
+
+BIT = 1e-9
+
+
+def staircase(bits, levels, points_per_bit=40, delay_bits=2):
+    """A waveform that holds one level per bit, chosen by the bit and the one before it."""
+    values = []
+    previous = 0
+    for bit in bits:
+        values += [levels[(previous, bit)]] * points_per_bit
+        previous = bit
+    values = [levels[(0, 0)]] * (delay_bits * points_per_bit) + values + [values[-1]] * points_per_bit
+    time = np.arange(len(values)) * BIT / points_per_bit
+    return time, np.array(values, dtype=float)
+
+
+LEVELS = {(0, 0): 0.0, (1, 0): 0.15, (0, 1): 0.80, (1, 1): 1.0}
+
+
+def test_prbs7_is_maximal():
+    print("checking the PRBS7 period and balance")
+    bits = prbs.prbs7(254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert bits[:127].sum() == 64
+
+
+def test_known_opening():
+    print("eye of a staircase with a 0.65 opening on a unit step")
+    bits = prbs.pattern(1)
+    time, value = staircase(bits, LEVELS)
+    result = eye.measure(time, value, bits, BIT, 0.0)
+    assert result["eye_pct"] == pytest.approx(65.0, abs=0.5)
+    assert result["bit_errors"] == 0
+    assert result["latency_bits"] == 2
+
+
+def test_scaled_waveform_keeps_ratio():
+    print("eye is a ratio, so doubling the waveform leaves it")
+    bits = prbs.pattern(1)
+    time, value = staircase(bits, LEVELS)
+    assert eye.measure(time, 2 * value, bits, BIT, 0.0)["eye_pct"] == pytest.approx(65.0, abs=0.5)
+
+
+def test_inverted_waveform_is_closed():
+    print("an inverted light node must not pass as an open eye")
+    bits = prbs.pattern(1)
+    time, value = staircase(bits, LEVELS)
+    with pytest.raises(eye.EyeError):
+        eye.measure(time, 1.0 - value, bits, BIT, 0.0)
+
+
+def isolated(bits, level):
+    """Indices of bits that differ from both neighbours."""
+    return [k for k in range(1, len(bits) - 1) if bits[k] == level and bits[k - 1] != level and bits[k + 1] != level]
+
+
+def set_bit(value, index, level, per_bit=40, delay_bits=2):
+    """Hold one bit of a staircase at a level."""
+    start = (delay_bits + index) * per_bit
+    value[start:start + per_bit] = level
+
+
+def test_inverted_edge_closes_eye():
+    print("one rising edge that falls instead closes the eye and is one bit error")
+    bits = prbs.pattern(1)
+    time, value = staircase(bits, LEVELS)
+    set_bit(value, isolated(bits, 1)[5], 0.10)
+    result = eye.measure(time, value, bits, BIT, 0.0)
+    assert result["eye_pct"] == pytest.approx(-5.0, abs=0.5)
+    assert result["bit_errors"] == 1
+
+
+@pytest.mark.parametrize("order", ["low one first", "high zero first"])
+def test_worst_samples_in_either_order(order):
+    print(f"worst one and worst zero placed with the {order}")
+    bits = prbs.pattern(1)
+    time, value = staircase(bits, LEVELS)
+    ones, zeros = isolated(bits, 1), isolated(bits, 0)
+    low_one, high_zero = (ones[1], zeros[-2]) if order == "low one first" else (ones[-2], zeros[1])
+    set_bit(value, low_one, 0.6)
+    set_bit(value, high_zero, 0.3)
+    result = eye.measure(time, value, bits, BIT, 0.0)
+    assert result["eye_pct"] == pytest.approx(30.0, abs=0.5)
+    assert result["bit_errors"] == 0
+
+
+def test_settle_time_known():
+    print("first-order rise with a 1 us time constant settles to 2% in 3.91 us")
+    time = np.linspace(0, 20e-6, 20001)
+    value = 1.0 - np.exp(-np.clip(time - 1e-6, 0, None) / 1e-6)
+    final = settle.final_value(time, value, 1e-6)
+    assert settle.settle_time(time, value, 1e-6, 0.02, final) == pytest.approx(np.log(50) * 1e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("first", [1.05, 0.95])
+def test_settle_takes_last_excursion(first):
+    print(f"two excursions, {first} first, settle at the later one")
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.ones_like(time)
+    value[(time > 1e-6) & (time < 2e-6)] = first
+    value[(time > 3e-6) & (time < 4e-6)] = 2.0 - first
+    assert settle.settle_time(time, value, 0.0, 0.02, 1.0) == pytest.approx(4e-6, abs=2e-8)
+
+
+def test_settle_record_ending_outside_band_fails():
+    print("a record that ends outside the band is an error")
+    time = np.linspace(0, 1e-6, 101)
+    value = np.ones_like(time)
+    value[-1] = 2.0
+    with pytest.raises(settle.SettleError):
+        settle.settle_time(time, value, 0.0, 0.02, 1.0)
+
+
+def test_compliance_counts_a_rise():
+    print("a current that rises by 6% is a 6% change")
+    assert compliance.drop_pct(10e-3, 10.6e-3) == pytest.approx(6.0)
+    assert compliance.drop_pct(10e-3, 9.4e-3) == pytest.approx(6.0)
+
+
+def test_compliance_file_garbled(tmp_path):
+    print("a garbled currents file fails")
+    path = tmp_path / "one_level.txt"
+    path.write_text("i_one_1v0 = 7.2e-3\ni_one_0v6 = nan?\n")
+    with pytest.raises(compliance.ComplianceError):
+        compliance.read_currents(path)
+    path.write_text("i_one_1v0 = 7.2e-3\n")
+    with pytest.raises(compliance.ComplianceError):
+        compliance.read_currents(path)
+
+
+def write_raw(path, names, rows, drop_bytes=0):
+    """An ngspice binary raw file of real vectors."""
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    data = b"".join(struct.pack("<" + "d" * len(names), *row) for row in rows)
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data[:len(data) - drop_bytes])
+
+
+def test_raw_round_trip(tmp_path):
+    print("reading a small binary raw file")
+    path = tmp_path / "ok.raw"
+    rows = [(k * 1e-9, 0.1 * k) for k in range(10)]
+    write_raw(path, ["time", "v(light)"], rows)
+    vectors = rawfile.read(path)
+    assert vectors["v(light)"][3] == pytest.approx(0.3)
+
+
+def test_raw_truncated_fails(tmp_path):
+    print("a truncated raw file must fail")
+    path = tmp_path / "cut.raw"
+    write_raw(path, ["time", "v(light)"], [(k * 1e-9, 0.1 * k) for k in range(10)], drop_bytes=12)
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(path)
+
+
+def test_raw_garbled_header_fails(tmp_path):
+    print("a raw file with no data section must fail")
+    path = tmp_path / "bad.raw"
+    path.write_text("Title: test\nNo. Variables: 2\n")
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(path)
+
+
+def test_raw_missing_fails(tmp_path):
+    print("a missing raw file must fail")
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(tmp_path / "none.raw")

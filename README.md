@@ -1,0 +1,96 @@
+# Red-LED uplink driver
+
+The driver is hard IP for the optical uplink of an implantable neural recording chip on IHP SG13G2.
+It sinks current through an external red LED whose anode sits on the 3.3 V rail. A trimmed 1 mA
+zero level keeps the LED conducting, a main segment of 0.6 mA units sets the one level, and a
+pre-emphasis segment of 0.5 mA units adds current for about half a bit after every rising edge.
+That overdrive lets an LED whose own response ends near 70 MHz carry 300 Mb/s. A 50 Mb/s
+low-power speed runs without pre-emphasis. At enable, a successive-approximation search trims the
+zero level against a 10 uA reference and then powers its comparator down.
+
+```
+ DP,DN -> rx_cml --D--> pulse_gen --DM,WIN--> predriver --MG[3:0],PG[3:0]--> output_array --> OUT -> LED -> 3.3 V
+                                                                              ^ VCAS,VCZ,NBM,NBP   ZS | ^ ZG
+ bias_gen -> 10 uA sinks          out_bias <-- IT (trim current copy) --------+                       |  |
+ trim_sar -TRIM[4:0],HALF-> trim_dac --VT--> zero_amp --ZG---------------------------------------------+--+
+     ^ CMP, VDDH_OK                              ^ ZS
+     +-------- comparator <-- ZS against IREF x 20 kohm (rsil, 100 units of the zero cell's 200 ohm)
+```
+
+## Quick start
+
+```
+make eye     # builds everything and runs the 300 Mb/s link at the typical corner, writing doc/eye_300.png
+make test    # unit tests of the measurement code and the LED bench model
+```
+
+`make signoff` runs the whole sign-off, and `bash .ci/run` is what CI runs.
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs ngspice 45 with XSPICE and its Icarus Verilog bridge (`ivlng`), Icarus Verilog
+13, GNU make, Python 3 with venv, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the
+project's sign-off command. Python packages (numpy, pytest, matplotlib) are installed from PyPI into
+`build/venv` by the Makefile. `signoff run signoff/led_driver.toml` judges every row of the
+specification at the typical, slow and fast corners and with mismatch samples. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. Rows that are not met yet, and parts of the
+specification that are not built yet, are listed with their reasons in `signoff/pending`, which CI
+prints.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one hand-written ngspice subcircuit for each block, and the top `led_driver` |
+| `rtl/` | the trim search in SystemVerilog |
+| `benches/` | ngspice testbenches, the LED bench model and the shared test fixture |
+| `measure/` | the eye, settling and compliance measurements and the raw-file reader |
+| `sizing/` | gm/ID and delay table sweeps that the device sizes come from |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests, their input cases and the planted faults |
+| `doc/` | the design review, notes on design failures and plots |
+
+## Blocks
+
+| Block | Function |
+|---|---|
+| bias_gen | weak-inversion constant-gm reference with an rsil resistor and start-up, six 10 uA sinks |
+| rx_cml | NMOS-input CML receiver with rppd loads and a CMOS converter, tail cut to a quarter at 50 Mb/s |
+| pulse_gen | three current-starved stages tuned by DLY[2:0], window WIN = D and not(delayed D), matched path DM |
+| predriver | MG[i] = DM and MAIN[i] and READY, PG[i] = WIN and PE[i] and READY, buffers scaled to each group |
+| output_array | 15 main and 15 pre-emphasis cascoded units, the zero cell with its 200 ohm rsil resistor, the two mirror references |
+| out_bias | VCAS, VCZ, VDDH_OK and the mirrors of the trim current copy into the unit references |
+| trim_dac | 5-bit current DAC with a half-step cell into a 20 kohm rsil resistor, and the copy IT |
+| zero_amp | two-stage Miller op-amp with PMOS input that forces ZS to VT |
+| comparator | continuous-time comparator with PMOS input and its 20 kohm reference resistor |
+| trim_sar | the search, co-simulated in ngspice through d_cosim with Icarus, driving the analog inputs through kit buffers |
+
+## Pins
+
+| Pin | Kind | Function |
+|---|---|---|
+| VDD, VSS | supply | core supply, 1.08 to 1.32 V, and ground |
+| VDDH | supply | 3.0 to 3.6 V, for the cascode bias only |
+| PGND | ground | return of the output stage, zero cell and reference resistors |
+| OUT | analog | LED cathode, 0.6 to 2.4 V in use |
+| DP, DN | input | complementary full-swing 1.2 V CMOS data |
+| EN | input | high enables, each rising edge restarts bias and trim, low until VDD is valid |
+| CLK | input | 10 MHz trim clock |
+| SPEED | input | 1 for 300 Mb/s, 0 for the 50 Mb/s low-power speed |
+| MAIN[3:0] | input | main code, 0.6 mA a step, nominal 12 |
+| PE[3:0] | input | pre-emphasis code, 0.5 mA a step, nominal 13 |
+| DLY[2:0] | input | window delay code, 0 is the shortest window |
+| IREF | input | 10 uA reference current, needed from EN until READY |
+| READY | output | trim done, data path released |
+| LIMIT | output | the search ended at code 0 or 31 |
+| TRIM[4:0] | output | trim code found |
+
+EN must stay low until VDD is valid, which the chip's power-on reset ensures.
+
+## Continuous integration
+
+CI_SECTION
