@@ -45,7 +45,8 @@ test: all
 eye: all
 	signoff sim $(CONFIG) link300 --corner tt
 	$(PYTHON) -m measure.eye build/signoff/led_driver.sim.link300/spec/link300/tt/link.raw \
-	    --bit-ns 3.3333 --first-bit-ns 4923.33 --plot doc/eye_300.png
+	    --bit-ns 3.3333 --first-bit-ns 4923.33 --plot doc/eye_300.png \
+	    --label "link300, tt, schematic, codes 12/13/3"
 
 # Whole sign-off
 signoff: all

@@ -26,7 +26,8 @@ test exists and runs in CI yet.
        of at least 8 MHz. Counts are RTL parameters.
      - The search's self-checking bench with a comparator model that answers 250 ns after each
        code change, over every code 0 to 31. The trim bench at every corner.
-     - Trim bench at the typical corner runs in CI. The self-checking bench is not built yet.
+     - The trim bench runs in CI at the three corners and over ten mismatch samples. The
+       self-checking bench is not built yet.
    * - DR2
      - The error budget after trim came to 4.3% to 5.7%: the search ends up to a whole step low,
        the step grows with the bias factor, the comparator offset is a larger share of a small
@@ -100,7 +101,8 @@ test exists and runs in CI yet.
      - minor
      - Sizing for 18.2 mA, OUT below 2.4 V in use, hv devices below 3.0 V.
      - The compliance bench at full codes. An EN-low run at 3.6 V and 85 C.
-     - The output array is sized for 18.2 mA. Neither run is built yet.
+     - Each unit and the zero cell are sized for their own current with the trim at its top.
+       Neither run is built yet.
    * - DR11
      - A global maximum step of 10 ps over the link run would take about 45 minutes.
      - minor

@@ -89,6 +89,7 @@ def main():
     parser.add_argument("--first-bit-ns", type=float, required=True, help="start of the pattern that is judged")
     parser.add_argument("--repeats", type=int, default=1, help="patterns judged")
     parser.add_argument("--plot", help="write an eye diagram to this PNG")
+    parser.add_argument("--label", default="", help="run named in the diagram's title")
     arguments = parser.parse_args()
 
     print(f"reading {arguments.raw}", flush=True)
@@ -129,7 +130,8 @@ def plot(time, value, arguments, result):
         axes.plot(piece_time, piece_value, color="tab:red", linewidth=0.6, alpha=0.6)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("light node (V)")
-    axes.set_title(f"eye {result['eye_pct']:.1f}% at {1e3 / arguments.bit_ns:.0f} Mb/s")
+    title = f"eye {result['eye_pct']:.1f}% at {1e3 / arguments.bit_ns:.0f} Mb/s"
+    axes.set_title(f"{title}, {arguments.label}" if arguments.label else title, fontsize=10)
     figure.tight_layout()
     figure.savefig(arguments.plot)
     print(f"wrote {arguments.plot}")

@@ -28,7 +28,32 @@ make test    # unit tests of the measurement code and the LED bench model
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/led_driver.toml`, the run that CI makes, on
+the schematic netlists (no block is drawn yet) with estimated decoupling and bench parasitics. The
+link benches run at the nominal codes MAIN 12, PE 13 and DLY 3, because the model that picks the
+codes for each corner is not built yet.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Eye at 300 Mb/s | at least 65% | 71.0% | 63.8% | 63.5% | missed at slow and fast, pending |
+| Bits wrong at 300 Mb/s | 0 | 0 | 0 | 0 | met |
+| Core current at 300 Mb/s | at most 7 mA | 0.92 mA | | | met |
+| Eye at 50 Mb/s, pre-emphasis off | at least 90% | 99.98% | 99.98% | 99.97% | met |
+| Core current at 50 Mb/s | at most 2.5 mA (1.5 mA stretch) | 0.43 mA | | | met, stretch met |
+| Zero level after trim | within 4% | 0.02% | 0.83% | 1.02% | met |
+| Zero level after trim, 10 mismatch samples at tt | within 4% | -0.50% to 1.04% | | | met |
+| Zero level before trim (printed) | none | 0.03% | -11.8% | 17.8% | printed |
+| Zero level before trim, 10 mismatch samples at tt | none | -6.0% to 7.4% | | | printed |
+| Enable to zero level within 2% | at most 5 us | 4.06 us | 4.16 us | 3.96 us | met |
+| One-level change from 1.0 V to 0.6 V output | at most 5% | | 0.37% | | met |
+| Regulator phase margin, OUT at 0.6 V and 2.0 V | at least 55 deg | 88.7, 89.6 deg | 90.8, 91.5 deg | 86.3, 87.6 deg | met |
+| Bias start-up to 95% | at most 2 us | 0.24 us | 0.33 us | 0.23 us | met |
+| Model against transistor eye | within 5 points | | | | model not built, pending |
+| Trim logic bench, reset test, slack and routing | | | | | not built, pending |
+
+The eye diagram of the typical run is `doc/eye_300.png`, written by `make eye`. The planted
+fault (the comparator's inputs swapped) is caught by the zero-level row. In a run of the trim
+bench on a patched copy at the typical corner its error reached 30%.
 
 ## Tools
 
