@@ -1,4 +1,4 @@
-* output stage bias
+* Output stage bias
 .subckt out_bias EN SPEED IB IT ZS VCAS VCZ NBM NBP VDDH_OK VDD VDDH VSS
 * Junction areas and perimeters are left at 0, so the kit computes them from w and ng.
 

@@ -1,4 +1,4 @@
-* output stage unit array
+* Output stage unit array
 .subckt output_array_unit D G NB VCAS PGND
 * Junction areas and perimeters are left at 0, so the kit computes them from w and ng.
 * cascode, source and switch

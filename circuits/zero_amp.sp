@@ -1,4 +1,4 @@
-* zero level regulator amplifier
+* Zero-level regulator amplifier
 .subckt zero_amp EN IB INP INM OUT VDD VSS
 * Junction areas and perimeters are left at 0, so the kit computes them from w and ng.
 

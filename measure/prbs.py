@@ -1,4 +1,4 @@
-# PRBS7 data and its stimulus file
+# PRBS7 data and its stimulus sources
 
 import argparse
 from pathlib import Path
