@@ -47,10 +47,11 @@ foreach node trim0 trim1 trim2 trim3 trim4
   let weight = 2 * weight
 end
 meas tran limit_level find v(limit) at=5.9u
+let limit_flag = limit_level gt half_supply
 let ready_us = ready_at * 1e6
 echo "trim_code = $&code"
 echo "ready_us = $&ready_us"
-echo "limit = $&limit_level"
+echo "limit = $&limit_flag"
 if unknown > 0
   echo "comparator_unknown = $&unknown"
   echo "the comparator was between logic levels at a clock edge, so no trim figure is given"

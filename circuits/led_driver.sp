@@ -25,18 +25,18 @@ xsar CLK EN vddh_ok cmp TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 half cmp_pd READY LIMIT VD
 * Each MIM unit is 70 um square, about 7.4 pF. Every unit has an rsil resistor in series, because the
 * bond wires and an undamped decoupling capacitor ring near 1 GHz with a Q of about 30. Four units of
 * 32 ohm give 8 ohm, near sqrt(L/C) of the core supply loop.
-xdecouple1 VDD vdd_damp1 cap_cmim w=70u l=70u
-xdecouple2 VDD vdd_damp2 cap_cmim w=70u l=70u
-xdecouple3 VDD vdd_damp3 cap_cmim w=70u l=70u
-xdecouple4 VDD vdd_damp4 cap_cmim w=70u l=70u
-xdamp1 vdd_damp1 VSS VSS rsil w=5u l=22u b=0
-xdamp2 vdd_damp2 VSS VSS rsil w=5u l=22u b=0
-xdamp3 vdd_damp3 VSS VSS rsil w=5u l=22u b=0
-xdamp4 vdd_damp4 VSS VSS rsil w=5u l=22u b=0
+xdecouple1 VDD vdd_damp1 cap_cmim w=70u l=70u $ 7.4 pF
+xdecouple2 VDD vdd_damp2 cap_cmim w=70u l=70u $ 7.4 pF
+xdecouple3 VDD vdd_damp3 cap_cmim w=70u l=70u $ 7.4 pF
+xdecouple4 VDD vdd_damp4 cap_cmim w=70u l=70u $ 7.4 pF
+xdamp1 vdd_damp1 VSS VSS rsil w=5u l=22u b=0 $ about 32 ohm, 4.4 squares
+xdamp2 vdd_damp2 VSS VSS rsil w=5u l=22u b=0 $ about 32 ohm, 4.4 squares
+xdamp3 vdd_damp3 VSS VSS rsil w=5u l=22u b=0 $ about 32 ohm, 4.4 squares
+xdamp4 vdd_damp4 VSS VSS rsil w=5u l=22u b=0 $ about 32 ohm, 4.4 squares
 
 * Two units of 24 ohm give 12 ohm, near sqrt(L/C) of the cascode supply loop.
-xdecouple5 VDDH vddh_damp5 cap_cmim w=70u l=70u
-xdecouple6 VDDH vddh_damp6 cap_cmim w=70u l=70u
-xdamp5 vddh_damp5 PGND PGND rsil w=5u l=16.5u b=0
-xdamp6 vddh_damp6 PGND PGND rsil w=5u l=16.5u b=0
+xdecouple5 VDDH vddh_damp5 cap_cmim w=70u l=70u $ 7.4 pF
+xdecouple6 VDDH vddh_damp6 cap_cmim w=70u l=70u $ 7.4 pF
+xdamp5 vddh_damp5 PGND PGND rsil w=5u l=16.5u b=0 $ about 24 ohm, 3.3 squares
+xdamp6 vddh_damp6 PGND PGND rsil w=5u l=16.5u b=0 $ about 24 ohm, 3.3 squares
 .ends led_driver

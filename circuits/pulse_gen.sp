@@ -50,41 +50,42 @@ XS3P O3 O2 T3 VDD sg13_lv_pmos w=1u l=0.13u ; switch, table stage
 XS3N O3 O2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; fast fall, table stage
 
 * delay caps, two fixed units and 1, 2, 4 switched units a stage
+* Units of 5.1 fF span windows of 0.82 to 2.86 ns at tt in the pulse_gen bench.
 * The switch holds the bottom plate at VSS, so a cap loads its node over the whole swing
 * in both directions.
-XC1X O1 VSS cap_cmim w=1.8u l=1.8u
-XC1Y O1 VSS cap_cmim w=1.8u l=1.8u
-XC1A O1 B1A cap_cmim w=1.8u l=1.8u
-XC1B O1 B1B cap_cmim w=1.8u l=1.8u
-XC1C O1 B1B cap_cmim w=1.8u l=1.8u
-XC1D O1 B1D cap_cmim w=1.8u l=1.8u
-XC1E O1 B1D cap_cmim w=1.8u l=1.8u
-XC1F O1 B1D cap_cmim w=1.8u l=1.8u
-XC1G O1 B1D cap_cmim w=1.8u l=1.8u
+XC1X O1 VSS cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, fixed
+XC1Y O1 VSS cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, fixed
+XC1A O1 B1A cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY0
+XC1B O1 B1B cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY1
+XC1C O1 B1B cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY1
+XC1D O1 B1D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY2
+XC1E O1 B1D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY2
+XC1F O1 B1D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY2
+XC1G O1 B1D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY2
 XW1A B1A DLYI0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; one unit cap
 XW1B B1B DLYI1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; two unit caps
 XW1D B1D DLYI2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ; four unit caps
-XC2X O2 VSS cap_cmim w=1.8u l=1.8u
-XC2Y O2 VSS cap_cmim w=1.8u l=1.8u
-XC2A O2 B2A cap_cmim w=1.8u l=1.8u
-XC2B O2 B2B cap_cmim w=1.8u l=1.8u
-XC2C O2 B2B cap_cmim w=1.8u l=1.8u
-XC2D O2 B2D cap_cmim w=1.8u l=1.8u
-XC2E O2 B2D cap_cmim w=1.8u l=1.8u
-XC2F O2 B2D cap_cmim w=1.8u l=1.8u
-XC2G O2 B2D cap_cmim w=1.8u l=1.8u
+XC2X O2 VSS cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, fixed
+XC2Y O2 VSS cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, fixed
+XC2A O2 B2A cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY0
+XC2B O2 B2B cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY1
+XC2C O2 B2B cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY1
+XC2D O2 B2D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY2
+XC2E O2 B2D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY2
+XC2F O2 B2D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY2
+XC2G O2 B2D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY2
 XW2A B2A DLYI0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; one unit cap
 XW2B B2B DLYI1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; two unit caps
 XW2D B2D DLYI2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ; four unit caps
-XC3X O3 VSS cap_cmim w=1.8u l=1.8u
-XC3Y O3 VSS cap_cmim w=1.8u l=1.8u
-XC3A O3 B3A cap_cmim w=1.8u l=1.8u
-XC3B O3 B3B cap_cmim w=1.8u l=1.8u
-XC3C O3 B3B cap_cmim w=1.8u l=1.8u
-XC3D O3 B3D cap_cmim w=1.8u l=1.8u
-XC3E O3 B3D cap_cmim w=1.8u l=1.8u
-XC3F O3 B3D cap_cmim w=1.8u l=1.8u
-XC3G O3 B3D cap_cmim w=1.8u l=1.8u
+XC3X O3 VSS cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, fixed
+XC3Y O3 VSS cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, fixed
+XC3A O3 B3A cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY0
+XC3B O3 B3B cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY1
+XC3C O3 B3B cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY1
+XC3D O3 B3D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY2
+XC3E O3 B3D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY2
+XC3F O3 B3D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY2
+XC3G O3 B3D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY2
 XW3A B3A DLYI0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; one unit cap
 XW3B B3B DLYI1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; two unit caps
 XW3D B3D DLYI2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ; four unit caps
