@@ -123,21 +123,21 @@ stimulus, runs the unit tests, sweeps the sizing tables beside the sign-off, run
 each configuration in `signoff/`, prints the run time of every bench run and then
 `signoff/pending`. It fails on SIGNOFF FAIL, on a failed test and on a failed sweep.
 
-A run on a clean clone with an empty HOME took 1539 s of wall time on 8 cores, and ended with
+A run on a clean clone with an empty HOME took 1446 s of wall time on 8 cores, and ended with
 SIGNOFF OPEN: every row not met is on the pending list. The benches run in parallel, one thread
 each. Their run times in that run were as follows (each is close to its CPU time, because no run
 shares a core).
 
 | Bench | Runs | Seconds per run |
 |---|---|---|
-| link300 | tt, slow, fast | 1288, 1237, 1454 |
-| link50 | tt, slow, fast | 1020, 1051, 1164 |
-| trim | tt, slow, fast and 10 mismatch samples | 78 to 106 |
-| compliance | slow | 20 |
-| stability | 3 corners at 0.6 V and 2.0 V | 10 to 13 |
-| startup | tt, slow, fast | 2 |
+| link300 | tt, slow, fast | 1167, 1091, 1371 |
+| link50 | tt, slow, fast | 964, 992, 1074 |
+| trim | tt, slow, fast and 10 mismatch samples | 66 to 116 |
+| compliance | slow | 18 |
+| stability | 3 corners at 0.6 V and 2.0 V | 9 to 15 |
+| startup | tt, slow, fast | 1 to 2 |
 
 The link benches exceed their planned CPU budgets (15 and 8 minutes). A time point of the whole
 driver costs about 10 ms in the kit's PSP models (profiled on the trim bench), and the first link300
-run at the typical corner took 39,000 time points. The whole run used 143 minutes of CPU, so a
+run at the typical corner took 39,000 time points. The previous whole run used 143 minutes of CPU, so a
 machine with 2 cores should need a little over an hour. That estimate has not been run.
