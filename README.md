@@ -139,5 +139,5 @@ shares a core).
 
 The link benches exceed their planned CPU budgets (15 and 8 minutes). A time point of the whole
 driver costs about 10 ms in the kit's PSP models (profiled on the trim bench), and the first link300
-run at the typical corner took 39,000 time points. The previous whole run used 143 minutes of CPU, so a
+run at the typical corner took 39,000 time points. An earlier whole run of the same benches used 143 minutes of CPU, so a
 machine with 2 cores should need a little over an hour. That estimate has not been run.
