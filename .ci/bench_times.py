@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-# Run time of each bench run
+# Run time and points of each bench run
 
+import re
 import sys
 from pathlib import Path
+
+ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
 
 
 def main():
@@ -11,7 +14,8 @@ def main():
     if not runs:
         print(f"no bench runs under {root}")
         return 1
-    print(f"{'bench':<12} {'run':<28} {'seconds':>8}")
+    print(f"{'bench':<14} {'run':<34} {'seconds':>8} {'points':>8}")
+    total = 0.0
     for deck in runs:
         log = deck.with_name("run.log")
         if not log.is_file():
@@ -21,7 +25,11 @@ def main():
         bench = parts[1]
         run = "/".join(parts[2:]) or "-"
         seconds = log.stat().st_mtime - deck.stat().st_mtime
-        print(f"{bench:<12} {run:<28} {seconds:8.1f}")
+        total += seconds
+        # Count the points of every analysis in the run
+        points = sum(int(count) for count in ROWS.findall(log.read_text(errors="replace")))
+        print(f"{bench:<14} {run:<34} {seconds:8.1f} {points:8d}")
+    print(f"sum of bench run times {total / 60:.1f} min")
     return 0
 
 
