@@ -58,5 +58,7 @@ if unknown > 0
 else
   write trim.raw i(lbond)
 end
+let time_points = length(time)
+echo "time_points = $&time_points"
 .endc
 .end

@@ -13,13 +13,14 @@ xpredriver data_matched window READY MAIN0 MAIN1 MAIN2 MAIN3 PE0 PE1 PE2 PE3
 
 * output stage
 xarray OUT mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 nbm nbp vcas vcz zg zs PGND output_array
-xoutbias EN SPEED iob it zs vcas vcz nbm nbp vddh_ok VDD VDDH VSS out_bias
+xoutbias EN SPEED iob it zs vcas vcz nbm nbp VDD VDDH VSS out_bias
+xheadroom EN OUT vddh_ok out_ok VDD VDDH VSS headroom
 
 * zero level and trim
 xdac EN idac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 half vt it VDD VSS PGND trim_dac
 xamp EN iamp vt zs zg VDD VSS zero_amp
 xcomparator EN cmp_pd icmp zs IREF cmp VDD VSS PGND comparator
-xsar CLK EN vddh_ok cmp TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 half cmp_pd READY LIMIT VDD VSS trim_sar
+xsar CLK EN vddh_ok out_ok cmp TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 half cmp_pd READY LIMIT VDD VSS trim_sar
 
 * decoupling
 * Each MIM unit is 70 um square, about 7.4 pF. Every unit has an rsil resistor in series, because the

@@ -1,5 +1,5 @@
 * Output stage bias
-.subckt out_bias EN SPEED IB IT ZS VCAS VCZ NBM NBP VDDH_OK VDD VDDH VSS
+.subckt out_bias EN SPEED IB IT ZS VCAS VCZ NBM NBP VDD VDDH VSS
 * Junction areas and perimeters are left at 0, so the kit computes them from w and ng.
 
 * buffer control inputs
@@ -68,45 +68,5 @@ XZD VCZ VCZ ZX VSS sg13_hv_nmos w=1.6u l=0.45u $ zero cascode density, 6.25 uA/u
 XZR ZX ZS VSS rppd w=0.5u l=38.8u b=0 $ 20 kohm, 0.2 V at 10 uA
 XZK ZS IT VSS VSS sg13_lv_nmos w=3u l=1u m=2 $ 10 uA, drain at ZS near 0.2 V
 XZO VCZ ENBI VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulldown, hv because VCZ comes from VDDH
-
-* bias the VDDH comparator
-XPC CB IB VDD VDD sg13_lv_pmos w=2u l=1u $ 2 uA copy of IB
-XNC CB CB VSS VSS sg13_lv_nmos w=1u l=1u $ 2 uA tail diode
-XNCT CT CB VSS VSS sg13_lv_nmos w=1u l=1u $ 2 uA tail
-XNCO CB ENBI VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulldown, off state only
-
-* divide VDDH by 11/5
-XDV1 VDDH DV1 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
-XDV2 DV1 DV2 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
-XDV3 DV2 DV3 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
-XDV4 DV3 DV4 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
-XDV5 DV4 DV5 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
-XDV6 DV5 DT VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
-XDV7 DT DV7 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
-XDV8 DV7 DV8 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
-XDV9 DV8 DV9 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
-XDV10 DV9 DV10 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
-XDV11 DV10 DVS VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit, 2.7 uA string at 3.3 V
-XDVS DVS ENI VSS VSS sg13_hv_nmos w=2u l=0.45u $ switch, hv because the divider floats to VDDH
-
-* compare the tap with VDD
-* The tap rises to VDDH when the divider is switched off, so the pair is hv.
-XCPA CA DT CT VSS sg13_hv_nmos w=4u l=0.45u $ gm/ID 20 at 1 uA
-XCPB CO VDD CT VSS sg13_hv_nmos w=4u l=0.45u $ gm/ID 20 at 1 uA
-XCLA CA CA VDD VDD sg13_lv_pmos w=1u l=0.5u $ mirror load, 1 uA
-XCLB CO CA VDD VDD sg13_lv_pmos w=1u l=0.5u $ mirror load, 1 uA
-XCOO CO ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ pullup, off state only
-
-* gate VDDH_OK with the enable
-XOIP COB CO VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter
-XOIN COB CO VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
-XON1P OR1 COB VDD VDD sg13_lv_pmos w=2u l=0.13u $ minimum gate
-XON2P OKR ENBI OR1 VDD sg13_lv_pmos w=2u l=0.13u $ minimum gate
-XON1N OKR COB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum gate
-XON2N OKR ENBI VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum gate
-XOAP OKB OKR VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter
-XOAN OKB OKR VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
-XOBP VDDH_OK OKB VDD VDD sg13_lv_pmos w=2u l=0.13u $ output driver
-XOBN VDDH_OK OKB VSS VSS sg13_lv_nmos w=1u l=0.13u $ output driver
 
 .ends out_bias

@@ -1,9 +1,9 @@
 * Trim search, co-simulated
-.subckt trim_sar CLK EN VDDH_OK CMP T0 T1 T2 T3 T4 HALF CMP_PD READY LIMIT VDD VSS
+.subckt trim_sar CLK EN VDDH_OK OUT_OK CMP T0 T1 T2 T3 T4 HALF CMP_PD READY LIMIT VDD VSS
 
 * sample the control inputs
 * One threshold and no undecided band, because a clock edge through an unknown state counts as two edges in the logic.
-acontrol [CLK EN VDDH_OK] [dclk den dok] sar_control
+acontrol [CLK EN VDDH_OK OUT_OK] [dclk den dvddh dout] sar_control
 .model sar_control adc_bridge in_low=0.6 in_high=0.6
 
 * sample the comparator
@@ -12,7 +12,7 @@ acompare [CMP] [dcmp] sar_compare
 .model sar_compare adc_bridge in_low=0.3 in_high=0.7
 
 * search logic
-asar [dclk den dok dcmp] [dt4 dt3 dt2 dt1 dt0 dhalf dpd dready dlimit] sar_logic
+asar [dclk den dvddh dout dcmp] [dt4 dt3 dt2 dt1 dt0 dhalf dpd dready dlimit] sar_logic
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"]
 
 * bridge back to the supply
