@@ -13,8 +13,13 @@ XISN SPB SPEED VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
 * hold IB and detect its current
 XPB IB IB VDD VDD sg13_lv_pmos w=2u l=1u m=5 $ 10 uA, gm/ID 10, l 1u
 XPBD BIASOK IB VDD VDD sg13_lv_pmos w=2u l=1u $ 2 uA copy of IB
-XNBD1 BIASOK VDD BD VSS sg13_lv_nmos w=0.5u l=20u $ about 0.5 uA load, loses to the 2 uA copy
-XNBD2 BD VDD VSS VSS sg13_lv_nmos w=0.5u l=20u $ about 0.5 uA load, loses to the 2 uA copy
+* The load has its gates at VDD, so its current grows as the square of VDD. Four long devices
+* in series keep it at 0.26 to 0.75 uA over the corners and 1.08 to 1.32 V, under half of the
+* smallest copy of IB. Two of them took 3 uA at 1.32 V and held BIASOK low.
+XNBD1 BIASOK VDD BD1 VSS sg13_lv_nmos w=0.5u l=20u $ load, a quarter of the series length
+XNBD2 BD1 VDD BD2 VSS sg13_lv_nmos w=0.5u l=20u $ load, a quarter of the series length
+XNBD3 BD2 VDD BD3 VSS sg13_lv_nmos w=0.5u l=20u $ load, a quarter of the series length
+XNBD4 BD3 VDD VSS VSS sg13_lv_nmos w=0.5u l=20u $ load, a quarter of the series length
 
 * enable only with EN high and IB flowing
 XGA1P ENBI ENP VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum gate
