@@ -3,16 +3,18 @@
 PYTHON_VENV := build/venv
 PYTHON := $(PYTHON_VENV)/bin/python
 CONFIG := signoff/led_driver.toml
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl stimulus sizing test eye signoff clean
+.PHONY: all venv rtl stimulus layout pex layout_png sizing test eye signoff clean
 
-all: rtl stimulus
+all: rtl stimulus layout pex
 
 # Python environment
 $(PYTHON):
 	python3 -m venv $(PYTHON_VENV)
-	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
+	$(PYTHON) -m pip install --quiet numpy pytest matplotlib gdstk
 
 venv: $(PYTHON)
 
@@ -31,6 +33,29 @@ build/stimulus/prbs7_300.sp: measure/prbs.py Makefile | $(PYTHON)
 
 build/stimulus/prbs7_50.sp: measure/prbs.py Makefile | $(PYTHON)
 	$(PYTHON) -m measure.prbs $@ --bit-ns 20 --edge-ns 0.5 --start-ns 4500 --repeats 2
+
+# Drawn output array
+layout: build/gds/output_array.gds
+
+build/gds/output_array.gds: layout/output_array.py layout/pcell.py | $(PYTHON)
+	$(PYTHON) layout/output_array.py
+
+# Extracted array for the driver's benches
+# Magic's netlist holds every finger and dummy as its own device, which made the trim bench 5.6
+# times slower than the schematic, so the benches of the whole driver take it with parallel fingers
+# merged and shorted dummies dropped.
+pex: build/pex/output_array.spice
+
+build/pex/output_array.spice: build/gds/output_array.gds layout/reduce_netlist.py signoff/output_array.toml | $(PYTHON)
+	signoff extract signoff/output_array.toml output_array
+	$(PYTHON) layout/reduce_netlist.py build/extracted/output_array.spice $@
+
+# Picture of the drawn array, committed as doc/output_array_layout.png
+layout_png: doc/output_array_layout.png
+
+doc/output_array_layout.png: build/gds/output_array.gds layout/output_array_png.py
+	klayout -zz -rd gds=$< -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -rd png=$@ \
+	    -rd width=900 -rd height=1000 -r layout/output_array_png.py
 
 # Device tables for sizing
 sizing: | $(PYTHON)

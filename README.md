@@ -22,6 +22,7 @@ zero level against a 10 uA reference and then powers its comparator down.
 ```
 make eye     # builds everything and runs the 300 Mb/s link at the typical corner, writing doc/eye_300.png
 make test    # unit tests of the measurement code and the LED bench model
+make layout  # draws the output array into build/gds/output_array.gds
 ```
 
 `make signoff` runs the whole sign-off, and `bash .ci/run` is what CI runs.
@@ -29,7 +30,7 @@ make test    # unit tests of the measurement code and the LED bench model
 ## Results
 
 Every figure below comes from `signoff run signoff/led_driver.toml`, the run that CI makes, on
-the schematic netlists (no block is drawn yet) with estimated decoupling and bench parasitics. The
+the schematic netlists (it was made before the output array was drawn) with estimated decoupling and bench parasitics. The
 link benches run at the nominal codes MAIN 12, PE 13 and DLY 3, because the model that picks the
 codes for each corner is not built yet.
 
@@ -55,12 +56,73 @@ The eye diagram of the typical run is `doc/eye_300.png`, written by `make eye`. 
 fault (the comparator's inputs swapped) is caught by the zero-level row. In a run of the trim
 bench on a patched copy at the typical corner its error reached 30%.
 
+## Drawn output array
+
+`make layout` draws the output array into `build/gds/output_array.gds`. The script
+`layout/output_array.py` makes each of the kit's PCells (SG13_dev nmos, nmosHV and rsil) once
+through KLayout, reads them back with gdstk, and places and wires them for this array alone. The
+array is 189.5 um by 204.0 um. Its picture is `doc/output_array_layout.png`, written by `make
+layout_png`.
+
+The units sit in slots of 15.6 um by 30 um, nine columns by four rows, inside a ring of 30 dummy
+units tied to PGND. Main and pre-emphasis groups alternate so that every binary group has its
+centroid at the centre of the array, which the script prints as it runs. Each LSB unit is drawn as
+two half units at opposite corners of the centre, joined on Metal4. The zero cell, its 200 ohm
+rsil unit between two dummy strips, and both mirror references fill the three by two slots at the
+centre.
+
+| Row | Columns -4 to 4 |
+|---|---|
+| 1.5 | P3 M3 P2 M1 (M0, P0 halves) P1 P2 M3 P3 |
+| 0.5 | M3 P3 M2 (centre) M2 P3 M3 |
+| -0.5 | M3 P3 M2 (centre) M2 P3 M3 |
+| -1.5 | P3 M3 P2 P1 (P0, M0 halves) M1 P2 M3 P3 |
+
+Each slot has a 3 um Metal4 strap for OUT and one for PGND, joined by 10 um Metal5 trunks along
+the top and bottom edges. The kit allows 2 mA/um on Metal2 to Metal5, so the trunks carry the full
+18.2 mA. The gate and mirror lines run on Metal3 tracks only as far as the last unit of each group,
+with a PGND track between the mirror lines and the gate lines.
+
+| Port | Metal | Place |
+|---|---|---|
+| OUT | Metal5 | top trunk |
+| PGND | Metal5 | bottom trunk |
+| MG0 to MG3, PG0 to PG3, NBM, NBP, VCAS, VCZ, ZG, ZS | Metal2 | connectors at the left edge, labelled at their lower ends |
+
+`signoff run signoff/output_array.toml` checks the drawn array on its own at the driver's three
+corners. Its one row is the one-level change from a 1.0 V to a 0.6 V output at the slow corner,
+from the bench `benches/output_array_compliance.sp`, which feeds the array alone through bench
+impedances and simulates Magic's extracted netlist.
+
+| Check | Result |
+|---|---|
+| DRC, kit deck in KLayout | no violation |
+| LVS, Magic and netgen | 99 devices and 16 ports match |
+| Wiring capacitance, Magic | 2265 fF in all, 53 to 134 fF on each gate line, 645 fF on OUT |
+| One-level change, slow corner, extracted array alone | 0.425% (at most 5%) |
+| Planted fault, one pre-emphasis unit drawn as a main unit | caught by LVS |
+
+Magic's netlist holds every finger and dummy as its own device (2205 in all), which made the trim
+bench five times slower than the schematic. `make pex` therefore merges its parallel fingers and
+drops the devices shorted to one net, keeping every wiring capacitor, and `signoff/led_driver.toml`
+takes the array from that netlist through its `extracted` key. The runs below compare it with the
+schematic, one run at a time with `signoff sim signoff/led_driver.toml` (the trim bench with
+`--samples 0`).
+
+| Bench, corner | Extracted array | Schematic |
+|---|---|---|
+| compliance, slow | 0.369%, 13 s | 0.369%, 12 s |
+| trim, tt | zero level 0.02%, settled in 4.058 us, 61 s | zero level 0.019%, settled in 4.058 us, 52 s |
+
+The link benches have not been run with the extracted array.
+
 ## Tools
 
 The project needs ngspice 45 with XSPICE and its Icarus Verilog bridge (`ivlng`), Icarus Verilog
-13, GNU make, Python 3 with venv, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the
-project's sign-off command. Python packages (numpy, pytest, matplotlib) are installed from PyPI into
-`build/venv` by the Makefile. `signoff run signoff/led_driver.toml` judges every row of the
+13, GNU make, Python 3 with venv, KLayout with the kit's PCells, the IHP SG13G2 kit under
+`PDK_ROOT`, and `signoff`, the project's sign-off command, which runs Magic and netgen for the drawn
+array. Python packages (numpy, pytest, matplotlib, gdstk) are installed from PyPI into `build/venv`
+by the Makefile. `signoff run signoff/led_driver.toml` judges every row of the
 specification at the typical, slow and fast corners and with mismatch samples. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. Rows that are not met yet, and parts of the
 specification that are not built yet, are listed with their reasons in `signoff/pending`, which CI
@@ -75,7 +137,8 @@ prints.
 | `benches/` | ngspice testbenches, the LED bench model and the shared test fixture |
 | `measure/` | the eye, settling and compliance measurements and the raw-file reader |
 | `sizing/` | gm/ID and delay table sweeps that the device sizes come from |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the output array's layout script, its PCell helper, picture script and netlist reduction |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, their input cases and the planted faults |
 | `doc/` | the design review, notes on design failures and plots |
 

@@ -1,5 +1,5 @@
 # Design failures
 
-Each note here records a version that did not work, why, and what fixed it. Every run that the
-notes name simulated the schematic netlists with the kit's models. No block was drawn and no model
-was used in any of them.
+Each note here records a version that did not work, why, and what fixed it. The notes on the
+output_array layout name runs on the drawn array. Every other note's runs simulated the schematic
+netlists with the kit's models. No model was used in any of them.
