@@ -3,9 +3,10 @@
 PYTHON_VENV := build/venv
 PYTHON := $(PYTHON_VENV)/bin/python
 CONFIG := signoff/led_driver.toml
+CROSSINGS := signoff/crossings/led_driver_crossings.toml
 export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl stimulus sizing test eye signoff clean
+.PHONY: all venv rtl stimulus sizing test eye crossings signoff clean
 
 all: rtl stimulus
 
@@ -47,6 +48,21 @@ eye: all
 	$(PYTHON) -m measure.eye build/signoff/led_driver.sim.link300/spec/link300/tt/link.raw \
 	    --bit-ns 3.3333 --first-bit-ns 4923.33 --plot doc/eye_300.png \
 	    --label "link300, tt, schematic, codes 12/13/3"
+
+# Block benches at the crossings of the specification's ranges
+# The block benches run first and link50 last, three simulations at a time. A bench that misses a
+# row leaves signoff sim failing, so its status is kept and the page still lists the miss.
+CROSSING_BENCHES := rx_cml pulse_gen predriver comparator trim_dac trim compliance compliance_full \
+    stability startup headroom enable_low
+CROSSING_BLOCKS := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 3 --out build/crossings/blocks
+CROSSING_LINK := signoff sim $(CROSSINGS) link50 -j 3 --out build/crossings/link50
+
+crossings: all
+	$(CROSSING_BLOCKS); echo "block benches ended with status $$?"
+	$(CROSSING_LINK); echo "link50 ended with status $$?"
+	$(PYTHON) -m measure.crossings $(CROSSINGS) build/crossings/blocks/spec build/crossings/link50/spec \
+	    --command "$(CROSSING_BLOCKS)" --command "$(CROSSING_LINK)" \
+	    --output doc/crossings.md
 
 # Whole sign-off
 signoff: all

@@ -70,9 +70,11 @@ foreach node MG0 MG1 MG2 MG3 PG0 PG1 PG2 PG3
 end
 meas tran ivdd avg i(VDDP) from=13.333n to=26.667n
 
-* take the worst group
+* take the slowest and fastest group
 let rise_ps = vecmax(rises) * 1e12
 let fall_ps = vecmax(falls) * 1e12
+let rise_min_ps = vecmin(rises) * 1e12
+let fall_min_ps = vecmin(falls) * 1e12
 let skews = vector(4)
 let skews[0] = vecmax(up[0,3]) - vecmin(up[0,3])
 let skews[1] = vecmax(down[0,3]) - vecmin(down[0,3])
@@ -82,6 +84,8 @@ let skew_ps = vecmax(skews) * 1e12
 let i_vdd_ma = -ivdd * 1e3
 echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"
+echo "rise_min_ps = $&rise_min_ps"
+echo "fall_min_ps = $&fall_min_ps"
 echo "skew_ps = $&skew_ps"
 echo "i_vdd_ma = $&i_vdd_ma"
 

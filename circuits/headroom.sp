@@ -46,7 +46,13 @@ XRH4 H4 H3 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit
 XRH3 H3 H2 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit
 XRH2 H2 H1 VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit
 XRH1 H1 HS VSS rhigh w=0.5u l=34u b=0 $ 110 kohm unit
-XHS HS ENI VSS VSS sg13_hv_nmos w=2u l=0.45u $ switch, 1 kohm against 2.6 Mohm
+
+* string switch
+* With EN low the string floats to VDDH, 3.6 V at most, which is over the 3.0 V that the kit's
+* hv model allows between drain and source or gate. A cascode with its gate at VDD takes the
+* drop and holds the switch drain at VDD less about 0.2 V.
+XHSC HS VDD HSW VSS sg13_hv_nmos w=4u l=0.45u $ cascode, about 1 kohm in triode against 2.6 Mohm
+XHS HSW ENI VSS VSS sg13_hv_nmos w=2u l=0.45u $ switch, 1 kohm against 2.6 Mohm
 
 * VDDH hysteresis
 * With VDDH low the bottom three units are shorted, so the tap is 10/21 of VDDH and the
@@ -59,8 +65,10 @@ XHY H3 LOWH HS VSS sg13_hv_nmos w=4u l=0.45u $ about 3 kohm at the slow corner, 
 * The tap drives the output side, so the node that is pulled up while disabled already reads
 * VDDH low when EN rises, and no path runs through the pair.
 XHT HT NB VSS VSS sg13_lv_nmos w=2u l=2u $ 2 uA tail, copy of XNB
-XHA HO H13 HT VSS sg13_hv_nmos w=4u l=1u $ gm/ID 20 at 1 uA, 4 um2 for a few mV of offset
-XHB HA VDD HT VSS sg13_hv_nmos w=4u l=1u $ as XHA
+* The pair sits in an isolated p-well tied to the tail, because the tap rises to VDDH with EN
+* low and its gate would otherwise see 3.6 V to the substrate.
+XHA HO H13 HT HT sg13_hv_nmos w=4u l=1u $ gm/ID 20 at 1 uA, 4 um2 for a few mV of offset
+XHB HA VDD HT HT sg13_hv_nmos w=4u l=1u $ as XHA
 XHLA HA HA VDD VDD sg13_lv_pmos w=4u l=1u $ mirror diode, gm/ID 20 leaves XHB 0.25 V of drain at the slow corner
 XHLB HO HA VDD VDD sg13_lv_pmos w=4u l=1u $ mirror output
 XHOO HO ENI VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ pullup, off state only
