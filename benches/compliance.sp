@@ -1,18 +1,20 @@
 * Output compliance at main code 12
 .include $ROOT/benches/output_path.sp
 
-* data held high, pre-emphasis off, main code 12
-rdm high dm 1k
-rwin 0 win 1k
+* data held high, window closed, main code 12, pre-emphasis code 13
+vdata data 0 {vdd}
+vwindow window 0 0
+rdm data dm 1k
+rwin window win 1k
 rready high ready 1k
 rmain3 high main3 1k
 rmain2 high main2 1k
 rmain1 0 main1 1k
 rmain0 0 main0 1k
-rpe3 0 pe3 1k
-rpe2 0 pe2 1k
+rpe3 high pe3 1k
+rpe2 high pe2 1k
 rpe1 0 pe1 1k
-rpe0 0 pe0 1k
+rpe0 high pe0 1k
 xpredriver dm win ready main0 main1 main2 main3 pe0 pe1 pe2 pe3 mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 vdd 0 predriver
 
 * output stage and regulator
@@ -24,6 +26,7 @@ vout led 0 1.0
 lbond led out 1n
 cpad out 0 1p
 
+.csparam supply={vdd}
 .control
 set num_threads=1
 save i(vout) v(zg) v(zs)
@@ -33,18 +36,27 @@ op
 alter vout dc = 0.6
 op
 
+* open the window at 1.0 V, then take the data low
+alter vout dc = 1.0
+alter vwindow dc = $&supply
+op
+alter vwindow dc = 0
+alter vdata dc = 0
+op
+
 * report
 let i_one_1v0 = -op1.i(vout)
 let i_one_0v6 = -op2.i(vout)
 let zg_v_1v0 = op1.v(zg)
 let zg_v_0v6 = op2.v(zg)
-* read the zero current from ZS over the nominal 200 ohm
-let i_zero_ma_1v0 = 1e3 * op1.v(zs) / 200
-let i_zero_ma_0v6 = 1e3 * op2.v(zs) / 200
+let i_zero_ma_1v0 = -1e3 * op4.i(vout)
 let i_main_ma_1v0 = 1e3 * i_one_1v0 - i_zero_ma_1v0
+let i_pe_ma_1v0 = -1e3 * op3.i(vout) - 1e3 * i_one_1v0
+* read the zero current at 0.6 V from ZS over the nominal 200 ohm
+let i_zero_ma_0v6 = 1e3 * op2.v(zs) / 200
 let i_main_ma_0v6 = 1e3 * i_one_0v6 - i_zero_ma_0v6
 echo "i_one_1v0 = $&i_one_1v0" > one_level.txt
 echo "i_one_0v6 = $&i_one_0v6" >> one_level.txt
-print zg_v_1v0 zg_v_0v6 i_zero_ma_1v0 i_zero_ma_0v6 i_main_ma_1v0 i_main_ma_0v6
+print zg_v_1v0 zg_v_0v6 i_zero_ma_1v0 i_zero_ma_0v6 i_main_ma_1v0 i_main_ma_0v6 i_pe_ma_1v0
 .endc
 .end

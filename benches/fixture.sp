@@ -51,8 +51,9 @@ rdly0 dly0_source dly0 1k
 rdly1 dly1_source dly1 1k
 rdly2 dly2_source dly2 1k
 
-* outputs loaded by a kit buffer each
-xdut vdd vss vddh pgnd out dp dn en clk speed main0 main1 main2 main3 pe0 pe1 pe2 pe3
+* outputs loaded by a kit buffer each, OUT current sensed behind the pad
+vout_pin out out_pin 0
+xdut vdd vss vddh pgnd out_pin dp dn en clk speed main0 main1 main2 main3 pe0 pe1 pe2 pe3
 + dly0 dly1 dly2 iref ready limit trim0 trim1 trim2 trim3 trim4 led_driver
 xload_ready ready_load ready vdd vss sg13g2_buf_1
 xload_limit limit_load limit vdd vss sg13g2_buf_1

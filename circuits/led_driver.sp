@@ -13,7 +13,7 @@ xpredriver data_matched window READY MAIN0 MAIN1 MAIN2 MAIN3 PE0 PE1 PE2 PE3
 
 * output stage
 xarray OUT mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 nbm nbp vcas vcz zg zs PGND output_array
-xoutbias EN SPEED iob it zs vcas vcz nbm nbp vddh_ok VDD VDDH VSS out_bias
+xoutbias EN SPEED iob it zs vcas vcz nbm nbp vddh_ok VDD VDDH VSS PGND out_bias
 
 * zero level and trim
 xdac EN idac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 half vt it VDD VSS PGND trim_dac

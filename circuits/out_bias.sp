@@ -1,5 +1,5 @@
 * Output stage bias
-.subckt out_bias EN SPEED IB IT ZS VCAS VCZ NBM NBP VDDH_OK VDD VDDH VSS
+.subckt out_bias EN SPEED IB IT ZS VCAS VCZ NBM NBP VDDH_OK VDD VDDH VSS PGND
 * Junction areas and perimeters are left at 0, so the kit computes them from w and ng.
 
 * buffer control inputs
@@ -9,6 +9,8 @@ XIE2P ENP ENB0 VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter
 XIE2N ENP ENB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
 XISP SPB SPEED VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter
 XISN SPB SPEED VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
+XIS2P SPI SPB VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter
+XIS2N SPI SPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
 
 * hold IB and detect its current
 XPB IB IB VDD VDD sg13_lv_pmos w=2u l=1u m=5 $ 10 uA, gm/ID 10, l 1u
@@ -36,31 +38,68 @@ XNT NT IT VSS VSS sg13_lv_nmos w=3u l=1u m=2 $ gm/ID 15, 1.7 uA/um, l 1u
 XNTO IT ENBI VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulldown, off state only
 
 * source the mirror references
-XNR NR IT VSS VSS sg13_lv_nmos w=3u l=1u $ 5 uA copy of IT
-XNRC PD VBC NR VSS sg13_lv_nmos w=6u l=0.5u $ cascode at the IT density
-XPD PD PD VDD VDD sg13_lv_pmos w=2u l=1u m=4 $ 5 uA, gm/ID 13, l 1u
+* The references take 880 uA and 970 uA, so the copies are cascoded: each output then runs at the
+* drain voltage of its diode, and the kicks of the mirror lines stay off the PMOS gate line PD.
+XNR NR IT VSS VSS sg13_lv_nmos w=3u l=1u m=10 $ 50 uA copy of IT
+XNRC PD VBC NR VSS sg13_lv_nmos w=6u l=0.5u m=10 $ cascode at the IT density
+XPD PDX PD VDD VDD sg13_lv_pmos w=4u l=0.5u m=5 $ 50 uA, gm/ID 10, 2.5 uA/um
+XPDC PD VPC PDX VDD sg13_lv_pmos w=4u l=0.13u m=5 $ cascode, gm/ID 17
 XPDO PD ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ pullup, off state only
-XPM NBM PD VDD VDD sg13_lv_pmos w=2u l=1u m=30 $ 37.5 uA, 30 fingers of the diode
-XPP PS PD VDD VDD sg13_lv_pmos w=2u l=1u m=25 $ 31.25 uA, 25 fingers of the diode
-XPPS NBP SPB PS VDD sg13_lv_pmos w=4u l=0.13u $ switch, 40 mV at 31 uA
+XPM PMX PD VDD VDD sg13_lv_pmos w=4u l=0.5u m=88 $ 880 uA, 88 fingers of the diode, trimmed for 600 uA units
+XPMC NBM VPC PMX VDD sg13_lv_pmos w=4u l=0.13u m=88 $ cascode at the diode density
+XPP PPX PD VDD VDD sg13_lv_pmos w=4u l=0.5u m=97 $ 970 uA, 97 fingers of the diode, trimmed for 500 uA units
+XPPC NBP VPP PPX VDD sg13_lv_pmos w=4u l=0.13u m=97 $ cascode at the diode density
 XNMO NBM ENBI VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulldown, off state only
 XNPO1 NBP ENBI VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulldown, off state only
 XNPO2 NBP SPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulldown, off state only
+
+* bias the PMOS cascodes about 0.85 V below VDD
+* At low speed the pre-emphasis cascode gate goes to VDD, which turns its reference off.
+XPCB VPC VPC VDD VDD sg13_lv_pmos w=1u l=2u $ 5 uA, gm/ID 4, Vsg 0.85 V
+XNCB VPC IT VSS VSS sg13_lv_nmos w=3u l=1u $ 5 uA copy of IT
+XPPS VPP SPI VPC VSS sg13_lv_nmos w=1u l=0.13u $ pass, VPC is below 0.5 V
+XPPO VPP SPI VDD VDD sg13_lv_pmos w=1u l=0.13u $ pullup at low speed
+
+* decouple the PMOS gate lines to VDD
+XDPD PD VDD cap_cmim w=58u l=58u $ 5 pF, holds PD through VDD bounce
+XDPC VPC VDD cap_cmim w=36u l=36u $ 2 pF
+XDPP VPP VDD cap_cmim w=26u l=26u $ 1 pF
 
 * source the cascode chains from VDDH
 XNH NH IT VSS VSS sg13_lv_nmos w=3u l=1u $ 5 uA copy of IT
 XNHK HC VBC NH VSS sg13_lv_nmos w=6u l=0.5u $ cascode, drain sees VDDH - 1 V
 XNHC HD VDD HC VSS sg13_hv_nmos w=2u l=0.45u $ shields the lv copy from VDDH
 XPH HD HD VDDH VDDH sg13_hv_pmos w=2.5u l=1u $ 5 uA, gm/ID 6, Vsd headroom is large
-XPHC VCAS HD VDDH VDDH sg13_hv_pmos w=5u l=1u $ 10 uA into VCAS
+XPHG VGN HD VDDH VDDH sg13_hv_pmos w=5u l=1u $ 10 uA into the VCAS replica
+XPHS VSK HD VDDH VDDH sg13_hv_pmos w=5u l=1u $ 10 uA into the follower sink diode
 XPHZ VCZ HD VDDH VDDH sg13_hv_pmos w=5u l=1u $ 10 uA into VCZ
 
 * set VCAS 0.3 V above the unit cascode's Vgs
 * Both resistors are set about 45 mV high because the one-finger replicas run at a lower Vgs
-* than the wide cascodes they copy.
-XCD VCAS VCAS CX VSS sg13_hv_nmos w=2u l=0.45u $ unit cascode density, 5 uA/um
-XCR CX VSS VSS rppd w=0.5u l=76u b=0 $ about 40 kohm, 0.4 V at 10 uA
-XCO VCAS ENBI VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulldown, hv because VCAS comes from VDDH
+* than the wide cascodes they copy. XGN copies the follower, so VGN sits one follower Vgs above
+* the replica level VR.
+XGN VGN VGN VR PGND sg13_hv_nmos w=2u l=0.45u $ follower replica, 5 uA/um
+XCD VR VR CX PGND sg13_hv_nmos w=2u l=0.45u $ unit cascode density, 5 uA/um
+XCR CX PGND PGND rppd w=0.5u l=76u b=0 $ about 40 kohm, 0.4 V at 10 uA
+XDGN VGN PGND cap_cmim w=26u l=26u $ 1 pF, holds the follower gate through a kick
+XGNO VGN ENBI VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulldown, hv because VGN comes from VDDH
+XCO VR ENBI VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulldown, hv because VR comes from VDDH
+
+* drive VCAS from a follower
+* The unit cascodes draw about 0.9 pC from VCAS at a rising edge and return it at the falling
+* one. The follower sources that charge at once, the sink takes it back within a bit, and the
+* decoupling holds VCAS within about 40 mV meanwhile. The sink drops to a quarter at low speed.
+XBF VDDH VGN VCAS PGND sg13_hv_nmos w=2u l=0.45u m=40 $ 40 replicas, 400 uA, 1/gm about 250 ohm
+XSD VSK VSK PGND PGND sg13_hv_nmos w=2u l=1u $ 10 uA sink diode, gm/ID 7
+XSK VCAS VSK PGND PGND sg13_hv_nmos w=2u l=1u m=10 $ 100 uA, always on
+XSKH VCAS VSH PGND PGND sg13_hv_nmos w=2u l=1u m=30 $ 300 uA more at full speed
+XSKP VSH SPB VSK VDD sg13_lv_pmos w=1u l=0.13u $ pass, PMOS because VSK sits near 0.9 V
+XSKL VSH SPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulldown at low speed
+XSKO VSK ENBI VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulldown, off state only
+XCAO VCAS ENBI VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulldown, hv because VCAS comes from VDDH
+XDC1 VCAS PGND cap_cmim w=70u l=70u $ 7.4 pF
+XDC2 VCAS PGND cap_cmim w=70u l=70u $ 7.4 pF
+XDC3 VCAS PGND cap_cmim w=70u l=70u $ 7.4 pF
 
 * set VCZ 0.15 V above ZS
 * The chain current leaves ZS again through XZK, so the zero cell's resistor sees only the mismatch.
@@ -68,6 +107,7 @@ XZD VCZ VCZ ZX VSS sg13_hv_nmos w=1.6u l=0.45u $ zero cascode density, 6.25 uA/u
 XZR ZX ZS VSS rppd w=0.5u l=38.8u b=0 $ 20 kohm, 0.2 V at 10 uA
 XZK ZS IT VSS VSS sg13_lv_nmos w=3u l=1u m=2 $ 10 uA, drain at ZS near 0.2 V
 XZO VCZ ENBI VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulldown, hv because VCZ comes from VDDH
+XDZ VCZ ZS cap_cmim w=58u l=58u $ 5 pF, VCZ follows ZS through an output edge
 
 * bias the VDDH comparator
 XPC CB IB VDD VDD sg13_lv_pmos w=2u l=1u $ 2 uA copy of IB

@@ -52,14 +52,16 @@ XP11 OUT PG1 NBP VCAS PGND output_array_unit
 XP00 OUT PG0 NBP VCAS PGND output_array_unit
 
 * mirror references
-* The series device takes its gate from VCAS, the only always-on level in the array,
+* The main reference is one and a half units and the pre-emphasis one two units, so each diode
+* holds its mirror line near 100 ohm and the line settles within a bit after the unit switches
+* kick it. The series device takes its gate from VCAS, the only always-on level in the array,
 * and is off with the references when VCAS is held at 0 V.
-XRMC NBM VCAS RMX PGND sg13_hv_nmos w=7.5u l=0.45u ng=1 $ one unit cascode finger, 1/16 of the unit
-XRMW RMX VCAS RMS PGND sg13_lv_nmos w=1.5u l=0.13u ng=1 $ switch at 1/16 density
-XRMS RMS NBM PGND PGND sg13_lv_nmos w=3u l=0.5u ng=1 $ one source finger, 1/16 of the unit, 37.5 uA
-XRPC NBP VCAS RPX PGND sg13_hv_nmos w=7.5u l=0.45u ng=1 $ one unit cascode finger, 1/16 of the unit
-XRPW RPX VCAS RPS PGND sg13_lv_nmos w=1.5u l=0.13u ng=1 $ switch at 1/16 density
-XRPS RPS NBP PGND PGND sg13_lv_nmos w=3u l=0.5u ng=1 $ one source finger, 1/16 of the unit, 31 uA
+XRMC NBM VCAS RMX PGND sg13_hv_nmos w=180u l=0.45u ng=18 $ 1.5 unit cascodes, 880 uA
+XRMW RMX VCAS RMS PGND sg13_lv_nmos w=36u l=0.13u ng=12 $ 1.5 unit switches
+XRMS RMS NBM PGND PGND sg13_lv_nmos w=72u l=0.5u ng=24 $ 1.5 unit sources, gm 10 mS at 880 uA
+XRPC NBP VCAS RPX PGND sg13_hv_nmos w=240u l=0.45u ng=24 $ 2 unit cascodes, 970 uA
+XRPW RPX VCAS RPS PGND sg13_lv_nmos w=48u l=0.13u ng=16 $ 2 unit switches
+XRPS RPS NBP PGND PGND sg13_lv_nmos w=96u l=0.5u ng=32 $ 2 unit sources, gm 11 mS at 970 uA
 
 * zero cell
 * The resistor unit is rsil w=2u l=56.4u b=0, 200 ohm at 27 C and rated for 1 mA.

@@ -39,9 +39,9 @@ def align(time, value, bits, bit_s, first_bit_s, search_bits):
     return best_shift
 
 
-def settled_levels(samples, bits):
-    """One and zero levels at the last bit of the longest runs."""
-    levels = {}
+def run_ends(bits):
+    """Indices of the last bits of the longest runs of ones and of zeros."""
+    ends = {}
     for level in (0, 1):
         longest, end, run = 0, None, 0
         for index, bit in enumerate(bits):
@@ -50,8 +50,14 @@ def settled_levels(samples, bits):
                 longest, end = run, index
         if longest < 4:
             raise EyeError(f"no run of four or more {level}s to settle on")
-        levels[level] = samples[end]
-    return levels[1], levels[0]
+        ends[level] = end
+    return ends[1], ends[0]
+
+
+def settled_levels(samples, bits):
+    """One and zero levels at the last bit of the longest runs."""
+    one_end, zero_end = run_ends(bits)
+    return samples[one_end], samples[zero_end]
 
 
 def measure(time, value, bits, bit_s, first_bit_s, search_bits=8):
@@ -78,7 +84,22 @@ def measure(time, value, bits, bit_s, first_bit_s, search_bits=8):
     threshold = 0.5 * (samples[bits == 1].mean() + samples[bits == 0].mean())
     errors = int(np.sum((samples > threshold) != (bits == 1)))
     return {"eye_pct": 100 * ratio, "bit_errors": errors, "phase_ui": phase, "latency_bits": shift,
-            "step": step}
+            "step": step, "start_s": start}
+
+
+def settled_current(time, current, bits, bit_s, start_s):
+    """Magnitudes of a current in the last bit but one of the longest runs of ones and zeros.
+
+    The current leads the light by less than a bit, so the middle of the last bit but one of each
+    run is inside the run whatever the light's phase."""
+    one_end, zero_end = run_ends(bits)
+    instants = start_s + (np.array([one_end, zero_end]) - 0.5) * bit_s
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise EyeError("the record does not cover the settled bits")
+    one, zero = np.abs(np.interp(instants, time, current))
+    if one <= zero:
+        raise EyeError("the settled one-level current is not above the zero-level current")
+    return one, zero
 
 
 def main():
@@ -86,8 +107,9 @@ def main():
     parser.add_argument("raw")
     parser.add_argument("--node", default="v(light)")
     parser.add_argument("--bit-ns", type=float, required=True)
-    parser.add_argument("--first-bit-ns", type=float, required=True, help="start of the pattern that is judged")
-    parser.add_argument("--repeats", type=int, default=1, help="patterns judged")
+    parser.add_argument("--first-bit-ns", type=float, required=True, help="start of the PRBS7 period that is judged")
+    parser.add_argument("--lead-in-bits", type=int, required=True, help="bits of the running sequence before the judged period")
+    parser.add_argument("--current", help="output current node, whose settled one and zero levels are printed")
     parser.add_argument("--plot", help="write an eye diagram to this PNG")
     parser.add_argument("--label", default="", help="run named in the diagram's title")
     arguments = parser.parse_args()
@@ -95,32 +117,39 @@ def main():
     print(f"reading {arguments.raw}", flush=True)
     try:
         vectors = rawfile.read(arguments.raw)
-        if arguments.node.lower() not in vectors or "time" not in vectors:
-            raise EyeError(f"{arguments.raw} has no {arguments.node} or time")
-        bits = prbs.pattern(arguments.repeats)
+        for node in [arguments.node] + ([arguments.current] if arguments.current else []):
+            if node.lower() not in vectors or "time" not in vectors:
+                raise EyeError(f"{arguments.raw} has no {node} or time")
+        bits = prbs.judged(arguments.lead_in_bits)
         result = measure(vectors["time"], vectors[arguments.node.lower()], bits, arguments.bit_ns * 1e-9,
                          arguments.first_bit_ns * 1e-9)
-    except (rawfile.RawFileError, EyeError) as error:
+        if arguments.current:
+            one, zero = settled_current(vectors["time"], vectors[arguments.current.lower()], bits,
+                                        arguments.bit_ns * 1e-9, result["start_s"])
+    except (rawfile.RawFileError, EyeError, ValueError) as error:
         print(f"eye measurement failed: {error}", file=sys.stderr)
         return 1
     print(f"eye_pct = {result['eye_pct']:.3f}")
     print(f"bit_errors = {result['bit_errors']}")
     print(f"eye_phase_ui = {result['phase_ui']:.3f}")
     print(f"latency_bits = {result['latency_bits']}")
+    if arguments.current:
+        print(f"one_level_ma = {1e3 * one:.4f}")
+        print(f"zero_level_ma = {1e3 * zero:.4f}")
     if arguments.plot:
         plot(vectors["time"], vectors[arguments.node.lower()], arguments, result)
     return 0
 
 
 def plot(time, value, arguments, result):
-    """Fold the judged patterns onto two bits."""
+    """Fold the judged period onto two bits."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     bit_s = arguments.bit_ns * 1e-9
-    start = arguments.first_bit_ns * 1e-9 + result["latency_bits"] * bit_s
-    stop = start + len(prbs.pattern(arguments.repeats)) * bit_s
+    start = result["start_s"]
+    stop = start + 127 * bit_s
     mask = (time >= start) & (time <= stop)
     folded = ((time[mask] - start) % (2 * bit_s)) / bit_s
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)

@@ -33,9 +33,11 @@ def stimulus(bits, bit_ns, edge_ns, start_ns, high):
     return np.array(times) * 1e-9, np.array(levels)
 
 
-def pattern(repeats):
-    """The link benches' data: PRBS7 repeated, preceded by a settling run."""
-    return np.tile(prbs7(), repeats)
+def judged(lead_in):
+    """The PRBS7 period that follows a lead-in of the same running sequence."""
+    if lead_in < 0:
+        raise ValueError("the lead-in can't be negative")
+    return prbs7(lead_in + 127)[lead_in:]
 
 
 def main():
@@ -44,12 +46,12 @@ def main():
     parser.add_argument("--bit-ns", type=float, required=True)
     parser.add_argument("--edge-ns", type=float, required=True)
     parser.add_argument("--start-ns", type=float, required=True)
-    parser.add_argument("--repeats", type=int, default=2)
+    parser.add_argument("--bits", type=int, required=True, help="length of the running sequence, lead-in and tail included")
     parser.add_argument("--high", type=float, default=1.0)
     parser.add_argument("--invert", action="store_true")
     arguments = parser.parse_args()
 
-    bits = pattern(arguments.repeats)
+    bits = prbs7(arguments.bits)
     if arguments.invert:
         bits = 1 - bits
     times, levels = stimulus(bits, arguments.bit_ns, arguments.edge_ns, arguments.start_ns, arguments.high)

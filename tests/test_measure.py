@@ -32,9 +32,62 @@ def test_prbs7_is_maximal():
     assert bits[:127].sum() == 64
 
 
+def test_judged_period_follows_lead_in():
+    print("the judged period after a lead-in of 18 bits is the running sequence's next 127 bits")
+    running = prbs.prbs7(151)
+    judged = prbs.judged(18)
+    assert np.array_equal(judged, running[18:145])
+    assert judged.sum() == 64
+    assert not np.array_equal(judged, prbs.judged(0))
+    with pytest.raises(ValueError):
+        prbs.judged(-1)
+
+
+def test_lead_in_is_skipped():
+    print("a staircase that starts with an 18-bit lead-in is judged on the period after it")
+    running = prbs.prbs7(151)
+    time, value = staircase(running, LEVELS)
+    result = eye.measure(time, value, prbs.judged(18), BIT, 18 * BIT)
+    assert result["eye_pct"] == pytest.approx(65.0, abs=0.5)
+    assert result["bit_errors"] == 0
+    assert result["latency_bits"] == 2
+
+
+def test_lead_in_ignored_fails():
+    print("judging the record against the sequence from its seed, as if it had no lead-in, closes the eye")
+    running = prbs.prbs7(151)
+    time, value = staircase(running, LEVELS)
+    with pytest.raises(eye.EyeError):
+        eye.measure(time, value, prbs.judged(0), BIT, 18 * BIT)
+
+
+def test_settled_current_known():
+    print("settled one and zero currents of 8.2 mA and 1 mA, read inside the longest runs")
+    bits = prbs.judged(0)
+    time, light = staircase(bits, LEVELS)
+    current_levels = {(0, 0): -1e-3, (1, 0): -1e-3, (0, 1): -14.7e-3, (1, 1): -8.2e-3}
+    _, current = staircase(bits, current_levels)
+    current = np.roll(current, -20)
+    result = eye.measure(time, light, bits, BIT, 0.0)
+    one, zero = eye.settled_current(time, current, bits, BIT, result["start_s"])
+    assert one == pytest.approx(8.2e-3)
+    assert zero == pytest.approx(1e-3)
+
+
+def test_settled_current_inverted_fails():
+    print("a current whose one level lies below its zero level must fail")
+    bits = prbs.judged(0)
+    time, light = staircase(bits, LEVELS)
+    current_levels = {(0, 0): 8.2e-3, (1, 0): 8.2e-3, (0, 1): 1e-3, (1, 1): 1e-3}
+    _, current = staircase(bits, current_levels)
+    result = eye.measure(time, light, bits, BIT, 0.0)
+    with pytest.raises(eye.EyeError):
+        eye.settled_current(time, current, bits, BIT, result["start_s"])
+
+
 def test_known_opening():
     print("eye of a staircase with a 0.65 opening on a unit step")
-    bits = prbs.pattern(1)
+    bits = prbs.judged(0)
     time, value = staircase(bits, LEVELS)
     result = eye.measure(time, value, bits, BIT, 0.0)
     assert result["eye_pct"] == pytest.approx(65.0, abs=0.5)
@@ -44,14 +97,14 @@ def test_known_opening():
 
 def test_scaled_waveform_keeps_ratio():
     print("eye is a ratio, so doubling the waveform leaves it")
-    bits = prbs.pattern(1)
+    bits = prbs.judged(0)
     time, value = staircase(bits, LEVELS)
     assert eye.measure(time, 2 * value, bits, BIT, 0.0)["eye_pct"] == pytest.approx(65.0, abs=0.5)
 
 
 def test_inverted_waveform_is_closed():
     print("an inverted light node must not pass as an open eye")
-    bits = prbs.pattern(1)
+    bits = prbs.judged(0)
     time, value = staircase(bits, LEVELS)
     with pytest.raises(eye.EyeError):
         eye.measure(time, 1.0 - value, bits, BIT, 0.0)
@@ -70,7 +123,7 @@ def set_bit(value, index, level, per_bit=40, delay_bits=2):
 
 def test_inverted_edge_closes_eye():
     print("one rising edge that falls instead closes the eye and is one bit error")
-    bits = prbs.pattern(1)
+    bits = prbs.judged(0)
     time, value = staircase(bits, LEVELS)
     set_bit(value, isolated(bits, 1)[5], 0.10)
     result = eye.measure(time, value, bits, BIT, 0.0)
@@ -81,7 +134,7 @@ def test_inverted_edge_closes_eye():
 @pytest.mark.parametrize("order", ["low one first", "high zero first"])
 def test_worst_samples_in_either_order(order):
     print(f"worst one and worst zero placed with the {order}")
-    bits = prbs.pattern(1)
+    bits = prbs.judged(0)
     time, value = staircase(bits, LEVELS)
     ones, zeros = isolated(bits, 1), isolated(bits, 0)
     low_one, high_zero = (ones[1], zeros[-2]) if order == "low one first" else (ones[-2], zeros[1])
