@@ -238,6 +238,5 @@ echo "win_skew_ps = $&win_skew_ps"
 echo "main_skew_ps = $&main_skew_ps"
 echo "pe_skew_ps = $&pe_skew_ps"
 echo "rx_dcd_ps = $&rx_dcd_ps"
-print main_edge main_end pe_window window
 .endc
 .end
