@@ -13,7 +13,7 @@ xpredriver data_matched window READY MAIN0 MAIN1 MAIN2 MAIN3 PE0 PE1 PE2 PE3
 
 * output stage
 xarray OUT mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 nbm nbp vcas vcz zg zs PGND output_array
-xoutbias EN SPEED iob it zs vcas vcz nbm nbp VDD VDDH VSS out_bias
+xoutbias EN SPEED iob it zs vcas vcz nbm nbp VDD VDDH VSS PGND out_bias
 xheadroom EN OUT vddh_ok out_ok VDD VDDH VSS headroom
 
 * zero level and trim
