@@ -38,8 +38,8 @@ test exists and runs in CI yet.
        is 3.1%.
      - The logic bench sweeping the target across one step. The trim bench at the fast corner and
        over mismatch samples. A crossing run at low rsil and -20 C.
-     - Trim bench at the three corners and the mismatch samples run in CI. Logic sweep and crossing
-       run not built yet.
+     - Trim bench at the three corners and the mismatch samples run in CI. The crossing run at
+       ss with bcs passives and -20 C is in the crossing page. The logic sweep is not built yet.
    * - DR3
      - The trim span covers too little of the untrimmed spread when the bias core runs in strong
        inversion (bias factor from 0.67 to 1.55 over the corners).
@@ -48,7 +48,8 @@ test exists and runs in CI yet.
        The span is stated as a factor range. LIMIT reports a search that ends at either end.
      - The trim bench at the crossings ff, low rsil, 85 C and ss, high rsil, -20 C, printing the
        untrimmed error and the code.
-     - Untrimmed error and code printed at the three corners. Crossing runs not built yet.
+     - Untrimmed error and code printed at the three corners in CI. The crossings ff + wcs + 85 C
+       and ss + bcs + -20 C at each end of both supplies are in the crossing page, outside CI.
    * - DR4
      - At 0.6 V on OUT the zero cell had no margin. As it compressed, the op-amp raised ZG, and the
        replica that shared ZG raised every unit. A signed compliance figure let a rise pass.
@@ -57,7 +58,8 @@ test exists and runs in CI yet.
        has its own gate VCZ that tracks ZS. The compliance figure is the absolute change.
      - The compliance bench at the slow corner, printing ZG and the zero and main currents at
        1.0 V and 0.6 V. A unit test of the compliance measurement with a rising current.
-     - Both run in CI. The run at the high-rsil, 85 C crossing is not built yet.
+     - Both run in CI. The crossing page has the compliance bench at ff + wcs + 85 C and at every
+       other crossing.
    * - DR5
      - A differential input at 0.45 V to 0.75 V common mode can't be taken by one input pair at the
        slow corner.
@@ -65,14 +67,15 @@ test exists and runs in CI yet.
      - DP and DN are complementary full-swing 1.2 V CMOS data.
      - The link benches drive full-swing complementary data. The receiver's duty-cycle distortion
        at ss, 1.08 V, -20 C and ff, 1.08 V, 85 C.
-     - Link benches run in CI. The receiver crossing runs are not built yet.
+     - Link benches run in CI, with a row on the receiver's distortion in the whole data path.
+       The receiver bench runs at every crossing outside CI, and over ten mismatch samples in CI.
    * - DR6
      - With EN high and VDDH late, the search runs without the LED current and ends at code 31.
        With EN rising together with VDD, the flops start at random.
      - serious
      - The search waits for VDDH_OK and restarts if it falls. EN must stay low until VDD is valid.
      - The trim bench with VDDH arriving 5 us after EN.
-     - Not built yet.
+     - Runs in CI at every corner.
    * - DR7
      - A 10 pF zero-bias capacitance in the LED's diode model grows to about 33 pF in forward bias
        and its current was counted as light, which closes the eye at the fast corner.
@@ -101,11 +104,91 @@ test exists and runs in CI yet.
      - minor
      - Sizing for 18.2 mA, OUT below 2.4 V in use, hv devices below 3.0 V.
      - The compliance bench at full codes. An EN-low run at 3.6 V and 85 C.
-     - Each unit and the zero cell are sized for their own current with the trim at its top.
-       Neither run is built yet.
+     - Both run in CI: the compliance bench at full codes at the slow corner, and the EN-low
+       bench at the typical and fast corners. The full-code bench runs at every crossing too.
    * - DR11
      - A global maximum step of 10 ps over the link run would take about 45 minutes.
      - minor
      - No bench sets a global maximum step.
      - CI prints each bench's run time.
      - Runs in CI.
+
+Review of the first cut
+-----------------------
+
+The first cut was run outside CI at supply pairs and sequences that CI did not cover, and the
+changed sequencing was reviewed again. A second reading of the plan against the specification
+added the last two cases. The test or run column names what covers each case, and the status
+column says whether it runs in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR12
+     - At VDD 1.32 V and VDDH 3.0 V, both in range, READY never rose at the typical and slow
+       corners and the code stayed at its wait value. The bias-current detector in out_bias held
+       the output bias off, because its load grew with VDD, and the old VDDH flag left only 0.1 V
+       of margin with no hysteresis.
+     - serious
+     - A longer detector load, and a headroom block whose conditions are ratios of rhigh units to
+       VDD with hysteresis.
+     - The trim bench at VDD 1.32 V and VDDH 3.0 V at every corner, and a mismatch run of the
+       headroom bench there.
+     - Runs in CI.
+   * - DR13
+     - A single threshold on VDDH between 2.7 V and 3.0 V spreads too far over temperature when
+       it comes from bias_gen or from a threshold voltage.
+     - serious
+     - VDDH above 2.10 x VDD and OUT above 0.70 x VDD, each a resistor ratio, filtered over four
+       clock cycles.
+     - The headroom bench prints both trip points at every corner and at VDD 1.08 V and 1.32 V.
+     - Runs in CI. The crossing runs cover -20 C and 85 C with each passive corner.
+   * - DR14
+     - With VDDH ramping slowly after EN, a detector whose reference is not yet valid reads VDDH
+       as good, the search ends at code 31 and the held code freezes it.
+     - serious
+     - Both conditions read low while VDDH is low. A search that ends at code 0 or 31 while a
+       condition fell runs again.
+     - The ramp bench holds VDDH at 1.0, 1.5, 2.0 and 2.5 V for 6 us each and must end with the
+       code of a normal start.
+     - Runs in CI at every corner.
+   * - DR15
+     - After READY, a VDDH dip removes the LED load when READY falls, the rail recovers and READY
+       returns, so the link chatters.
+     - minor
+     - The code is held after a completed search. READY follows the filtered VDDH condition, whose
+       hysteresis of 0.25 x VDD exceeds the LED's load step in 15 ohm of rail.
+     - The dip bench removes IREF after READY and dips VDDH through 15 ohm. It allows one READY
+       fall and needs the code and zero level unchanged after recovery.
+     - Runs in CI at every corner. The logic bench that toggles the condition is not built yet.
+   * - DR16
+     - Judging one PRBS7 period after a lead-in saves only 42% of the link run, and the ring of
+       the pad, bond wire and LED junction after every output edge kept the step near 8 ps.
+     - minor
+     - One period judged after a lead-in of 18 bits (16 at 50 Mb/s), data from 4.4 us, and output
+       current edges slowed by the predriver's last stage.
+     - Each link run prints its time points, and CI prints each run's time and points.
+     - Runs in CI.
+   * - DR17
+     - The 300 Mb/s eye row can pass on the schematic output stage while wiring on OUT, the gate
+       lines and the mirror lines lowers the drawn array's eye.
+     - serious
+     - The output array is drawn and signed off in its own configuration, and every bench of the
+       driver simulates its extracted netlist. A missing netlist fails the run.
+     - Every bench that holds the array, link300 among them.
+     - Runs in CI.
+   * - DR18
+     - With IREF switched off after READY, a brief VDDH dip restarted the search against 0 V on the
+       reference resistor, which ended at code 0 with the zero level 24% low.
+     - serious
+     - Only an EN cycle starts a new search after a completed one. The code is held through any
+       supply event.
+     - The dip bench, as for DR15.
+     - Runs in CI at every corner.
