@@ -4,7 +4,7 @@
 .include $ROOT/benches/led.sp
 .include $ROOT/benches/fixture.sp
 .param main_code=12 pe_code=13 dly_code=3 speed=0
-.param bit_s=20n data_start_s=4.4u lead_bits=16
+.param bit_s=20n data_start_s=4.6u lead_bits=16
 
 * PRBS7 data
 .include $ROOT/build/stimulus/prbs7_50.sp
