@@ -10,12 +10,10 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "gds"
 PCELLS = BUILD / "pcells"
 
-# Mirror reference stacks, kept beside the schematic's XRM* and XRP* sizes
-REFERENCE_CASCODE = {"w": "7.5u", "l": "0.45u", "ng": "1"}
-REFERENCE_SWITCH = {"w": "1.5u", "l": "0.13u", "ng": "1"}
-REFERENCE_SOURCE = {"w": "3u", "l": "0.5u", "ng": "1"}
-
 # Kit PCells of the array, each drawn once
+# The main reference (XRM*) is drawn as two parts of three quarters of a unit, the pre-emphasis
+# reference (XRP*) as four half units and the zero cell (XZC, XZN) as two halves, so that each sits
+# point-symmetric about the centre. Their inner nodes are joined, so LVS sees the schematic's stacks.
 DEVICES = {
     "unit_cascode": ("nmosHV", {"w": "120u", "l": "0.45u", "ng": "12"}),
     "unit_switch": ("nmos", {"w": "24u", "l": "0.13u", "ng": "8"}),
@@ -23,11 +21,11 @@ DEVICES = {
     "half_cascode": ("nmosHV", {"w": "60u", "l": "0.45u", "ng": "6"}),
     "half_switch": ("nmos", {"w": "12u", "l": "0.13u", "ng": "4"}),
     "half_source": ("nmos", {"w": "24u", "l": "0.5u", "ng": "8"}),
-    "zero_cascode": ("nmosHV", {"w": "160u", "l": "0.45u", "ng": "16"}),
-    "zero_source": ("nmos", {"w": "200u", "l": "0.5u", "ng": "20"}),
-    "reference_cascode": ("nmosHV", REFERENCE_CASCODE),
-    "reference_switch": ("nmos", REFERENCE_SWITCH),
-    "reference_source": ("nmos", REFERENCE_SOURCE),
+    "main_cascode": ("nmosHV", {"w": "90u", "l": "0.45u", "ng": "9"}),
+    "main_switch": ("nmos", {"w": "18u", "l": "0.13u", "ng": "6"}),
+    "main_source": ("nmos", {"w": "36u", "l": "0.5u", "ng": "12"}),
+    "zero_cascode": ("nmosHV", {"w": "80u", "l": "0.45u", "ng": "8"}),
+    "zero_source": ("nmos", {"w": "100u", "l": "0.5u", "ng": "10"}),
     "resistor": ("rsil", {"w": "2u", "l": "56.4u"}),
 }
 
@@ -86,6 +84,32 @@ OUT_STRAP = (2.0, 5.0)
 PGND_STRAP = (10.6, 13.6)
 LSB_LINES = {("M0", "X"): 5.6, ("M0", "S"): 6.6, ("P0", "X"): 7.6, ("P0", "S"): 8.6}
 LSB_PADS = {("M0", "X"): 16.4, ("P0", "X"): 15.79, ("M0", "S"): 12.64, ("P0", "S"): 13.29}
+
+# Centre parts, each with its middle in um from the array's middle line: RM a main reference part,
+# RP a pre-emphasis reference half unit, Z a zero cell half; the resistor column sits between them
+CENTRE_PARTS = [
+    ("RP", 0.5, -19.5), ("RM", 0.5, -10.05), ("Z", 0.5, 9.9), ("RP", 0.5, 19.5),
+    ("RP", -0.5, -19.5), ("Z", -0.5, -9.9), ("RM", -0.5, 10.05), ("RP", -0.5, 19.5),
+]
+PART_WIDTH = {"RP": 7.8, "RM": 11.4}
+PART_PREFIX = {"RP": "half_", "RM": "main_"}
+PART_MIRROR = {"RP": "NBP", "RM": "NBM"}
+RESISTOR_LEFTS = (-4.0, -1.0, 2.0)
+
+# The upper centre row's tap strip stops this far either side of the middle, so that its pSD stands
+# 0.31 um clear of the EXTBlock that the rsil PCell draws around its body
+BAND_GAP = 4.55
+
+# Joins of the parts' inner nodes: a Metal3 line in each centre row at the given height and one
+# Metal4 column (left edge, 0.4 um wide) between the rows, clear of the OUT, PGND and LSB straps
+JOIN_Y = {("RM", "S"): 12.64, ("RP", "S"): 13.29, ("Z", "D"): 14.5, ("RP", "X"): 15.79, ("RM", "X"): 16.4}
+JOIN_X = {("RM", "S"): -9.45, ("RM", "X"): -8.65, ("RP", "S"): -22.95, ("RP", "X"): -22.15, ("Z", "D"): 8.25}
+
+# Reference current feeds: a 1 um Metal5 line from the port at the left edge, 0.7 um above a
+# PGND band, and a 0.8 um Metal4 stub down to each part's drain strap (stub left edges by side)
+FEED_Y = {"NBM": 0.7, "NBP": 30.7}
+FEED_STUB = {("NBM", -1): -7.35, ("NBM", 1): 6.55, ("NBP", -1): -17.95, ("NBP", 1): 17.15}
+ZS_LINE = (1.7, 2.3)
 
 GRID = 0.005
 
@@ -208,7 +232,7 @@ class Placed:
         self.drawing.rect(METAL[2], min(centres) - 0.15, y - height / 2, max(centres) + 0.15, y + height / 2)
         return min(centres) - 0.15, max(centres) + 0.15
 
-    def gate(self, side, extend_left=0.0, extend_right=0.0):
+    def gate(self, side, extend_left=0.0):
         """Poly strap over the finger ends, a contact per finger and a Metal1 strap; returns its centre height."""
         if side == "top":
             poly0, poly1 = self.top + 0.10, self.top + 0.60
@@ -222,7 +246,7 @@ class Placed:
         for x0, x1 in fingers:
             centre = (x0 + x1) / 2
             self.drawing.rect(CONT, centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
-        self.drawing.rect(METAL[1], self.left - extend_left, middle - 0.13, self.right + extend_right, middle + 0.13)
+        self.drawing.rect(METAL[1], self.left - extend_left, middle - 0.13, self.right, middle + 0.13)
         return middle
 
 
@@ -243,8 +267,8 @@ def draw_pgnd_band(drawing, x0, x1, y):
         drawing.rect(VIA[2], x + 0.385, y + 0.605, x + 0.575, y + 0.795)
 
 
-def draw_unit(drawing, devices, x, y, width, prefix, row, reach, group=None):
-    """One unit stack (cascode, switch, source) in a slot of the given width; a dummy when group is None."""
+def place_stack(drawing, devices, x, y, width, prefix):
+    """Source, switch and cascode of one stack centred in a slot, with the source strips tied to the tap strip."""
     source_width = devices[prefix + "source"].active[2]
     source = Placed(drawing, devices[prefix + "source"], x + (width - source_width) / 2, y + SOURCE_Y)
     switch_width = devices[prefix + "switch"].active[2]
@@ -255,6 +279,43 @@ def draw_unit(drawing, devices, x, y, width, prefix, row, reach, group=None):
     # Tie the source strips down to the tap strip
     for centre in source.centres("S"):
         drawing.rect(METAL[1], centre - 0.08, y + 1.1, centre + 0.08, source.bottom + 0.1)
+    return source, switch, cascode
+
+
+def join_stack(drawing, source, switch, cascode):
+    """Risers of node S (source drains to switch sources) and node X (switch drains to cascode
+    sources); returns their left edges."""
+    low = source.strap("D", source.top - 0.5)
+    high = switch.strap("S", switch.bottom + 0.3)
+    node_s = max(low[0], high[0]) + 0.02
+    drawing.rect(METAL[2], node_s, source.top - 0.68, node_s + 0.36, switch.bottom + 0.48)
+
+    low = switch.strap("D", switch.top - 0.4)
+    high = cascode.strap("S", cascode.bottom + 0.3)
+    node_x = min(low[1], high[1]) - 0.38
+    drawing.rect(METAL[2], node_x, switch.top - 0.58, node_x + 0.36, cascode.bottom + 0.48)
+    return node_s, node_x
+
+
+def raise_bias(drawing, source_gate, x, y, row, reach, net):
+    """Metal2 riser from the source gate strap to its mirror track."""
+    drawing.via(1, x, source_gate)
+    track = y + TRACK_Y[row][net]
+    drawing.rect(METAL[2], x - 0.19, source_gate, x + 0.19, track + 0.2)
+    drawing.via(2, x, track, top_pad=False)
+    reach[(row, net)] = max(reach.get((row, net), 0), x)
+
+
+def tie_cascode_gate(drawing, cascode, cascode_gate, row, reach):
+    """Cascode gate strap up to the VCAS line at two points."""
+    for fraction in (0.12, 0.78):
+        drawing.stack(1, 3, cascode.left + fraction * (cascode.right - cascode.left), cascode_gate)
+    reach[(row, "VCAS")] = max(reach.get((row, "VCAS"), 0), cascode.right)
+
+
+def draw_unit(drawing, devices, x, y, width, prefix, row, reach, group=None):
+    """One unit stack (cascode, switch, source) in a slot of the given width; a dummy when group is None."""
+    source, switch, cascode = place_stack(drawing, devices, x, y, width, prefix)
 
     if group is None:
         bar = (x + 0.1, x + 0.46)
@@ -269,22 +330,11 @@ def draw_unit(drawing, devices, x, y, width, prefix, row, reach, group=None):
         drawing.rect(METAL[2], bar[0], y + 0.1, bar[1], cascode.top - 0.27)
         return None
 
-    # Strap the gates
+    # Strap the gates and join the stack
     source_gate = source.gate("top")
     switch_gate = switch.gate("bottom")
     cascode_gate = cascode.gate("bottom")
-
-    # Join the source drains to the switch sources (node S)
-    low = source.strap("D", source.top - 0.5)
-    high = switch.strap("S", switch.bottom + 0.3)
-    node_s = max(low[0], high[0]) + 0.02
-    drawing.rect(METAL[2], node_s, source.top - 0.68, node_s + 0.36, switch.bottom + 0.48)
-
-    # Join the switch drains to the cascode sources (node X)
-    low = switch.strap("D", switch.top - 0.4)
-    high = cascode.strap("S", cascode.bottom + 0.3)
-    node_x = min(low[1], high[1]) - 0.38
-    drawing.rect(METAL[2], node_x, switch.top - 0.58, node_x + 0.36, cascode.bottom + 0.48)
+    node_s, node_x = join_stack(drawing, source, switch, cascode)
 
     # Take the drains up to the OUT band
     cascode.strap("D", cascode.top - 0.45)
@@ -302,31 +352,83 @@ def draw_unit(drawing, devices, x, y, width, prefix, row, reach, group=None):
     drawing.via(2, gate_x, track, top_pad=False)
     reach[(row, net)] = max(reach.get((row, net), 0), gate_x)
 
-    # Raise the source gate to its mirror track
+    # Raise the source gate to its mirror track and tie the cascode gate to VCAS
     bias_x = source.left + (2.6 if prefix == "unit_" else 0.9)
-    drawing.via(1, bias_x, source_gate)
-    net = "NBM" if group.startswith("M") else "NBP"
-    track = y + TRACK_Y[row][net]
-    drawing.rect(METAL[2], bias_x - 0.19, source_gate, bias_x + 0.19, track + 0.2)
-    drawing.via(2, bias_x, track, top_pad=False)
-    reach[(row, net)] = max(reach.get((row, net), 0), bias_x)
-
-    # Tie the cascode gate to the VCAS line
-    for fraction in (0.12, 0.78):
-        drawing.stack(1, 3, cascode.left + fraction * (cascode.right - cascode.left), cascode_gate)
-    reach[(row, "VCAS")] = max(reach.get((row, "VCAS"), 0), cascode.right)
+    raise_bias(drawing, source_gate, bias_x, y, row, reach, "NBM" if group.startswith("M") else "NBP")
+    tie_cascode_gate(drawing, cascode, cascode_gate, row, reach)
 
     return {"X": node_x, "S": node_s, "y": y}
 
 
+def draw_reference_part(drawing, devices, x, y, width, prefix, row, reach, mirror, tie):
+    """One part of a mirror reference: a unit-like stack with both upper gates on VCAS, the source
+    gate on its mirror track and the drains on a strap for the current feed. Only the tied part joins
+    its drains to its gate, so the feed current never flows in the mirror tracks."""
+    source, switch, cascode = place_stack(drawing, devices, x, y, width, prefix)
+
+    # Hold the switch and cascode gates on VCAS through a Metal1 bar at the left
+    bar = cascode.left - 0.5
+    source_gate = source.gate("top")
+    switch_gate = switch.gate("bottom", extend_left=switch.left - bar)
+    cascode_gate = cascode.gate("bottom", extend_left=cascode.left - bar)
+    drawing.rect(METAL[1], bar, switch_gate - 0.13, bar + 0.16, cascode_gate + 0.13)
+    tie_cascode_gate(drawing, cascode, cascode_gate, row, reach)
+    node_s, node_x = join_stack(drawing, source, switch, cascode)
+    raise_bias(drawing, source_gate, source.left + 0.9, y, row, reach, mirror)
+
+    # Strap the drains, and on the tied part run them down to the source gate
+    drain_y = cascode.top - 0.45
+    drains = cascode.strap("D", drain_y)
+    if tie:
+        riser = source.right - 0.77
+        drawing.rect(METAL[2], drains[1] - 0.1, drain_y - 0.18, riser + 0.38, drain_y + 0.18)
+        drawing.rect(METAL[2], riser, source_gate - 0.2, riser + 0.38, drain_y + 0.18)
+        drawing.via(1, riser + 0.19, source_gate)
+    inner = [centre for centre in cascode.centres("S") if drains[0] < centre < drains[1]]
+    return {"S": node_s + 0.18, "X": node_x + 0.18, "drain_y": drain_y, "vias": inner}
+
+
+def draw_zero_half(drawing, devices, middle, y, row, reach):
+    """Half of the zero cell as a stack: lv source (ZG) at the bottom, hv cascode (VCZ) at the top."""
+    source_device, cascode_device = devices["zero_source"], devices["zero_cascode"]
+    source = Placed(drawing, source_device, middle - source_device.active[2] / 2, y + SOURCE_Y)
+    cascode = Placed(drawing, cascode_device, middle - cascode_device.active[2] / 2, y + CASCODE_Y)
+    left_strip, right_strip = source.centres("S")[0], source.centres("S")[-1]
+
+    # Strap ZS, ZD and OUT for 0.5 mA
+    source_gate = source.gate("top")
+    cascode_gate = cascode.gate("bottom", extend_left=cascode.left - left_strip + 0.2)
+    zs = source.strap("S", source.bottom + 0.3, height=0.6)
+    source.strap("D", source.top - 0.5, height=0.6)
+    cascode.strap("S", cascode.bottom + 0.3, height=0.6)
+    drains = cascode.strap("D", cascode.top - 0.45, height=0.6)
+    drawing.rect(METAL[2], middle - 0.6, source.top - 0.8, middle + 0.6, cascode.bottom + 0.6)
+    for centre in cascode.centres("S")[1:-1]:
+        drawing.rect(VIA[2], centre - 0.095, cascode.top - 0.545, centre + 0.095, cascode.top - 0.355)
+
+    # Drop the cascode gate to VCZ over the left strip and raise ZG over the right one
+    tracks = TRACK_Y[row]
+    drawing.via(1, left_strip, cascode_gate)
+    drawing.rect(METAL[2], left_strip - 0.19, y + tracks["VCZ"] - 0.2, left_strip + 0.19, cascode_gate)
+    drawing.via(2, left_strip, y + tracks["VCZ"], top_pad=False)
+    drawing.via(1, right_strip, source_gate)
+    drawing.rect(METAL[2], right_strip - 0.19, y + tracks["ZG"] - 0.2, right_strip + 0.19, source_gate)
+    drawing.via(2, right_strip, y + tracks["ZG"], top_pad=False)
+    reach[(row, "VCZ")] = max(reach.get((row, "VCZ"), 0), left_strip)
+    reach[(row, "ZG")] = max(reach.get((row, "ZG"), 0), right_strip)
+    return {"D": middle, "zs": zs, "drains": drains, "out_y": cascode.top - 0.45}
+
+
 def centroids():
-    """Centroid of each group's units, in um from the array centre."""
+    """Centroid of each group's units and of each centre element's parts, in um from the array centre."""
     points = {}
     for (column, row), group in GROUPS.items():
         points.setdefault(group, []).append((column, row))
     for (column, row), groups in HALVES.items():
         for side, group in enumerate(groups):
             points.setdefault(group, []).append((column - 0.25 + 0.5 * side, row))
+    for kind, row, offset in CENTRE_PARTS:
+        points.setdefault(kind, []).append((offset / SLOT_WIDTH, row))
     return {group: (SLOT_WIDTH * sum(x for x, _ in units) / len(units), SLOT_HEIGHT * sum(y for _, y in units) / len(units),
                     len(units)) for group, units in sorted(points.items())}
 
@@ -369,13 +471,15 @@ def build():
     print("drawing bands and straps")
     centre_left, _ = slot(-1, -0.5)
     centre_right = centre_left + 3 * SLOT_WIDTH
+    middle = centre_left + 1.5 * SLOT_WIDTH
+    bands = {}
     for row in ROWS:
         _, y = slot(0, row)
-        spans = [(left_edge, right_edge)]
+        bands[row] = [(left_edge + 0.1, right_edge - 0.1)]
         if row == 0.5:
-            spans = [(left_edge, centre_left - 0.3), (centre_right + 0.3, right_edge)]
-        for x0, x1 in spans:
-            draw_pgnd_band(drawing, x0 + 0.1, x1 - 0.1, y)
+            bands[row] = [(left_edge + 0.1, middle - BAND_GAP), (middle + BAND_GAP, right_edge - 0.1)]
+        for x0, x1 in bands[row]:
+            draw_pgnd_band(drawing, x0, x1, y)
         if row in ACTIVE_ROWS:
             spans = [(left_edge, right_edge)]
             if row in (-0.5, 0.5):
@@ -401,8 +505,10 @@ def build():
             centre = (column, row) in CENTRE
             if row in ACTIVE_ROWS and not centre:
                 drawing.via_array(3, x + OUT_STRAP[0], y + OUT_BAND[0], x + OUT_STRAP[1], y + OUT_BAND[1])
-            if not (centre and row == 0.5):
-                drawing.via_array(3, x + PGND_STRAP[0], y + PGND_BAND[0], x + PGND_STRAP[1], y + PGND_BAND[1])
+            for x0, x1 in bands[row]:
+                low, high = max(x0, x + PGND_STRAP[0]), min(x1, x + PGND_STRAP[1])
+                if high - low > 0.5:
+                    drawing.via_array(3, low, y + PGND_BAND[0], high, y + PGND_BAND[1])
     drawing.rect(METAL[5], left_edge, out_trunk[0], right_edge, out_trunk[1])
     drawing.rect(METAL[5], left_edge, pgnd_trunk[0], right_edge, pgnd_trunk[1])
     drawing.label(5, "OUT", left_edge, out_trunk[0], left_edge + 10.0, out_trunk[1])
@@ -424,7 +530,7 @@ def build():
 
     # Fill the centre
     print("drawing the centre")
-    draw_centre(drawing, devices, centre_left, slot(0, -0.5)[1], reach)
+    feeds = draw_centre(drawing, devices, middle, slot(0, -0.5)[1], reach)
 
     # Run each track from its connector to the last unit that uses it, and the PGND shields
     print("drawing tracks")
@@ -450,7 +556,17 @@ def build():
     for name, x in connector_x.items():
         low, high = connector_span[name]
         drawing.rect(METAL[2], x, low - 0.25, x + 0.3, high + 0.25)
-        drawing.label(2, name, x, low - 0.25, x + 0.3, min(low + 0.75, high + 0.25))
+        if name not in feeds:
+            drawing.label(2, name, x, low - 0.25, x + 0.3, min(low + 0.75, high + 0.25))
+
+    # Bring each reference current in on its own Metal5 feed, labelled at the left edge
+    # The mirror tracks meet the feed only at one reference part's drain, so no DC flows in them and
+    # every unit gate sits at the reference's own gate voltage.
+    feed_left = min(connector_x.values())
+    for name, right in feeds.items():
+        height = slot(0, 0.5)[1] + FEED_Y[name]
+        drawing.rect(METAL[5], feed_left, height - 0.5, right, height + 0.5)
+        drawing.label(5, name, feed_left, height - 0.5, feed_left + 2.0, height + 0.5)
 
     # Write the GDS
     library = gdstk.Library("output_array", unit=1e-6, precision=1e-9)
@@ -461,110 +577,101 @@ def build():
     print(f"wrote {path}: {x1 - x0:.1f} um by {y1 - y0:.1f} um")
 
 
-def draw_centre(drawing, devices, x, y, reach):
-    """Zero cell, its resistor with dummies, and both mirror references in the 3 by 2 slot centre."""
+def draw_centre(drawing, devices, middle, y, reach):
+    """Reference parts, zero cell halves and the resistor with its dummies in the 3 by 2 slot centre;
+    y is the bottom of the lower centre row. Returns the right end of each reference feed."""
+    bottoms = {0.5: y + SLOT_HEIGHT, -0.5: y}
 
-    # Stack the zero cell, cascode below the lv device, on 1 mA straps
-    cascode = Placed(drawing, devices["zero_cascode"], x + 3.0, y + 32.5)
-    source = Placed(drawing, devices["zero_source"], x + 0.8, y + 46.6)
-    cascode_gate = cascode.gate("top", extend_left=cascode.left - x - 1.0)
-    source_gate = source.gate("bottom", extend_left=source.left - x - 0.2)
-    cascode.strap("D", cascode.bottom + 0.45, height=0.6)
-    cascode.strap("S", cascode.top - 0.45, height=0.6)
-    source.strap("D", source.bottom + 0.3, height=0.6)
-    source.strap("S", source.top - 0.5, height=0.6)
-    drawing.rect(METAL[2], x + 8.4, cascode.top - 0.75, x + 9.6, source.bottom + 0.6)
+    # Place the parts
+    parts = []
+    tied = set()
+    for kind, row, offset in CENTRE_PARTS:
+        if kind == "Z":
+            part = draw_zero_half(drawing, devices, middle + offset, bottoms[row], row, reach)
+        else:
+            left = middle + offset - PART_WIDTH[kind] / 2
+            part = draw_reference_part(drawing, devices, left, bottoms[row], PART_WIDTH[kind], PART_PREFIX[kind],
+                                       row, reach, PART_MIRROR[kind], tie=kind not in tied)
+            tied.add(kind)
+        parts.append((kind, row, offset, part))
 
-    # Take the cascode drains up to the OUT straps
-    for centre in cascode.centres("S")[1:-1]:
-        drawing.rect(VIA[2], centre - 0.095, cascode.bottom + 0.355, centre + 0.095, cascode.bottom + 0.545)
-    drawing.rect(METAL[3], x + 2.0, y + 32.5, x + 20.6, y + 33.4)
-    for offset in (0.0, SLOT_WIDTH):
-        drawing.via_array(3, x + offset + OUT_STRAP[0], y + 32.5, x + offset + OUT_STRAP[1], y + 33.4)
+    # Join the inner nodes of each reference and of the zero cell
+    for (kind, node), height in JOIN_Y.items():
+        column = middle + JOIN_X[(kind, node)] + 0.2
+        ends = []
+        for row, bottom in bottoms.items():
+            risers = [part[node] for part_kind, part_row, _, part in parts if part_kind == kind and part_row == row]
+            line = bottom + height
+            drawing.rect(METAL[3], min(risers + [column]) - 0.25, line - 0.19, max(risers + [column]) + 0.25, line + 0.19)
+            for x in risers:
+                drawing.rect(VIA[2], x - 0.095, line - 0.095, x + 0.095, line + 0.095)
+            drawing.rect(VIA[3], column - 0.095, line - 0.095, column + 0.095, line + 0.095)
+            ends.append(line)
+        drawing.rect(METAL[4], column - 0.2, min(ends) - 0.19, column + 0.2, max(ends) + 0.19)
 
-    # Drop the gates to the VCZ and ZG tracks of the upper row
-    row = y + SLOT_HEIGHT
-    tracks = TRACK_Y[0.5]
-    drawing.via(1, x + 1.2, cascode_gate)
-    drawing.rect(METAL[2], x + 1.01, row + tracks["VCZ"] - 0.2, x + 1.39, cascode_gate)
-    drawing.via(2, x + 1.2, row + tracks["VCZ"], top_pad=False)
-    drawing.via(1, x + 0.4, source_gate)
-    drawing.rect(METAL[2], x + 0.21, row + tracks["ZG"] - 0.2, x + 0.59, source_gate)
-    drawing.via(2, x + 0.4, row + tracks["ZG"], top_pad=False)
-    reach[(0.5, "VCZ")] = x + 1.2
-    reach[(0.5, "ZG")] = x + 0.4
+    # Feed each reference part's drains from a Metal4 stub
+    feeds = {}
+    for kind, row, offset, part in parts:
+        if kind == "Z":
+            continue
+        mirror = PART_MIRROR[kind]
+        stub = middle + FEED_STUB[(mirror, 1 if offset > 0 else -1)]
+        feed = y + SLOT_HEIGHT + FEED_Y[mirror]
+        drain = part["drain_y"]
+        vias = sorted((x for x in part["vias"] if abs(x - stub - 0.4) > 0.6), key=lambda x: abs(x - stub - 0.4))[:2]
+        drawing.rect(METAL[3], min(vias + [stub]) - 0.25, drain - 0.5, max(vias + [stub + 0.8]) + 0.25, drain + 0.5)
+        for x in vias:
+            drawing.rect(VIA[2], x - 0.095, drain - 0.095, x + 0.095, drain + 0.095)
+        drawing.via_array(3, stub, drain - 0.5, stub + 0.8, drain + 0.5)
+        low, high = sorted((drain, feed))
+        drawing.rect(METAL[4], stub, low - 0.5, stub + 0.8, high + 0.5)
+        drawing.via_array(4, stub, feed - 0.5, stub + 0.8, feed + 0.5)
+        feeds[mirror] = max(feeds.get(mirror, 0), stub + 0.8)
 
-    # Add a tap strip under the cascode
-    draw_pgnd_band(drawing, x + 0.3, x + 18.5, row)
-    drawing.via_array(3, x + PGND_STRAP[0], row + PGND_BAND[0], x + PGND_STRAP[1], row + PGND_BAND[1])
+    # Take each zero half's drains to the OUT strap of its column
+    for kind, row, offset, part in parts:
+        if kind != "Z":
+            continue
+        column = round((offset + SLOT_WIDTH / 2 - (OUT_STRAP[0] + OUT_STRAP[1]) / 2) / SLOT_WIDTH)
+        strap = middle - SLOT_WIDTH / 2 + OUT_STRAP[0] + SLOT_WIDTH * column
+        band = (part["out_y"] - 0.65, part["out_y"] + 1.55)
+        drawing.rect(METAL[3], min(part["drains"][0], strap), band[0], max(part["drains"][1], strap + 3.0), band[1])
+        drawing.via_array(3, strap, band[0], strap + 3.0, band[1])
 
-    # Place the resistor between two dummies, bottom ends on the tap strip
-    resistors = [Placed(drawing, devices["resistor"], x + left, y + 2.1) for left in (19.4, 22.4, 25.4)]
+    # Place the resistor between two dummies; the dummies and the resistor's top end go to PGND
+    resistors = [Placed(drawing, devices["resistor"], middle + left, y + 2.1) for left in RESISTOR_LEFTS]
+    top_band = y + 2 * SLOT_HEIGHT
     for index, resistor in enumerate(resistors):
         bottom, top = resistor.device.terminals[0], resistor.device.terminals[-1]
-        drawing.rect(METAL[1], resistor.x + bottom[0], y + 1.1, resistor.x + bottom[2], resistor.y + bottom[3])
         if index != 1:
-            drawing.rect(METAL[1], resistor.x + top[0], resistor.y + top[1], resistor.x + top[2], y + 2 * SLOT_HEIGHT + 0.3)
+            drawing.rect(METAL[1], resistor.x + bottom[0], y + 1.1, resistor.x + bottom[2], resistor.y + bottom[3])
+        drawing.rect(METAL[1], resistor.x + top[0], resistor.y + top[1], resistor.x + top[2], top_band + 0.3)
 
-    # Run ZS from the lv sources to the resistor top and the ZS track
-    terminal = resistors[1].y + resistors[1].device.terminals[-1][1] + 0.13
-    drawing.rect(METAL[2], source.right, source.top - 0.8, x + 24.2, source.top - 0.2)
-    drawing.rect(METAL[2], x + 22.6, source.top - 0.8, x + 24.2, terminal + 0.2)
-    for offset in (22.85, 23.4, 23.95):
-        drawing.rect(VIA[1], x + offset - 0.095, terminal - 0.095, x + offset + 0.095, terminal + 0.095)
-    drawing.rect(METAL[2], x + 22.6, row + tracks["ZS"] - 0.2, x + 23.0, source.top - 0.8)
-    drawing.via(2, x + 22.8, row + tracks["ZS"], top_pad=False)
-    reach[(0.5, "ZS")] = x + 22.8
+    # Carry the resistor's 1 mA into the Metal2 band with three Via1
+    middle_top = resistors[1]
+    drawing.rect(METAL[2], middle_top.x + 0.02, top_band - 0.65, middle_top.x + 1.98, top_band + 0.3)
+    for offset in (0.59, 1.0, 1.41):
+        drawing.rect(VIA[1], middle_top.x + offset - 0.095, top_band - 0.445, middle_top.x + offset + 0.095, top_band - 0.255)
 
-    # Place one mirror reference for each segment, right of the resistors
-    left = x + 30.0
-    for mirror in ("NBM", "NBP"):
-        right = draw_reference(drawing, devices, left, y, mirror)
-        for name in (mirror, "VCAS"):
-            reach[(-0.5, name)] = max(reach.get((-0.5, name), 0), right)
-        left = right + 2.0
+    # Run ZS from both zero halves to the resistor's bottom end, the upper one down a Metal4 line
+    terminal = y + 2.1 + (resistors[1].device.terminals[0][1] + resistors[1].device.terminals[0][3]) / 2
+    upper, lower = [part for kind, _, _, part in parts if kind == "Z"]
+    drawing.rect(METAL[2], lower["zs"][0], y + 1.7, middle + 3.7, y + 2.3)
+    drawing.rect(METAL[2], middle + 2.6, y + SLOT_HEIGHT + 1.7, upper["zs"][1], y + SLOT_HEIGHT + 2.3)
+    for offset in (-0.42, 0.0, 0.42):
+        drawing.rect(VIA[1], middle + offset - 0.095, terminal - 0.095, middle + offset + 0.095, terminal + 0.095)
+    for base, pad in ((y, (1.7, 2.9)), (y + SLOT_HEIGHT, (1.4, 2.6))):
+        drawing.rect(METAL[3], middle + 1.55, base + pad[0], middle + 3.75, base + pad[1])
+        drawing.via_array(2, middle + 2.6, base + 1.7, middle + 3.7, base + 2.3)
+        drawing.via_array(3, middle + ZS_LINE[0], base + pad[0], middle + ZS_LINE[1], base + pad[1])
+    drawing.rect(METAL[4], middle + ZS_LINE[0], y + 1.7, middle + ZS_LINE[1], y + SLOT_HEIGHT + 2.6)
 
-
-def draw_reference(drawing, devices, x, y, mirror):
-    """Reference stack on the tap strip with its drain on the mirror track; returns its right edge
-    and the heights of its mirror and VCAS vias."""
-    source = Placed(drawing, devices["reference_source"], x, y + 2.0)
-    switch = Placed(drawing, devices["reference_switch"], x, source.top + 2.2)
-    cascode = Placed(drawing, devices["reference_cascode"], x, switch.top + 1.3)
-    mirror_x = max(source.right, switch.right, cascode.right) + 0.6
-
-    # Tie the source strips down to the tap strip
-    for centre in source.centres("S"):
-        drawing.rect(METAL[1], centre - 0.08, y + 1.1, centre + 0.08, source.bottom + 0.1)
-
-    # Strap the gates, mirror on the source, VCAS on the switch and cascode
-    mirror_gate = source.gate("top", extend_right=mirror_x + 0.38 - source.right)
-    switch_gate = switch.gate("bottom", extend_left=0.5)
-    cascode_gate = cascode.gate("bottom", extend_left=0.5)
-    drawing.rect(METAL[1], x - 0.5, switch_gate - 0.13, x - 0.34, cascode_gate + 0.13)
-
-    # Join RMS and RMX with a Metal2 riser from the lower strap's left end
-    for low, low_kind, low_y, high, high_kind, high_y in (
-            (source, "D", source.top - 0.4, switch, "S", switch.bottom + 0.3),
-            (switch, "D", switch.top - 0.3, cascode, "S", cascode.bottom + 0.3)):
-        riser = low.strap(low_kind, low_y)[0]
-        upper = high.strap(high_kind, high_y)
-        drawing.rect(METAL[2], riser, low_y - 0.18, riser + 0.36, high_y + 0.18)
-        drawing.rect(METAL[2], min(riser, upper[0]), high_y - 0.18, max(riser + 0.36, upper[1]), high_y + 0.18)
-
-    # Raise VCAS to its line
-    drawing.via(1, x - 0.42, cascode_gate)
-    drawing.rect(METAL[2], x - 0.61, cascode_gate, x - 0.23, y + VCAS_Y + 0.2)
-    drawing.via(2, x - 0.42, y + VCAS_Y, top_pad=False)
-
-    # Tie the drains to the mirror gate and track
-    top = cascode.top - 0.4
-    drains = cascode.strap("D", top)
-    drawing.rect(METAL[2], drains[0], top - 0.18, mirror_x + 0.38, top + 0.18)
-    drawing.via(1, mirror_x + 0.19, mirror_gate)
-    drawing.rect(METAL[2], mirror_x, mirror_gate, mirror_x + 0.38, top + 0.18)
-    drawing.via(2, mirror_x + 0.19, y + TRACK_Y[-0.5][mirror], top_pad=False)
-    return mirror_x + 0.38
+    # Sense ZS at the resistor's end
+    track = y + TRACK_Y[-0.5]["ZS"]
+    drawing.rect(METAL[2], middle - 0.18, y + 1.7, middle + 0.18, track + 0.2)
+    drawing.via(2, middle, track, top_pad=False)
+    reach[(-0.5, "ZS")] = middle
+    return feeds
 
 
 if __name__ == "__main__":
