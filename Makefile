@@ -8,7 +8,7 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CROSSINGS := signoff/crossings/led_driver_crossings.toml
 export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl stimulus layout pex layout_png sizing test eye crossings signoff clean
+.PHONY: all venv rtl stimulus layout pex layout_png sizing test eye crossings code_sweep signoff clean
 
 all: rtl stimulus layout pex
 
@@ -88,6 +88,26 @@ crossings: all
 	$(PYTHON) -m measure.crossings $(CROSSINGS) build/crossings/blocks/spec build/crossings/link50/spec \
 	    --command "$(CROSSING_BLOCKS)" --command "$(CROSSING_LINK)" \
 	    --output doc/crossings.md
+
+# Pre-emphasis and delay codes at the slow and fast corners
+# The sweep's own misses are its result, so its exit status is not taken, and the page fails
+# instead when a run gave no eye or no bit count. SWEEP_VIEW=--schematic runs the schematic array.
+SWEEP := signoff sim $(CONFIG) link300 $(SWEEP_VIEW)
+SWEEP_PAGE = $(PYTHON) -m measure.code_sweep
+
+code_sweep: all
+	-$(SWEEP) --corner slow,fast --at dly_code=0,1,2,3,4,5,6,7 -j 3 --out build/sweep/dly
+	slow=$$($(SWEEP_PAGE) best build/sweep/dly/spec/values.csv --corner slow) && \
+	fast=$$($(SWEEP_PAGE) best build/sweep/dly/spec/values.csv --corner fast) && \
+	{ $(SWEEP) --corner fast --at dly_code=$$fast --at pe_code=10,11,12,14,15 -j 3 --out build/sweep/pe_fast; \
+	  $(SWEEP) --corner slow --at dly_code=$$slow --at pe_code=11,12,14,15 -j 3 --out build/sweep/pe_slow; \
+	  $(SWEEP_PAGE) page --delay build/sweep/dly/spec/values.csv \
+	    --emphasis build/sweep/pe_fast/spec/values.csv --emphasis build/sweep/pe_slow/spec/values.csv \
+	    --command "$(SWEEP) --corner slow,fast --at dly_code=0,1,2,3,4,5,6,7 -j 3 --out build/sweep/dly" \
+	    --command "$(SWEEP) --corner fast --at dly_code=$$fast --at pe_code=10,11,12,14,15 -j 3 --out build/sweep/pe_fast" \
+	    --command "$(SWEEP) --corner slow --at dly_code=$$slow --at pe_code=11,12,14,15 -j 3 --out build/sweep/pe_slow" \
+	    --view "$(if $(SWEEP_VIEW),on the schematic netlists,with the extracted output array)" \
+	    --output doc/code_sweep.md; }
 
 # Whole sign-off
 signoff: all
