@@ -86,7 +86,7 @@ def table(runs, corners, column, fixed, title):
             match = [figures for key, figures in runs.items() if key[0] == corner and key[index] == code]
             row.append(f"| {cell(match[0])} " if match else "| ")
         lines.append("".join(row) + "|")
-    return [f"### {title}", ""] + lines + [""]
+    return [f"## {title}", ""] + lines + [""]
 
 
 def page(delay_runs, emphasis_runs, commands, view, target):
@@ -126,7 +126,7 @@ def page(delay_runs, emphasis_runs, commands, view, target):
                   if key[0] in fixed and f"DLY {key[1]}" == fixed[key[0]]}
         lines += table(chosen, emphasis_corners, "PE", fixed, "Pre-emphasis code at the best delay code")
         delay_runs = merged
-    lines += ["### Best pair", "", "| Corner | DLY | PE | Eye | Wanted |", "|---|---|---|---|---|"]
+    lines += ["## Best pair", "", "| Corner | DLY | PE | Eye | Wanted |", "|---|---|---|---|---|"]
     for corner in corners:
         delay, emphasis, eye = best(delay_runs, corner)
         verdict = "reached" if eye >= target else "not reached"
