@@ -9,10 +9,16 @@ rdn dn_source dn 200
 * judge one PRBS7 period after the lead-in
 .csparam half_supply={vdd / 2} judged_from={data_start_s + lead_bits * bit_s}
 .csparam judged_to={data_start_s + (lead_bits + 127) * bit_s} data_start={data_start_s}
+.csparam truncation={truncation_tolerance}
 .option method=gear
 .tran 100n {data_start_s + (lead_bits + 133) * bit_s}
 .control
 set num_threads=1
+
+* set the truncation tolerance
+* ngspice lowers it from 7 to 1 for the whole deck once an XSPICE device is present (the
+* co-simulated search), which more than doubles the time points, unless xtrtol is set.
+set xtrtol = $&truncation
 save v(light) v(ready) i(vvdd) i(vvddh) i(lbond)
 run
 let time_points = length(time)
@@ -29,8 +35,18 @@ if ready_us > data_start
   echo "error: READY rose after the data started, so the lead-in was held at the zero level"
   quit 1
 end
+let idd = 1
+let iddh = 1
 meas tran idd avg i(vvdd) from=$&judged_from to=$&judged_to
 meas tran iddh avg i(vvddh) from=$&judged_from to=$&judged_to
+if idd > 0
+  echo "error: no core current from VDD"
+  quit 1
+end
+if iddh > 0
+  echo "error: no core current from VDDH"
+  quit 1
+end
 let core_current_ma = -1000 * (idd + iddh)
 let ready_time_us = ready_us * 1e6
 echo "ready_us = $&ready_time_us"

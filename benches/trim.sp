@@ -20,11 +20,18 @@ save i(lbond) v(xdut.cmp) v(clk) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(
 run
 
 * check the comparator at every clock edge of the search
+* A failed meas keeps the value of the one before, so each result starts from a mark that no
+* reading can give and a mark left in place ends the run.
 let edge = 0
 let unknown = 0
 while edge < 58
   let instant = 250n + edge * 100n
+  let sample = -1
   meas tran sample find v(xdut.cmp) at=$&instant
+  if sample < -0.5
+    echo "error: no comparator sample at $&instant s"
+    quit 1
+  end
   if sample > low_limit
     if sample < high_limit
       let unknown = unknown + 1
@@ -34,19 +41,35 @@ while edge < 58
   let edge = edge + 1
 end
 
-* read the code found
+* read when READY rose
+let ready_at = -1
 meas tran ready_at when v(ready)=$&half_supply rise=1
+if ready_at < 0
+  echo "error: READY never rose"
+  quit 1
+end
+
+* read the code found
 let code = 0
-let bit = 0
 let weight = 1
 foreach node trim0 trim1 trim2 trim3 trim4
+  let level = -1
   meas tran level find v($node) at=5.9u
+  if level < -0.5
+    echo "error: no level of $node at 5.9 us"
+    quit 1
+  end
   if level > half_supply
     let code = code + weight
   end
   let weight = 2 * weight
 end
+let limit_level = -1
 meas tran limit_level find v(limit) at=5.9u
+if limit_level < -0.5
+  echo "error: no level of LIMIT at 5.9 us"
+  quit 1
+end
 let limit_flag = limit_level gt half_supply
 let ready_us = ready_at * 1e6
 echo "trim_code = $&code"

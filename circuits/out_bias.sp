@@ -13,7 +13,7 @@ XIS2P SPI SPB VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter
 XIS2N SPI SPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
 
 * hold IB and detect its current
-XPB IB IB VDD VDD sg13_lv_pmos w=2u l=1u m=5 $ 10 uA, gm/ID 10, l 1u
+XPB IB IB VDD VDD sg13_lv_pmos w=10u l=1u ng=5 $ 10 uA, gm/ID 10, l 1u
 XPBD BIASOK IB VDD VDD sg13_lv_pmos w=2u l=1u $ 2 uA copy of IB
 * The load has its gates at VDD, so its current grows as the square of VDD. Four long devices
 * in series keep it at 0.26 to 0.75 uA over the corners and 1.08 to 1.32 V, under half of the
@@ -39,21 +39,21 @@ XNV VBC VBC VSS VSS sg13_lv_nmos w=0.5u l=2u $ gm/ID 8 at 2 uA puts NT near 0.16
 * The IT diode and every copy run at the same drain voltage under a cascode, because these
 * lv devices lose about 20 percent per 0.4 V of drain voltage even at l=1u.
 XNTC IT VBC NT VSS sg13_lv_nmos w=12u l=0.5u $ gm/ID 20 cascode, 0.8 uA/um
-XNT NT IT VSS VSS sg13_lv_nmos w=3u l=1u m=2 $ gm/ID 15, 1.7 uA/um, l 1u
+XNT NT IT VSS VSS sg13_lv_nmos w=6u l=1u ng=2 $ gm/ID 15, 1.7 uA/um, l 1u
 XNTO IT ENBI VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulldown, off state only
 
 * source the mirror references
 * The references take 880 uA and 970 uA, so the copies are cascoded: each output then runs at the
 * drain voltage of its diode, and the kicks of the mirror lines stay off the PMOS gate line PD.
-XNR NR IT VSS VSS sg13_lv_nmos w=3u l=1u m=10 $ 50 uA copy of IT
-XNRC PD VBC NR VSS sg13_lv_nmos w=6u l=0.5u m=10 $ cascode at the IT density
-XPD PDX PD VDD VDD sg13_lv_pmos w=4u l=0.5u m=5 $ 50 uA, gm/ID 10, 2.5 uA/um
-XPDC PD VPC PDX VDD sg13_lv_pmos w=4u l=0.13u m=5 $ cascode, gm/ID 17
+XNR NR IT VSS VSS sg13_lv_nmos w=30u l=1u ng=10 $ 50 uA copy of IT
+XNRC PD VBC NR VSS sg13_lv_nmos w=60u l=0.5u ng=10 $ cascode at the IT density
+XPD PDX PD VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5 $ 50 uA, gm/ID 10, 2.5 uA/um
+XPDC PD VPC PDX VDD sg13_lv_pmos w=20u l=0.13u ng=5 $ cascode, gm/ID 17
 XPDO PD ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ pullup, off state only
-XPM PMX PD VDD VDD sg13_lv_pmos w=4u l=0.5u m=88 $ 880 uA, 88 fingers of the diode, trimmed for 600 uA units
-XPMC NBM VPC PMX VDD sg13_lv_pmos w=4u l=0.13u m=88 $ cascode at the diode density
-XPP PPX PD VDD VDD sg13_lv_pmos w=4u l=0.5u m=97 $ 970 uA, 97 fingers of the diode, trimmed for 500 uA units
-XPPC NBP VPP PPX VDD sg13_lv_pmos w=4u l=0.13u m=97 $ cascode at the diode density
+XPM PMX PD VDD VDD sg13_lv_pmos w=352u l=0.5u ng=88 $ 880 uA, 88 fingers of the diode's 4u, trimmed for 600 uA units
+XPMC NBM VPC PMX VDD sg13_lv_pmos w=352u l=0.13u ng=88 $ cascode at the diode density
+XPP PPX PD VDD VDD sg13_lv_pmos w=388u l=0.5u ng=97 $ 970 uA, 97 fingers of the diode's 4u, trimmed for 500 uA units
+XPPC NBP VPP PPX VDD sg13_lv_pmos w=388u l=0.13u ng=97 $ cascode at the diode density
 XNMO NBM ENBI VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulldown, off state only
 XNPO1 NBP ENBI VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulldown, off state only
 XNPO2 NBP SPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulldown, off state only
@@ -75,17 +75,28 @@ XNH NH IT VSS VSS sg13_lv_nmos w=3u l=1u $ 5 uA copy of IT
 XNHK HC VBC NH VSS sg13_lv_nmos w=6u l=0.5u $ cascode, drain sees VDDH - 1 V
 XNHC HD VDD HC VSS sg13_hv_nmos w=2u l=0.45u $ shields the lv copy from VDDH
 XPH HD HD VDDH VDDH sg13_hv_pmos w=2.5u l=1u $ 5 uA, gm/ID 6, Vsd headroom is large
-XPHG VGN HD VDDH VDDH sg13_hv_pmos w=5u l=1u $ 10 uA into the VCAS replica
-XPHS VSK HD VDDH VDDH sg13_hv_pmos w=5u l=1u $ 10 uA into the follower sink diode
-XPHZ VCZ HD VDDH VDDH sg13_hv_pmos w=5u l=1u $ 10 uA into VCZ
+XPHG GP HD VDDH VDDH sg13_hv_pmos w=5u l=1u $ 10 uA into the VCAS replica
+XPHS KP HD VDDH VDDH sg13_hv_pmos w=5u l=1u $ 10 uA into the follower sink diode
+XPHZ ZP HD VDDH VDDH sg13_hv_pmos w=5u l=1u $ 10 uA into VCZ
+XPHF VFS HD VDDH VDDH sg13_hv_pmos w=2.5u l=1u $ 5 uA into the follower shield gate
+
+* split VDDH across two devices with EN low
+* With EN low VGN, VSK and VCZ are pulled to 0 V, so each copy feeds its node through an hv
+* cascode with its gate at VDD. The cascode holds the copy drain near VDD plus a threshold while
+* disabled and while VGN charges at enable. VGN sits above VDD plus a threshold in use, where its
+* cascode runs in triode and still passes the whole 10 uA.
+XPGC VGN VDD GP VDDH sg13_hv_pmos w=5u l=0.45u $ cascode at VDD, triode in use
+XPKC VSK VDD KP VDDH sg13_hv_pmos w=5u l=0.45u $ cascode at VDD, gm/ID 8, 2 uA/um
+XPZC VCZ VDD ZP VDDH sg13_hv_pmos w=5u l=0.45u $ cascode at VDD, gm/ID 8, 2 uA/um
 
 * set VCAS 0.3 V above the unit cascode's Vgs
 * Both resistors are set about 45 mV high because the one-finger replicas run at a lower Vgs
 * than the wide cascodes they copy. XGN copies the follower, so VGN sits one follower Vgs above
-* the replica level VR.
+* the replica level VR. XCR drops 26 mV more than that, because the follower runs with only
+* about 0.8 V on its drain under its shield and needs more gate drive.
 XGN VGN VGN VR PGND sg13_hv_nmos w=2u l=0.45u $ follower replica, 5 uA/um
 XCD VR VR CX PGND sg13_hv_nmos w=2u l=0.45u $ unit cascode density, 5 uA/um
-XCR CX PGND PGND rppd w=0.5u l=76u b=0 $ about 40 kohm, 0.4 V at 10 uA
+XCR CX PGND PGND rppd w=0.5u l=81u b=0 $ about 43 kohm, 0.43 V at 10 uA
 XDGN VGN PGND cap_cmim w=26u l=26u $ 1 pF, holds the follower gate through a kick
 XGNO VGN ENBI VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulldown, hv because VGN comes from VDDH
 XCO VR ENBI VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulldown, hv because VR comes from VDDH
@@ -94,7 +105,21 @@ XCO VR ENBI VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulldown, hv because VR comes fr
 * The unit cascodes draw about 0.9 pC from VCAS at a rising edge and return it at the falling
 * one. The follower sources that charge at once, the sink takes it back within a bit, and the
 * decoupling holds VCAS within about 40 mV meanwhile. The sink drops to a quarter at low speed.
-XBF VDDH VGN VCAS PGND sg13_hv_nmos w=2u l=0.45u m=40 $ 40 replicas, 400 uA, 1/gm about 250 ohm
+XBF FD VGN VCAS PGND sg13_hv_nmos w=2u l=0.45u m=40 $ 40 replicas, 400 uA, 1/gm about 250 ohm
+
+* shield the follower drain
+* With EN low the follower's gate and source are at 0 V, so its drain gets a cascode from VDDH.
+* The cascode gate VFS sits two PMOS diodes above VDD, about 2.8 V in use or at VDDH where that
+* is lower, and settles near 1.9 V on leakage with EN low. The diodes sit in wells at their
+* sources, so that no body effect lifts VFS. The cascode sits in an isolated p-well at its
+* source, so that its gate never sees more than a Vgs to the bulk.
+XBFC VDDH VFS FD FD sg13_hv_nmos w=2u l=0.45u m=40 $ as the follower, gm/ID 10, own p-well
+XFD1 FS1 FS1 VFS VFS sg13_hv_pmos w=10u l=1u $ clamp diode, gm/ID 10 at 5 uA, own well
+XFD2 VDD VDD FS1 FS1 sg13_hv_pmos w=10u l=1u $ clamp diode, gm/ID 10 at 5 uA, own well
+XDFS VFS PGND cap_cmim w=36u l=36u $ 2 pF, holds the shield gate through a kick
+XDFD FD PGND cap_cmim w=36u l=36u $ 2 pF, carries the follower's charge at an edge
+
+* sink the follower current
 XSD VSK VSK PGND PGND sg13_hv_nmos w=2u l=1u $ 10 uA sink diode, gm/ID 7
 XSK VCAS VSK PGND PGND sg13_hv_nmos w=2u l=1u m=10 $ 100 uA, always on
 XSKH VCAS VSH PGND PGND sg13_hv_nmos w=2u l=1u m=30 $ 300 uA more at full speed
@@ -110,7 +135,7 @@ XDC3 VCAS PGND cap_cmim w=70u l=70u $ 7.4 pF
 * The chain current leaves ZS again through XZK, so the zero cell's resistor sees only the mismatch.
 XZD VCZ VCZ ZX VSS sg13_hv_nmos w=1.6u l=0.45u $ zero cascode density, 6.25 uA/um
 XZR ZX ZS VSS rppd w=0.5u l=38.8u b=0 $ 20 kohm, 0.2 V at 10 uA
-XZK ZS IT VSS VSS sg13_lv_nmos w=3u l=1u m=2 $ 10 uA, drain at ZS near 0.2 V
+XZK ZS IT VSS VSS sg13_lv_nmos w=6u l=1u ng=2 $ 10 uA, drain at ZS near 0.2 V
 XZO VCZ ENBI VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulldown, hv because VCZ comes from VDDH
 XDZ VCZ ZS cap_cmim w=58u l=58u $ 5 pF, VCZ follows ZS through an output edge
 

@@ -50,14 +50,18 @@ def node_voltage(vectors, node, points):
     raise StressError(f"the record has no voltage of node {node}")
 
 
-def stresses(devices, vectors):
-    """The largest magnitude of each terminal pair of each device over the record."""
+def stresses(devices, vectors, start=None):
+    """The largest magnitude of each terminal pair of each device, from start to the end of the record."""
     if "time" not in vectors:
         raise StressError("the record has no time vector")
-    points = len(vectors["time"])
+    time = vectors["time"]
+    points = len(time)
+    window = np.ones(points, dtype=bool) if start is None else time >= start
+    if not window.any():
+        raise StressError(f"the record ends at {time[-1]:.4g} s, before {start:.4g} s")
     table = {}
     for name, nodes in devices:
-        voltages = {terminal: node_voltage(vectors, node, points) for terminal, node in nodes.items()}
+        voltages = {terminal: node_voltage(vectors, node, points)[window] for terminal, node in nodes.items()}
         table[name] = {pair: float(np.max(np.abs(voltages[a] - voltages[b]))) for pair, (a, b) in PAIRS.items()}
     return table
 
@@ -76,6 +80,8 @@ def main():
     parser = argparse.ArgumentParser(description="Largest terminal voltages of every hv device in a run")
     parser.add_argument("raw")
     parser.add_argument("devices", help="the flattened listing written by `listing e`")
+    parser.add_argument("--in-use-from-us", type=float,
+                        help="also give the largest voltages from this time on, as in_use_hv_*_max_v")
     arguments = parser.parse_args()
 
     print(f"reading {arguments.devices} and {arguments.raw}", flush=True)
@@ -83,6 +89,9 @@ def main():
         devices = read_devices(arguments.devices)
         vectors = rawfile.read(arguments.raw)
         table = stresses(devices, vectors)
+        in_use = None
+        if arguments.in_use_from_us is not None:
+            in_use = stresses(devices, vectors, arguments.in_use_from_us * 1e-6)
     except (rawfile.RawFileError, StressError) as error:
         print(f"stress measurement failed: {error}", file=sys.stderr)
         return 1
@@ -96,6 +105,11 @@ def main():
         device, value = worst(table, pair)
         print(f"largest {pair.upper()} is {value:.3f} V on {device}")
         print(f"hv_{pair}_max_v = {value:.4f}")
+    if in_use is not None:
+        for pair in PAIRS:
+            device, value = worst(in_use, pair)
+            print(f"largest {pair.upper()} from {arguments.in_use_from_us:g} us is {value:.3f} V on {device}")
+            print(f"in_use_hv_{pair}_max_v = {value:.4f}")
     return 0
 
 

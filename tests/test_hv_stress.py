@@ -44,6 +44,40 @@ def test_known_stresses(tmp_path):
     assert table["xdut.xheadroom.xhs"]["vgs"] == pytest.approx(1.2)
 
 
+def test_window_leaves_out_earlier_points(tmp_path):
+    print("largest terminal voltages from a start time, with a larger stress before it")
+    rows = [[0, 2.0, 0.0, 0.1, 0.0, 0.4, 3.6, 3.6, 0.0],
+            [1e-9, 2.4, 1.2, 0.2, 0.0, 2.5, 3.6, 3.0, 1.2],
+            [2e-9, 1.0, 2.5, 0.3, 0.0, 2.9, 3.6, 0.5, 1.2]]
+    raw, listing = record(tmp_path, rows)
+    table = hv_stress.stresses(hv_stress.read_devices(listing), rawfile.read(raw), start=0.5e-9)
+    assert table["xdut.xoutbias.xphc"]["vds"] == pytest.approx(2.4)
+    assert table["xdut.xarray.xm30.xmc"]["vgd"] == pytest.approx(1.5)
+    assert table["xdut.xheadroom.xhs"]["vds"] == pytest.approx(3.0)
+    whole = hv_stress.stresses(hv_stress.read_devices(listing), rawfile.read(raw))
+    assert whole["xdut.xoutbias.xphc"]["vds"] == pytest.approx(3.6)
+    assert whole["xdut.xarray.xm30.xmc"]["vgd"] == pytest.approx(2.0)
+
+
+def test_window_after_the_record_fails(tmp_path):
+    print("a start time after the end of the record must fail")
+    raw, listing = record(tmp_path, [[0] * 9, [1e-9] + [1] * 8])
+    with pytest.raises(hv_stress.StressError):
+        hv_stress.stresses(hv_stress.read_devices(listing), rawfile.read(raw), start=5e-9)
+
+
+def test_main_prints_in_use_figures(tmp_path, capsys, monkeypatch):
+    print("the in-use figures follow the whole-record figures")
+    rows = [[0, 2.0, 0.0, 0.1, 0.0, 0.4, 3.6, 3.6, 0.0],
+            [1e-6, 2.4, 1.2, 0.2, 0.0, 2.5, 3.6, 3.0, 1.2]]
+    raw, listing = record(tmp_path, rows)
+    monkeypatch.setattr("sys.argv", ["hv_stress", str(raw), str(listing), "--in-use-from-us", "0.5"])
+    assert hv_stress.main() == 0
+    output = capsys.readouterr().out
+    assert "hv_vds_max_v = 3.6000" in output
+    assert "in_use_hv_vds_max_v = 3.0000" in output
+
+
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_worst_in_either_order(order):
     print(f"worst device with the devices in order {order}")
