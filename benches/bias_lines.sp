@@ -67,9 +67,23 @@ echo "time_points = $&time_points"
 
 * take the current into OUT behind the pad
 let i_array = i(vout_pin)
-let from_zero = edge_a - 30n
-let to_zero = edge_a - 2n
-meas tran i_zero avg i_array from=$&from_zero to=$&to_zero
+
+* read the zero level before edge A
+* The steps there can be longer than the 28 ns that are read, which leaves an average over one
+* point or none, so the zero level is a mean of five samples interpolated at fixed instants.
+let i_zero = 0
+let j = 0
+while j < 5
+  let zero_at = edge_a - 30n + j * 7n
+  let zero_sample = -1
+  meas tran zero_sample find i_array at=$&zero_at
+  if zero_sample < 0
+    echo "error: the zero level was not read"
+    quit 1
+  end
+  let i_zero = i_zero + zero_sample / 5
+  let j = j + 1
+end
 
 * read each edge one bit later and at the end of its run of ones
 * The main current one bit after an edge is a mean of five samples over 1 ns, which averages out
