@@ -57,8 +57,10 @@ let i_zero_ma_0v6 = 1e3 * op2.v(zs) / 200
 let i_main_ma_0v6 = 1e3 * i_one_0v6 - i_zero_ma_0v6
 echo "i_one_1v0 = $&i_one_1v0" > one_level.txt
 echo "i_one_0v6 = $&i_one_0v6" >> one_level.txt
+let i_main_unit_ma = i_main_ma_1v0 / 12
+let i_pe_unit_ma = i_pe_ma_1v0 / 13
 * The trim sets the zero level, so a part's main current after trim follows this ratio.
 let main_to_zero = i_main_ma_1v0 / i_zero_ma_1v0
-print zg_v_1v0 zg_v_0v6 i_zero_ma_1v0 i_zero_ma_0v6 i_main_ma_1v0 i_main_ma_0v6 i_pe_ma_1v0 main_to_zero
+print zg_v_1v0 zg_v_0v6 i_zero_ma_1v0 i_zero_ma_0v6 i_main_ma_1v0 i_main_ma_0v6 i_pe_ma_1v0 i_main_unit_ma i_pe_unit_ma main_to_zero
 .endc
 .end

@@ -35,12 +35,19 @@ save i(lbond) v(xdut.zs) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v
 run
 
 * count READY falls, sampled between clock edges
+* A failed meas keeps the value of the one before, so each reading starts from a mark that no
+* reading can give and a mark left in place ends the run.
 let falls = 0
 let previous = 1
 let cycle = 0
 while cycle < 54
   let instant = 4.6u + cycle * 100n
+  let ready_level = -1
   meas tran ready_level find v(ready) at=$&instant
+  if ready_level < -0.5
+    echo "error: no READY sample at $&instant s"
+    quit 1
+  end
   let level = ready_level gt half_supply
   if previous > level
     let falls = falls + 1
@@ -54,8 +61,18 @@ let code_before = 0
 let code_after = 0
 let weight = 1
 foreach node trim0 trim1 trim2 trim3 trim4
+  let before_level = -1
+  let after_level = -1
   meas tran before_level find v($node) at=5.4u
   meas tran after_level find v($node) at=9.9u
+  if before_level < -0.5
+    echo "error: no level of $node before the dip"
+    quit 1
+  end
+  if after_level < -0.5
+    echo "error: no level of $node after recovery"
+    quit 1
+  end
   if before_level > half_supply
     let code_before = code_before + weight
   end

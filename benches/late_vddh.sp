@@ -37,10 +37,17 @@ meas tran zero_current avg i(lbond) from=10.8u to=11u
 meas tran ready_at when v(ready)=$&half_supply rise=1 from=5.2u
 
 * read the code found
+* A failed meas keeps the value of the one before, so each reading starts from a mark that no
+* reading can give and a mark left in place ends the run.
 let code = 0
 let weight = 1
 foreach node trim0 trim1 trim2 trim3 trim4
+  let level = -1
   meas tran level find v($node) at=10.9u
+  if level < -0.5
+    echo "error: no level of $node at 10.9 us"
+    quit 1
+  end
   if level > half_supply
     let code = code + weight
   end

@@ -36,12 +36,24 @@ alter @ven[pwl] = [ 0 0 200n 0 201n $&supply 6u $&supply 6.001u 0 7u 0 7.001u $&
 run
 
 * read both codes
+* A failed meas keeps the value of the one before, so each reading starts from a mark that no
+* reading can give and a mark left in place ends the run.
 let normal_code = 0
 let ramp_code = 0
 let weight = 1
 foreach node trim0 trim1 trim2 trim3 trim4
+  let normal_level = -1
+  let ramp_level = -1
   meas tran normal_level find v($node) at=5.9u
   meas tran ramp_level find v($node) at=37.9u
+  if normal_level < -0.5
+    echo "error: no level of $node at 5.9 us"
+    quit 1
+  end
+  if ramp_level < -0.5
+    echo "error: no level of $node at 37.9 us"
+    quit 1
+  end
   if normal_level > half_supply
     let normal_code = normal_code + weight
   end
@@ -53,7 +65,12 @@ end
 let code_difference = abs(ramp_code - normal_code)
 
 * find when the second search completed
+let ramp_ready_at = -1
 meas tran ramp_ready_at when v(ready)=$&half_supply rise=1 from=7u
+if ramp_ready_at < 0
+  echo "error: READY never rose after the second enable"
+  quit 1
+end
 meas tran out_at_ready find v(out) at=$&ramp_ready_at
 meas tran zero_current avg i(lbond) from=37.7u to=37.9u
 let ready_after_3v0_us = (ramp_ready_at - 31u) * 1e6

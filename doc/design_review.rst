@@ -105,7 +105,10 @@ test exists and runs in CI yet.
      - Sizing for 18.2 mA, OUT below 2.4 V in use, hv devices below 3.0 V.
      - The compliance bench at full codes. An EN-low run at 3.6 V and 85 C.
      - Both run in CI: the compliance bench at full codes at the slow corner, and the EN-low
-       bench at the typical and fast corners. The full-code bench runs at every crossing too.
+       bench at the typical and fast corners. The full-code bench runs at every crossing too. An
+       EN-high bench at VDDH 3.6 V checks every hv device through enable, trim and full-code data
+       at every corner in CI. At the rising edge of EN it finds 3.22 V for about 0.1 ns on the
+       headroom string's cascode, which is listed as not met.
    * - DR11
      - A global maximum step of 10 ps over the link run would take about 45 minutes.
      - minor
@@ -172,8 +175,9 @@ column says whether it runs in CI.
      - Judging one PRBS7 period after a lead-in saves only 42% of the link run, and the ring of
        the pad, bond wire and LED junction after every output edge kept the step near 8 ps.
      - minor
-     - One period judged after a lead-in of 18 bits (16 at 50 Mb/s), data from 4.4 us, and output
-       current edges slowed by the predriver's last stage.
+     - One period judged after a lead-in of 18 bits (16 at 50 Mb/s), data from 4.6 us, output
+       current edges slowed by the predriver's last stage, and link50 at ngspice's default
+       truncation tolerance, which the co-simulated search otherwise lowers for the whole deck.
      - Each link run prints its time points, and CI prints each run's time and points.
      - Runs in CI.
    * - DR17
