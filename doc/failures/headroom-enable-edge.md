@@ -22,3 +22,11 @@ Three fixes in the headroom block did not work and were taken out again.
 
 A fix needs the string bottom held at an intermediate level with EN low without drawing current
 from VDDH, or a switch gate that ramps without delaying VDDH_OK.
+
+The cascode conducts only once the switch drain has fallen below VDD less the hv threshold, and
+the string bottom cannot move before that, so the cascode sees about VDDH less VDD plus the hv
+threshold at the edge, however slowly the switch turns on. At VDDH 3.6 V that is near 3.0 V before
+any dynamic overshoot. A lower peak needs a cascode gate above VDD while the string discharges, or
+a second stacked device with a gate level between VDD and VDDH, and each needs a level that draws
+no current from VDDH with EN low. Until then the rows enable_edge_vds to enable_edge_vgb are
+listed as not met.
