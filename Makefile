@@ -75,12 +75,13 @@ eye: all
 	    --label "link300, tt, schematic, codes 12/13/3"
 
 # Block benches at the crossings of the specification's ranges
-# The block benches run first and link50 last, three simulations at a time. A bench that misses a
+# The block benches run first and link50 last, CROSSING_JOBS simulations at a time. A bench that misses a
 # row leaves signoff sim failing, so its status is kept and the page still lists the miss.
 CROSSING_BENCHES := rx_cml pulse_gen predriver comparator trim_dac trim compliance compliance_full \
     stability startup headroom enable_low
-CROSSING_BLOCKS := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 3 --out build/crossings/blocks
-CROSSING_LINK := signoff sim $(CROSSINGS) link50 -j 3 --out build/crossings/link50
+CROSSING_JOBS ?= 3
+CROSSING_BLOCKS := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --out build/crossings/blocks
+CROSSING_LINK := signoff sim $(CROSSINGS) link50 -j $(CROSSING_JOBS) --out build/crossings/link50
 
 crossings: all
 	$(CROSSING_BLOCKS); echo "block benches ended with status $$?"

@@ -47,3 +47,10 @@ xdut vdd vss vddh pgnd out_pin dp dn en clk speed main0 main1 main2 main3 pe0 pe
 + dly0 dly1 dly2 iref ready limit trim0 trim1 trim2 trim3 trim4 led_driver
 xload_ready ready_load ready vdd vss sg13g2_buf_1
 xload_limit limit_load limit vdd vss sg13g2_buf_1
+
+* guess the nodes that float on leakage with EN low
+* The hv copies' drains and the follower's shield sit between VDD and VDDH on leakage alone while
+* disabled. At ss and -20 C with SPEED low the operating point failed from the default guess, so
+* these guesses start it near the disabled levels. They do not hold the nodes.
+.nodeset v(xdut.xoutbias.vfs)=1.8 v(xdut.xoutbias.fd)=1.5 v(xdut.xoutbias.fs1)=1.4
+.nodeset v(xdut.xoutbias.gp)=1.9 v(xdut.xoutbias.kp)=1.9 v(xdut.xoutbias.zp)=1.9

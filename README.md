@@ -13,19 +13,21 @@ zero level against a 10 uA reference and then powers its comparator down.
                                                                               ^ VCAS,VCZ,NBM,NBP   ZS | ^ ZG
  bias_gen -> 10 uA sinks          out_bias <-- IT (trim current copy) --------+                       |  |
  trim_sar -TRIM[4:0],HALF-> trim_dac --VT--> zero_amp --ZG---------------------------------------------+--+
-     ^ CMP, VDDH_OK                              ^ ZS
+     ^ CMP, VDDH_OK, OUT_OK                      ^ ZS
      +-------- comparator <-- ZS against IREF x 20 kohm (rsil, 100 units of the zero cell's 200 ohm)
+     +-------- headroom <-- VDDH against 2.10 x VDD, OUT against 0.70 x VDD (rhigh ratios)
 ```
 
 ## Quick start
 
 ```
-make eye     # builds everything and runs the 300 Mb/s link at the typical corner, writing doc/eye_300.png
-make test    # unit tests of the measurement code and the LED bench model
+make eye     # installs the Python packages, builds everything and runs the 300 Mb/s link at the typical corner, writing doc/eye_300.png
+make test    # unit tests of the measurement code, the layout scripts and the LED bench model
 make layout  # draws the output array into build/gds/output_array.gds
 ```
 
-`make signoff` runs the whole sign-off, and `bash .ci/run` is what CI runs.
+`make signoff` runs the whole sign-off, and `bash .ci/run` is what CI runs. The project needs
+`signoff`, the project's sign-off command, and only its last line SIGNOFF PASS is signed off.
 
 ## Results
 
@@ -99,11 +101,12 @@ prints.
 | pulse_gen | three current-starved stages tuned by DLY[2:0], window WIN = D and not(delayed D), matched path DM |
 | predriver | MG[i] = DM and MAIN[i] and READY, PG[i] = WIN and PE[i] and READY, buffers scaled to each group |
 | output_array | 15 main and 15 pre-emphasis cascoded units, the zero cell with its 200 ohm rsil resistor, the two mirror references |
-| out_bias | VCAS, VCZ, VDDH_OK and the mirrors of the trim current copy into the unit references |
+| out_bias | VCAS through a follower, VCZ, and the cascoded mirrors of the trim current copy into the unit references |
+| headroom | VDDH_OK and OUT_OK, resistor-ratio conditions with hysteresis that show the zero cell can regulate |
 | trim_dac | 5-bit current DAC with a half-step cell into a 20 kohm rsil resistor, and the copy IT |
 | zero_amp | two-stage Miller op-amp with PMOS input that forces ZS to VT |
 | comparator | continuous-time comparator with PMOS input and its 20 kohm reference resistor |
-| trim_sar | the search, co-simulated in ngspice through d_cosim with Icarus, driving the analog inputs through kit buffers |
+| trim_sar | the search with its hold after completion, co-simulated in ngspice through d_cosim with Icarus, driving the analog inputs through kit buffers |
 
 ## Pins
 
@@ -115,12 +118,12 @@ prints.
 | OUT | analog | LED cathode, 0.6 to 2.4 V in use |
 | DP, DN | input | complementary full-swing 1.2 V CMOS data |
 | EN | input | high enables, each rising edge restarts bias and trim, low until VDD is valid |
-| CLK | input | 10 MHz trim clock |
+| CLK | input | 10 MHz trim clock, which must run whenever EN is high |
 | SPEED | input | 1 for 300 Mb/s, 0 for the 50 Mb/s low-power speed |
 | MAIN[3:0] | input | main code, 0.6 mA a step, nominal 12 |
 | PE[3:0] | input | pre-emphasis code, 0.5 mA a step, nominal 13 |
 | DLY[2:0] | input | window delay code, 0 is the shortest window |
-| IREF | input | 10 uA reference current, needed from EN until READY |
+| IREF | input | 10 uA reference current, needed from EN until READY; the trim code is then held through any supply event |
 | READY | output | trim done, data path released |
 | LIMIT | output | the search ended at code 0 or 31 |
 | TRIM[4:0] | output | trim code found |

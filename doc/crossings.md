@@ -1,8 +1,9 @@
 # Crossings of the specification's ranges
 
 This page is written by `measure/crossings.py` from the sign-off tables of the crossing run, so
-edit the configuration or the benches, not the page. Every figure comes from the schematic
-netlists with the kit's models, simulated by `signoff sim` as CI simulates them. The crossing
+edit the configuration or the benches, not the page. Every figure comes from the kit's models,
+with the extracted netlist of the drawn output array in every bench that holds it and the
+schematic netlists of the other blocks, simulated by `signoff sim` as CI simulates them. The crossing
 corners pair each process with the other end of a passive, temperature or supply range than the
 locked corners do, and each block's shortest bench runs once at every crossing.
 
@@ -38,10 +39,21 @@ crossing where the row came closest to its limit or missed it.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Receiver current at 50 Mb/s against its typical budget | at most 0.15 mA | 0.17067 mA | ff_high_vdd_low_vddh | missed on the schematic (stretch) |
-| Fastest 20 to 80% rise of the group gates | at least 150 ps | 34.551 ps | ff_wcs_cold | missed on the schematic |
-| Fastest 80 to 20% fall of the group gates | at least 150 ps | 38.707 ps | ff_wcs_cold | missed on the schematic |
-| Largest drain-source voltage of any hv device with EN low | at most 3 V | 3.6023 V | ff_wcs_hot | missed on the schematic |
-| Largest gate-drain voltage of any hv device with EN low | at most 3 V | 3.2071 V | ff_wcs_hot | missed on the schematic |
+| Slowest 20 to 80% rise of the group gates | at most 300 ps |  ps |  | not measured |
+| Fastest 20 to 80% rise of the group gates | at least 150 ps |  ps |  | not measured |
+| Slowest 80 to 20% fall of the group gates | at most 300 ps |  ps |  | not measured |
+| Fastest 80 to 20% fall of the group gates | at least 150 ps |  ps |  | not measured |
+| Skew between the groups of one segment | at most 50 ps |  ps |  | not measured |
+| Predriver current at 300 Mb/s against its typical budget | at most 0.4 mA |  mA |  | not measured (stretch) |
+| Predriver current at 50 Mb/s against its typical budget | at most 0.07 mA |  mA |  | not measured (stretch) |
+| Zero-level current after trim at each end of both supplies | at least -4, at most 4 % |  % |  | not measured |
+| Zero-level current before trim at each end of both supplies (printed) | no limit % |  % |  | not measured (stretch) |
+| Trim code at each end of both supplies, strictly inside the range | at least 1, at most 30 |  |  | not measured |
+| LIMIT at each end of both supplies | at most 0 |  |  | not measured |
+| Enable to zero level within 2% at each end of both supplies | at most 5 us |  us |  | not measured |
+| Light-node eye at 50 Mb/s, pre-emphasis off | at least 90 % |  % |  | not measured |
+| Bits decided wrong at the best sampling phase, 50 Mb/s | at most 0 |  |  | not measured |
+| Core current at 50 Mb/s against the typical limit | at most 2.5 mA |  mA |  | not measured (stretch) |
 
 ## rx_cml
 
@@ -57,31 +69,31 @@ crossing where the row came closest to its limit or missed it.
 
 | Figure | Unit | slow_cold | fast_hot_low_supply | ss_bcs_hot | ss_bcs_cold | ff_wcs_cold | ff_wcs_hot | tt_high_vdd_low_vddh | ss_high_vdd_low_vddh | ff_high_vdd_low_vddh | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Window at DLY code 0, below half a bit | ns | 1.24785 | 0.70589 | 1.05356 | 1.11014 | 0.69304 | 0.69587 | 0.74077 | 0.93037 | 0.60619 | at most 1.67 | slow_cold | met on the schematic |
-| Window at DLY code 1 (printed) | ns | 1.6238 | 0.90703 | 1.32806 | 1.41323 | 0.95028 | 0.94981 | 0.98926 | 1.25316 | 0.80654 | no limit | slow_cold | measured on the schematic (stretch) |
-| Window at DLY code 2 (printed) | ns | 2.01612 | 1.12034 | 1.61322 | 1.72901 | 1.22947 | 1.22422 | 1.25723 | 1.59842 | 1.02284 | no limit | slow_cold | measured on the schematic (stretch) |
-| Window at DLY code 3 (printed) | ns | 2.41715 | 1.341 | 1.90335 | 2.05158 | 1.52603 | 1.5135 | 1.53896 | 1.9586 | 1.25015 | no limit | slow_cold | measured on the schematic (stretch) |
-| Window at DLY code 4 (printed) | ns | 2.83119 | 1.57048 | 2.20328 | 2.38522 | 1.83945 | 1.81819 | 1.8349 | 2.33464 | 1.48996 | no limit | slow_cold | measured on the schematic (stretch) |
-| Window at DLY code 5 (printed) | ns | 3.24561 | 1.80282 | 2.50332 | 2.71957 | 2.16206 | 2.1317 | 2.13793 | 2.71621 | 1.73641 | no limit | slow_cold | measured on the schematic (stretch) |
-| Window at DLY code 6 (printed) | ns | 3.66581 | 2.04055 | 2.80879 | 3.05968 | 2.49555 | 2.45574 | 2.44982 | 3.10655 | 1.99124 | no limit | slow_cold | measured on the schematic (stretch) |
-| Window at DLY code 7, above half a bit | ns | 4.08727 | 2.28153 | 3.11604 | 3.40107 | 2.83618 | 2.78734 | 2.76758 | 3.50117 | 2.25216 | at least 1.67 | ff_high_vdd_low_vddh | met on the schematic |
-| WIN against DM at the rising edge, DLY code 4 | ps | 1.1 | 0.46 | 0.9 | 1.08 | 0.27 | 0.28 | 0.34 | 0.44 | 0.27 | at most 80 | slow_cold | met on the schematic |
-| Highest WIN at 50 Mb/s, where the window is held low | V | 0.00131476 | 0.001375 | 0.00139671 | 0.00131475 | 0.00131803 | 0.00129078 | 0.0014322 | 0.00134319 | 0.00129076 | at most 0.1 | tt_high_vdd_low_vddh | met on the schematic |
-| DM swing at 50 Mb/s, lowest VDD less 10% | V | 1.13171 | 1.11053 | 1.11567 | 1.13171 | 1.35645 | 1.35238 | 1.36113 | 1.36836 | 1.35238 | at least 0.97 | fast_hot_low_supply | met on the schematic |
-| Pulse generator current at 300 Mb/s against its typical budget | mA | 0.0347653 | 0.0344592 | 0.0334558 | 0.0333438 | 0.0399604 | 0.0408233 | 0.0383013 | 0.0384809 | 0.0387753 | at most 0.5 | ff_wcs_hot | met on the schematic (stretch) |
-| Pulse generator current at 50 Mb/s, the bias sink alone (printed) | mA | 0.0103438 | 0.0104038 | 0.0103441 | 0.0103438 | 0.0104503 | 0.010497 | 0.0104377 | 0.0104234 | 0.010497 | no limit | slow_cold | measured on the schematic (stretch) |
+| Window at DLY code 0, below half a bit | ns | 1.24776 | 0.70616 | 1.05375 | 1.11015 | 0.69319 | 0.69576 | 0.74085 | 0.93032 | 0.60629 | at most 1.67 | slow_cold | met on the schematic |
+| Window at DLY code 1 (printed) | ns | 1.62366 | 0.9071 | 1.3281 | 1.4131 | 0.95025 | 0.94981 | 0.98938 | 1.25297 | 0.80668 | no limit | slow_cold | measured on the schematic (stretch) |
+| Window at DLY code 2 (printed) | ns | 2.01601 | 1.12017 | 1.61309 | 1.72871 | 1.2295 | 1.22421 | 1.25718 | 1.59854 | 1.02289 | no limit | slow_cold | measured on the schematic (stretch) |
+| Window at DLY code 3 (printed) | ns | 2.41713 | 1.3409 | 1.90318 | 2.05137 | 1.52605 | 1.51369 | 1.53885 | 1.9587 | 1.25043 | no limit | slow_cold | measured on the schematic (stretch) |
+| Window at DLY code 4 (printed) | ns | 2.83112 | 1.57061 | 2.20317 | 2.38514 | 1.83945 | 1.81822 | 1.83496 | 2.33455 | 1.4902 | no limit | slow_cold | measured on the schematic (stretch) |
+| Window at DLY code 5 (printed) | ns | 3.24556 | 1.80283 | 2.50324 | 2.71961 | 2.16236 | 2.13178 | 2.13786 | 2.71629 | 1.73644 | no limit | slow_cold | measured on the schematic (stretch) |
+| Window at DLY code 6 (printed) | ns | 3.66576 | 2.04051 | 2.8088 | 3.05962 | 2.49557 | 2.45592 | 2.45003 | 3.10654 | 1.99125 | no limit | slow_cold | measured on the schematic (stretch) |
+| Window at DLY code 7, above half a bit | ns | 4.08717 | 2.28152 | 3.11602 | 3.40113 | 2.83619 | 2.78724 | 2.76777 | 3.50129 | 2.2522 | at least 1.67 | ff_high_vdd_low_vddh | met on the schematic |
+| WIN against DM at the rising edge, DLY code 4 | ps | 1.08 | 0.47 | 0.89 | 1.08 | 0.27 | 0.3 | 0.34 | 0.44 | 0.27 | at most 80 | slow_cold | met on the schematic |
+| Highest WIN at 50 Mb/s, where the window is held low | V | 0.00129608 | 0.00138918 | 0.00139639 | 0.00129604 | 0.00131741 | 0.00134046 | 0.00141062 | 0.00134347 | 0.00134045 | at most 0.1 | tt_high_vdd_low_vddh | met on the schematic |
+| DM swing at 50 Mb/s, lowest VDD less 10% | V | 1.12856 | 1.11052 | 1.12007 | 1.12855 | 1.35645 | 1.35305 | 1.35748 | 1.36801 | 1.35305 | at least 0.97 | fast_hot_low_supply | met on the schematic |
+| Pulse generator current at 300 Mb/s against its typical budget | mA | 0.0347606 | 0.034458 | 0.0334528 | 0.0333413 | 0.0399528 | 0.0407952 | 0.0383087 | 0.0384732 | 0.0387758 | at most 0.5 | ff_wcs_hot | met on the schematic (stretch) |
+| Pulse generator current at 50 Mb/s, the bias sink alone (printed) | mA | 0.0103429 | 0.0104028 | 0.0103432 | 0.0103429 | 0.0104495 | 0.0104967 | 0.010438 | 0.010424 | 0.0104967 | no limit | slow_cold | measured on the schematic (stretch) |
 
 ## predriver
 
 | Figure | Unit | slow_cold | fast_hot_low_supply | ss_bcs_hot | ss_bcs_cold | ff_wcs_cold | ff_wcs_hot | tt_high_vdd_low_vddh | ss_high_vdd_low_vddh | ff_high_vdd_low_vddh | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Slowest 20 to 80% rise of the group gates | ps | 83.1737 | 61.9767 | 88.1163 | 83.1737 | 42.8012 | 47.5692 | 52.1944 | 56.045 | 47.5692 | at most 300 | ss_bcs_hot | met on the schematic |
-| Fastest 20 to 80% rise of the group gates | ps | 62.1476 | 49.1847 | 66.9822 | 62.1476 | 34.5515 | 38.401 | 41.48 | 43.7716 | 38.401 | at least 150 | ff_wcs_cold | missed on the schematic |
-| Slowest 80 to 20% fall of the group gates | ps | 98.4028 | 74.4965 | 103.41 | 98.4028 | 50.4338 | 57.4026 | 60.0024 | 66.2045 | 57.4026 | at most 300 | ss_bcs_hot | met on the schematic |
-| Fastest 80 to 20% fall of the group gates | ps | 70.8908 | 56.6067 | 75.5612 | 70.8908 | 38.7072 | 44.3371 | 45.5058 | 49.1205 | 44.3371 | at least 150 | ff_wcs_cold | missed on the schematic |
-| Skew between the groups of one segment | ps | 20.87 | 13.14 | 18.17 | 20.87 | 8.98 | 9.66 | 10.39 | 11.16 | 9.66 | at most 50 | slow_cold | met on the schematic |
-| Predriver current at 300 Mb/s against its typical budget | mA | 0.162247 | 0.175748 | 0.161512 | 0.162247 | 0.219569 | 0.221127 | 0.210274 | 0.203064 | 0.221127 | at most 0.4 | ff_wcs_hot | met on the schematic (stretch) |
-| Predriver current at 50 Mb/s against its typical budget | mA | 0.0134858 | 0.0151549 | 0.0134271 | 0.0134858 | 0.0183338 | 0.0190999 | 0.0175188 | 0.0168965 | 0.0190999 | at most 0.07 | ff_wcs_hot | met on the schematic (stretch) |
+| Slowest 20 to 80% rise of the group gates | ps |  |  |  |  |  |  |  |  |  | at most 300 |  | not measured |
+| Fastest 20 to 80% rise of the group gates | ps |  |  |  |  |  |  |  |  |  | at least 150 |  | not measured |
+| Slowest 80 to 20% fall of the group gates | ps |  |  |  |  |  |  |  |  |  | at most 300 |  | not measured |
+| Fastest 80 to 20% fall of the group gates | ps |  |  |  |  |  |  |  |  |  | at least 150 |  | not measured |
+| Skew between the groups of one segment | ps |  |  |  |  |  |  |  |  |  | at most 50 |  | not measured |
+| Predriver current at 300 Mb/s against its typical budget | mA |  |  |  |  |  |  |  |  |  | at most 0.4 |  | not measured (stretch) |
+| Predriver current at 50 Mb/s against its typical budget | mA |  |  |  |  |  |  |  |  |  | at most 0.07 |  | not measured (stretch) |
 
 ## comparator
 
@@ -115,58 +127,43 @@ crossing where the row came closest to its limit or missed it.
 
 | Figure | Unit | slow_cold | fast_hot_low_supply | ss_bcs_hot | ss_bcs_cold | ff_wcs_cold | ff_wcs_hot | tt_high_vdd_low_vddh | ss_high_vdd_low_vddh | ff_high_vdd_low_vddh | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Zero-level current after trim, error against 1 mA | % | 0.828 | 1.0 | 0.094 | -0.592 | 0.774 | 0.508 | 1.025 | 0.323 | 1.015 | at least -4, at most 4 | tt_high_vdd_low_vddh | met on the schematic |
-| Zero-level current before trim, error against 1 mA (printed) | % | -11.794 | 15.363 | 14.395 | 16.082 | -11.793 | -10.594 | 1.031 | -9.383 | 17.758 | no limit | slow_cold | measured on the schematic (stretch) |
+| Zero-level current after trim, error against 1 mA | % | 0.833 | 1.005 | 0.099 | -0.586 | 0.781 | 0.514 | 1.034 | 0.333 | 1.025 | at least -4, at most 4 | tt_high_vdd_low_vddh | met on the schematic |
+| Zero-level current before trim, error against 1 mA (printed) | % | -11.732 | 15.369 | 14.405 | 16.089 | -11.778 | -10.571 | 1.046 | -9.351 | 17.769 | no limit | slow_cold | measured on the schematic (stretch) |
 | Trim code found, strictly inside the range |  | 22.0 | 7.0 | 7.0 | 6.0 | 22.0 | 21.0 | 14.0 | 20.0 | 6.0 | at least 1, at most 30 | ss_bcs_cold | met on the schematic |
 | LIMIT after the search |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | at most 0 | slow_cold | met on the schematic |
-| Enable to zero-level current within 2% of final, trim included | us | 4.2572 | 4.1571 | 4.1573 | 4.1571 | 4.1573 | 4.1569 | 4.1581 | 4.1584 | 4.1583 | at most 5 | slow_cold | met on the schematic |
-| READY after the start of the run, EN at 0.2 us (printed) | us | 4.4528 | 4.35278 | 4.3528 | 4.3528 | 4.35277 | 4.35277 | 4.35278 | 4.35279 | 4.35277 | no limit | slow_cold | measured on the schematic (stretch) |
-| Zero-level current after trim at each end of both supplies, vdd=1.08 vddh=3.0 | % |  |  |  | -0.592 |  | -0.064 |  |  |  | at least -4, at most 4 | ss_bcs_cold vdd=1.08 vddh=3.6 | met on the schematic |
-| Zero-level current after trim at each end of both supplies, vdd=1.08 vddh=3.6 | % |  |  |  | -0.595 |  | -0.066 |  |  |  | at least -4, at most 4 | ss_bcs_cold vdd=1.08 vddh=3.6 | met on the schematic |
-| Zero-level current after trim at each end of both supplies, vdd=1.32 vddh=3.0 | % |  |  |  | 0.059 |  | 0.51 |  |  |  | at least -4, at most 4 | ss_bcs_cold vdd=1.08 vddh=3.6 | met on the schematic |
-| Zero-level current after trim at each end of both supplies, vdd=1.32 vddh=3.6 | % |  |  |  | 0.057 |  | 0.508 |  |  |  | at least -4, at most 4 | ss_bcs_cold vdd=1.08 vddh=3.6 | met on the schematic |
-| Zero-level current before trim at each end of both supplies (printed), vdd=1.08 vddh=3.0 | % |  |  |  | 16.082 |  | -12.494 |  |  |  | no limit | ff_wcs_hot vdd=1.08 vddh=3.0 | measured on the schematic (stretch) |
-| Zero-level current before trim at each end of both supplies (printed), vdd=1.08 vddh=3.6 | % |  |  |  | 16.078 |  | -12.495 |  |  |  | no limit | ff_wcs_hot vdd=1.08 vddh=3.0 | measured on the schematic (stretch) |
-| Zero-level current before trim at each end of both supplies (printed), vdd=1.32 vddh=3.0 | % |  |  |  | 19.3 |  | -10.593 |  |  |  | no limit | ff_wcs_hot vdd=1.08 vddh=3.0 | measured on the schematic (stretch) |
-| Zero-level current before trim at each end of both supplies (printed), vdd=1.32 vddh=3.6 | % |  |  |  | 19.296 |  | -10.594 |  |  |  | no limit | ff_wcs_hot vdd=1.08 vddh=3.0 | measured on the schematic (stretch) |
-| Trim code at each end of both supplies, strictly inside the range, vdd=1.08 vddh=3.0 |  |  |  |  | 6.0 |  | 22.0 |  |  |  | at least 1, at most 30 | ss_bcs_cold vdd=1.32 vddh=3.0 | met on the schematic |
-| Trim code at each end of both supplies, strictly inside the range, vdd=1.08 vddh=3.6 |  |  |  |  | 6.0 |  | 22.0 |  |  |  | at least 1, at most 30 | ss_bcs_cold vdd=1.32 vddh=3.0 | met on the schematic |
-| Trim code at each end of both supplies, strictly inside the range, vdd=1.32 vddh=3.0 |  |  |  |  | 5.0 |  | 21.0 |  |  |  | at least 1, at most 30 | ss_bcs_cold vdd=1.32 vddh=3.0 | met on the schematic |
-| Trim code at each end of both supplies, strictly inside the range, vdd=1.32 vddh=3.6 |  |  |  |  | 5.0 |  | 21.0 |  |  |  | at least 1, at most 30 | ss_bcs_cold vdd=1.32 vddh=3.0 | met on the schematic |
-| LIMIT at each end of both supplies, vdd=1.08 vddh=3.0 |  |  |  |  | 0.0 |  | 0.0 |  |  |  | at most 0 | ff_wcs_hot vdd=1.08 vddh=3.0 | met on the schematic |
-| LIMIT at each end of both supplies, vdd=1.08 vddh=3.6 |  |  |  |  | 0.0 |  | 0.0 |  |  |  | at most 0 | ff_wcs_hot vdd=1.08 vddh=3.0 | met on the schematic |
-| LIMIT at each end of both supplies, vdd=1.32 vddh=3.0 |  |  |  |  | 0.0 |  | 0.0 |  |  |  | at most 0 | ff_wcs_hot vdd=1.08 vddh=3.0 | met on the schematic |
-| LIMIT at each end of both supplies, vdd=1.32 vddh=3.6 |  |  |  |  | 0.0 |  | 0.0 |  |  |  | at most 0 | ff_wcs_hot vdd=1.08 vddh=3.0 | met on the schematic |
-| Enable to zero level within 2% at each end of both supplies, vdd=1.08 vddh=3.0 | us |  |  |  | 4.1571 |  | 4.1579 |  |  |  | at most 5 | ff_wcs_hot vdd=1.08 vddh=3.0 | met on the schematic |
-| Enable to zero level within 2% at each end of both supplies, vdd=1.08 vddh=3.6 | us |  |  |  | 4.157 |  | 4.1578 |  |  |  | at most 5 | ff_wcs_hot vdd=1.08 vddh=3.0 | met on the schematic |
-| Enable to zero level within 2% at each end of both supplies, vdd=1.32 vddh=3.0 | us |  |  |  | 4.1576 |  | 4.157 |  |  |  | at most 5 | ff_wcs_hot vdd=1.08 vddh=3.0 | met on the schematic |
-| Enable to zero level within 2% at each end of both supplies, vdd=1.32 vddh=3.6 | us |  |  |  | 4.1575 |  | 4.1569 |  |  |  | at most 5 | ff_wcs_hot vdd=1.08 vddh=3.0 | met on the schematic |
+| Enable to zero-level current within 2% of final, trim included | us | 4.2571 | 4.1568 | 4.1571 | 4.1569 | 4.1573 | 4.1567 | 4.158 | 4.1584 | 4.158 | at most 5 | slow_cold | met on the schematic |
+| READY after the start of the run, EN at 0.2 us (printed) | us | 4.4528 | 4.35278 | 4.3528 | 4.3528 | 4.35277 | 4.35278 | 4.35278 | 4.35279 | 4.35277 | no limit | slow_cold | measured on the schematic (stretch) |
+| Zero-level current after trim at each end of both supplies | % |  |  |  |  |  |  |  |  |  | at least -4, at most 4 |  | not measured |
+| Zero-level current before trim at each end of both supplies (printed) | % |  |  |  |  |  |  |  |  |  | no limit |  | not measured (stretch) |
+| Trim code at each end of both supplies, strictly inside the range |  |  |  |  |  |  |  |  |  |  | at least 1, at most 30 |  | not measured |
+| LIMIT at each end of both supplies |  |  |  |  |  |  |  |  |  |  | at most 0 |  | not measured |
+| Enable to zero level within 2% at each end of both supplies | us |  |  |  |  |  |  |  |  |  | at most 5 |  | not measured |
 
 ## compliance
 
 | Figure | Unit | slow_cold | fast_hot_low_supply | ss_bcs_hot | ss_bcs_cold | ff_wcs_cold | ff_wcs_hot | tt_high_vdd_low_vddh | ss_high_vdd_low_vddh | ff_high_vdd_low_vddh | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| One-level current change from 1.0 V to 0.6 V, main code 12 | % | 0.369 | 0.539 | 0.488 | 0.324 | 0.462 | 0.519 | 0.478 | 0.455 | 0.6 | at most 5 | ff_high_vdd_low_vddh | met on the schematic |
-| ZG at 0.6 V output, main code 12 (printed) | V | 0.63034375707 | 0.5855920691 | 0.68219753644 | 0.64877716101 | 0.53433709607 | 0.56721450546 | 0.60633700361 | 0.63673364719 | 0.59240069279 | no limit | slow_cold | measured on the schematic (stretch) |
+| One-level current change from 1.0 V to 0.6 V, main code 12 | % | 0.357 | 0.522 | 0.468 | 0.31 | 0.463 | 0.522 | 0.478 | 0.454 | 0.606 | at most 5 | ff_high_vdd_low_vddh | met on the schematic |
+| ZG at 0.6 V output, main code 12 (printed) | V | 0.6306215257 | 0.58598889862 | 0.6827351737 | 0.64909323925 | 0.53458393721 | 0.56756015582 | 0.60674723248 | 0.63708170792 | 0.59292492179 | no limit | slow_cold | measured on the schematic (stretch) |
 
 ## compliance_full
 
 | Figure | Unit | slow_cold | fast_hot_low_supply | ss_bcs_hot | ss_bcs_cold | ff_wcs_cold | ff_wcs_hot | tt_high_vdd_low_vddh | ss_high_vdd_low_vddh | ff_high_vdd_low_vddh | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| One-level current change from 1.0 V to 0.6 V, full codes and trim at its top | % | 0.24 | 0.773 | 0.484 | 0.21 | 0.574 | 0.874 | 0.732 | 0.566 | 1.199 | at most 5 | ff_high_vdd_low_vddh | met on the schematic |
-| One-level current at 1.0 V output, full codes and trim at its top (printed) | mA | 19.2982 | 27.2102 | 25.203 | 24.9639 | 21.4559 | 22.1512 | 24.0659 | 21.0736 | 28.8707 | no limit | slow_cold | measured on the schematic (stretch) |
-| VDD less ZG at 0.6 V output, full codes and trim at its top | V | 0.37675351116 | 0.38945679511 | 0.29240273504 | 0.3563574525 | 0.7134195014 | 0.64980140969 | 0.62719896229 | 0.60870710305 | 0.62019528494 | at least 0.15 | ss_bcs_hot | met on the schematic |
+| One-level current change from 1.0 V to 0.6 V, full codes and trim at its top | % | 0.231 | 0.782 | 0.481 | 0.21 | 0.638 | 0.998 | 0.784 | 0.583 | 1.294 | at most 5 | ff_high_vdd_low_vddh | met on the schematic |
+| One-level current at 1.0 V output, full codes and trim at its top (printed) | mA | 18.899 | 26.3182 | 24.6998 | 24.5877 | 20.5445 | 21.2538 | 23.1615 | 20.3741 | 27.7432 | no limit | slow_cold | measured on the schematic (stretch) |
+| VDD less ZG at 0.6 V output, full codes and trim at its top | V | 0.37654768573 | 0.38915057356 | 0.29194330249 | 0.35612280904 | 0.71323134986 | 0.6495677196 | 0.62689035173 | 0.60842009796 | 0.61973352036 | at least 0.15 | ss_bcs_hot | met on the schematic |
 
 ## stability
 
 | Figure | Unit | slow_cold | fast_hot_low_supply | ss_bcs_hot | ss_bcs_cold | ff_wcs_cold | ff_wcs_hot | tt_high_vdd_low_vddh | ss_high_vdd_low_vddh | ff_high_vdd_low_vddh | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Zero-level regulator phase margin, output at 0.6 V and 2.0 V, vout=0.6 | deg | 90.80392 | 85.88697 | 85.40795 | 89.00345 | 91.4368 | 88.11196 | 88.90268 | 91.34793 | 86.20133 | at least 55 | ss_bcs_hot vout=0.6 | met on the schematic |
-| Zero-level regulator phase margin, output at 0.6 V and 2.0 V, vout=2.0 | deg | 91.53335 | 87.30261 | 87.02073 | 89.89981 | 92.02126 | 89.15107 | 89.78545 | 91.98812 | 87.57366 | at least 55 | ss_bcs_hot vout=0.6 | met on the schematic |
-| Zero-level regulator unity-gain frequency, output at 0.6 V and 2.0 V, vout=0.6 | MHz | 10.86261 | 11.91113 | 11.14808 | 15.05051 | 11.55836 | 8.937219 | 11.86222 | 11.45605 | 12.39439 | at least 8 | ff_wcs_hot vout=0.6 | met on the schematic |
-| Zero-level regulator unity-gain frequency, output at 0.6 V and 2.0 V, vout=2.0 | MHz | 11.11191 | 12.68701 | 12.0596 | 15.4867 | 11.75081 | 9.317128 | 12.21927 | 11.67802 | 13.18632 | at least 8 | ff_wcs_hot vout=0.6 | met on the schematic |
-| Zero-level regulator gain margin (printed), vout=0.6 | dB | 32.37605 | 37.33267 | 38.70723 | 32.98639 | 31.06956 | 36.03497 | 33.83154 | 31.42817 | 36.58738 | no limit | slow_cold vout=0.6 | measured on the schematic (stretch) |
-| Zero-level regulator gain margin (printed), vout=2.0 | dB | 31.12333 | 35.62562 | 36.55642 | 31.65643 | 30.17105 | 34.70511 | 32.61423 | 30.39308 | 35.01829 | no limit | slow_cold vout=0.6 | measured on the schematic (stretch) |
+| Zero-level regulator phase margin, output at 0.6 V and 2.0 V, vout=0.6 | deg | 92.2636 | 88.33808 | 88.10498 | 90.83536 | 92.79643 | 89.94176 | 90.63811 | 92.73017 | 88.56332 | at least 55 | ss_bcs_hot vout=0.6 | met on the schematic |
+| Zero-level regulator phase margin, output at 0.6 V and 2.0 V, vout=2.0 | deg | 92.46919 | 88.62412 | 88.40014 | 91.0658 | 92.96172 | 90.17962 | 90.85751 | 92.92276 | 88.87309 | at least 55 | ss_bcs_hot vout=0.6 | met on the schematic |
+| Zero-level regulator unity-gain frequency, output at 0.6 V and 2.0 V, vout=0.6 | MHz | 10.76056 | 11.82405 | 11.01057 | 14.93175 | 11.48036 | 8.854724 | 11.75559 | 11.35558 | 12.30906 | at least 8 | ff_wcs_hot vout=0.6 | met on the schematic |
+| Zero-level regulator unity-gain frequency, output at 0.6 V and 2.0 V, vout=2.0 | MHz | 11.04477 | 12.58455 | 11.93808 | 15.40106 | 11.69127 | 9.242563 | 12.13601 | 11.61035 | 13.0844 | at least 8 | ff_wcs_hot vout=0.6 | met on the schematic |
+| Zero-level regulator gain margin (printed), vout=0.6 | dB | 28.2287 | 33.35332 | 34.64585 | 28.88167 | 27.01986 | 31.99515 | 29.79168 | 27.39981 | 32.74989 | no limit | slow_cold vout=0.6 | measured on the schematic (stretch) |
+| Zero-level regulator gain margin (printed), vout=2.0 | dB | 27.50485 | 31.87243 | 32.79003 | 28.04223 | 26.5032 | 30.95378 | 28.96247 | 26.77549 | 31.27663 | no limit | slow_cold vout=0.6 | measured on the schematic (stretch) |
 
 ## startup
 
@@ -191,16 +188,16 @@ crossing where the row came closest to its limit or missed it.
 
 | Figure | Unit | slow_cold | fast_hot_low_supply | ss_bcs_hot | ss_bcs_cold | ff_wcs_cold | ff_wcs_hot | tt_high_vdd_low_vddh | ss_high_vdd_low_vddh | ff_high_vdd_low_vddh | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Light-node eye at 50 Mb/s, pre-emphasis off | % | 99.976 | 99.978 | 99.981 | 99.984 | 99.98 | 99.968 | 99.984 | 99.98 | 99.978 | at least 90 | ff_wcs_hot | met on the schematic |
-| Bits decided wrong at the best sampling phase, 50 Mb/s |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | at most 0 | slow_cold | met on the schematic |
-| Core current at 50 Mb/s against the typical limit | mA | 0.357533 | 0.48678 | 0.453739 | 0.445543 | 0.414896 | 0.425199 | 0.447456 | 0.394105 | 0.5273 | at most 2.5 | ff_high_vdd_low_vddh | met on the schematic (stretch) |
+| Light-node eye at 50 Mb/s, pre-emphasis off | % |  |  |  |  |  |  |  |  |  | at least 90 |  | not measured |
+| Bits decided wrong at the best sampling phase, 50 Mb/s |  |  |  |  |  |  |  |  |  |  | at most 0 |  | not measured |
+| Core current at 50 Mb/s against the typical limit | mA |  |  |  |  |  |  |  |  |  | at most 2.5 |  | not measured (stretch) |
 
 ## enable_low
 
 | Figure | Unit | slow_cold | fast_hot_low_supply | ss_bcs_hot | ss_bcs_cold | ff_wcs_cold | ff_wcs_hot | tt_high_vdd_low_vddh | ss_high_vdd_low_vddh | ff_high_vdd_low_vddh | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Current into OUT with EN low and every unit off | uA | 7.92809e-07 | 0.031485 | 0.00138597 | 7.92669e-07 | 3.41152e-05 | 0.0393083 | 0.00015446 | 7.92775e-07 | 0.0314552 | at most 3 | ff_wcs_hot | met on the schematic |
-| Largest drain-source voltage of any hv device with EN low | V | 3.0013 | 3.002 | 3.0014 | 3.0013 | 3.6022 | 3.6023 | 3.0018 | 3.0014 | 3.0021 | at most 3 | ff_wcs_hot | missed on the schematic |
-| Largest gate-source voltage of any hv device with EN low | V | 1.9207 | 1.921 | 1.9207 | 1.9206 | 2.2816 | 2.2817 | 1.6813 | 1.6811 | 1.6816 | at most 3 | ff_wcs_hot | met on the schematic |
-| Largest gate-drain voltage of any hv device with EN low | V | 2.6048 | 2.6081 | 2.6261 | 2.6048 | 3.1916 | 3.2071 | 2.6029 | 2.6026 | 2.6071 | at most 3 | ff_wcs_hot | missed on the schematic |
-| Largest gate-bulk voltage of any hv device with EN low | V | 1.9203 | 1.9205 | 1.9204 | 1.9203 | 2.2806 | 2.2808 | 1.6805 | 1.6805 | 1.6807 | at most 3 | ff_wcs_hot | met on the schematic |
+| Current into OUT with EN low and every unit off | uA | 7.97204e-07 | 0.0313853 | 0.00138546 | 7.95858e-07 | 3.41143e-05 | 0.039219 | 0.000154449 | 7.94139e-07 | 0.0313834 | at most 3 | ff_wcs_hot | met on the schematic |
+| Largest drain-source voltage of any hv device with EN low | V | 2.2466 | 2.1172 | 2.1323 | 2.2466 | 2.5524 | 2.508 | 2.0437 | 2.2466 | 2.0171 | at most 3 | ff_wcs_cold | met on the schematic |
+| Largest gate-source voltage of any hv device with EN low | V | 2.2466 | 1.921 | 2.1062 | 2.2466 | 2.5524 | 2.5004 | 2.0437 | 2.2467 | 1.9141 | at most 3 | ff_wcs_cold | met on the schematic |
+| Largest gate-drain voltage of any hv device with EN low | V | 2.2479 | 1.9223 | 2.1075 | 2.2479 | 2.5549 | 2.5025 | 2.0452 | 2.2478 | 1.9631 | at most 3 | ff_wcs_cold | met on the schematic |
+| Largest gate-bulk voltage of any hv device with EN low | V | 1.9246 | 1.9267 | 1.9246 | 1.9242 | 2.2872 | 2.2883 | 1.6862 | 1.6848 | 1.6873 | at most 3 | ff_wcs_hot | met on the schematic |
