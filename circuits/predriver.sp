@@ -1,9 +1,9 @@
 * Switch gate predriver
 .subckt predriver DM WIN READY MAIN0 MAIN1 MAIN2 MAIN3 PE0 PE1 PE2 PE3 MG0 MG1 MG2 MG3 PG0 PG1 PG2 PG3 VDD VSS
 * Junction areas and perimeters are left at zero, so the kit computes them from w and ng.
-* The last stage of each group is weak on purpose. It sets 20 to 80% edges of about 250 ps on
-* the output current at tt, because faster edges ring the pad, the bond wire and the LED
-* junction near 5 GHz and hold the simulator at picosecond steps.
+* The last stage of each group is weak on purpose. It limits the output current edges, because
+* edges much faster than 100 ps ring the pad, the bond wire and the LED junction near 5 GHz and
+* hold the simulator at picosecond steps.
 
 * input inverters
 XIR READY READYB VDD VSS predriver_inv wn=0.3u wp=0.6u ; static control, minimum size
@@ -29,50 +29,50 @@ XEP3 PEB3 READYB ENP3 VDD VSS predriver_nor2 wn=0.3u wp=0.6u ; static control, m
 * main group 0, one unit switch
 XGM0 DM ENM0 NM0 VDD VSS predriver_nand2 wn=0.6u wp=0.6u ; gates the data with the group enable
 XAM0 NM0 AM0 VDD VSS predriver_inv wn=0.3u wp=0.6u ; sized with the others so that the groups switch within 30 ps at tt
-XBM0 AM0 BM0 VDD VSS predriver_inv wn=0.3u wp=0.6u ; sized with the others so that the groups switch within 30 ps at tt
-XCM0 AM0 BM0 MG0 VDD VSS predriver_slew wn=0.37u ngn=1 wp=0.5u wf=0.64u ; 1 unit switch gate, about 80 fF with its wire
+XBM0 AM0 BM0 VDD VSS predriver_inv wn=0.7u wp=1.4u ; sized with the others so that the groups switch within 30 ps at tt
+XCM0 BM0 MG0 VDD VSS predriver_slew wn=0.74u ngn=2 wp=1.5u ngp=1 ; 1 unit switch gate, about 80 fF with its wire
 
 * main group 1
 XGM1 DM ENM1 NM1 VDD VSS predriver_nand2 wn=0.6u wp=0.6u ; gates the data with the group enable
 XAM1 NM1 AM1 VDD VSS predriver_inv wn=0.3u wp=0.6u ; sized with the others so that the groups switch within 30 ps at tt
-XBM1 AM1 BM1 VDD VSS predriver_inv wn=0.3u wp=0.6u ; sized with the others so that the groups switch within 30 ps at tt
-XCM1 AM1 BM1 MG1 VDD VSS predriver_slew wn=0.68u ngn=2 wp=0.92u wf=1.1u ; 2 unit switch gates, about 145 fF
+XBM1 AM1 BM1 VDD VSS predriver_inv wn=0.7u wp=1.4u ; sized with the others so that the groups switch within 30 ps at tt
+XCM1 BM1 MG1 VDD VSS predriver_slew wn=1.44u ngn=4 wp=2.9u ngp=2 ; 2 unit switch gates, about 145 fF
 
 * main group 2
 XGM2 DM ENM2 NM2 VDD VSS predriver_nand2 wn=1u wp=1u ; gates the data with the group enable
 XAM2 NM2 AM2 VDD VSS predriver_inv wn=0.8u wp=1.4u ; sized with the others so that the groups switch within 30 ps at tt
-XBM2 AM2 BM2 VDD VSS predriver_inv wn=0.5u wp=1u ; sized with the others so that the groups switch within 30 ps at tt
-XCM2 AM2 BM2 MG2 VDD VSS predriver_slew wn=1.27u ngn=3 wp=1.75u wf=1.9u ; 4 unit switch gates, about 275 fF
+XBM2 AM2 BM2 VDD VSS predriver_inv wn=1.2u wp=2.4u ; sized with the others so that the groups switch within 30 ps at tt
+XCM2 BM2 MG2 VDD VSS predriver_slew wn=2.54u ngn=6 wp=5.25u ngp=3 ; 4 unit switch gates, about 275 fF
 
 * main group 3, eight unit switches, about 0.5 pF
 XGM3 DM ENM3 NM3 VDD VSS predriver_nand2 wn=1.5u wp=1.5u ; gates the data with the group enable
 XAM3 NM3 AM3 VDD VSS predriver_inv wn=1.5u wp=2.5u ; sized with the others so that the groups switch within 30 ps at tt
-XBM3 AM3 BM3 VDD VSS predriver_inv wn=1u wp=2u ; sized with the others so that the groups switch within 30 ps at tt
-XCM3 AM3 BM3 MG3 VDD VSS predriver_slew wn=2.42u ngn=6 wp=3.42u wf=3.1u ; 8 unit switch gates, about 530 fF
+XBM3 AM3 BM3 VDD VSS predriver_inv wn=2.4u wp=4.8u ; sized with the others so that the groups switch within 30 ps at tt
+XCM3 BM3 MG3 VDD VSS predriver_slew wn=4.84u ngn=12 wp=9.8u ngp=6 ; 8 unit switch gates, about 530 fF
 
 * pre-emphasis group 0
 XGP0 WIN ENP0 NP0 VDD VSS predriver_nand2 wn=0.6u wp=0.6u ; gates the data with the group enable
 XAP0 NP0 AP0 VDD VSS predriver_inv wn=0.3u wp=0.6u ; sized with the others so that the groups switch within 30 ps at tt
-XBP0 AP0 BP0 VDD VSS predriver_inv wn=0.3u wp=0.6u ; sized with the others so that the groups switch within 30 ps at tt
-XCP0 AP0 BP0 PG0 VDD VSS predriver_slew wn=0.37u ngn=1 wp=0.5u wf=0.64u ; 1 unit switch gate, about 80 fF with its wire
+XBP0 AP0 BP0 VDD VSS predriver_inv wn=0.7u wp=1.4u ; sized with the others so that the groups switch within 30 ps at tt
+XCP0 BP0 PG0 VDD VSS predriver_slew wn=0.74u ngn=2 wp=1.5u ngp=1 ; 1 unit switch gate, about 80 fF with its wire
 
 * pre-emphasis group 1
 XGP1 WIN ENP1 NP1 VDD VSS predriver_nand2 wn=0.6u wp=0.6u ; gates the data with the group enable
 XAP1 NP1 AP1 VDD VSS predriver_inv wn=0.3u wp=0.6u ; sized with the others so that the groups switch within 30 ps at tt
-XBP1 AP1 BP1 VDD VSS predriver_inv wn=0.3u wp=0.6u ; sized with the others so that the groups switch within 30 ps at tt
-XCP1 AP1 BP1 PG1 VDD VSS predriver_slew wn=0.68u ngn=2 wp=0.92u wf=1.1u ; 2 unit switch gates, about 145 fF
+XBP1 AP1 BP1 VDD VSS predriver_inv wn=0.7u wp=1.4u ; sized with the others so that the groups switch within 30 ps at tt
+XCP1 BP1 PG1 VDD VSS predriver_slew wn=1.44u ngn=4 wp=2.9u ngp=2 ; 2 unit switch gates, about 145 fF
 
 * pre-emphasis group 2
 XGP2 WIN ENP2 NP2 VDD VSS predriver_nand2 wn=1u wp=1u ; gates the data with the group enable
 XAP2 NP2 AP2 VDD VSS predriver_inv wn=0.8u wp=1.4u ; sized with the others so that the groups switch within 30 ps at tt
-XBP2 AP2 BP2 VDD VSS predriver_inv wn=0.5u wp=1u ; sized with the others so that the groups switch within 30 ps at tt
-XCP2 AP2 BP2 PG2 VDD VSS predriver_slew wn=1.27u ngn=3 wp=1.75u wf=1.9u ; 4 unit switch gates, about 275 fF
+XBP2 AP2 BP2 VDD VSS predriver_inv wn=1.2u wp=2.4u ; sized with the others so that the groups switch within 30 ps at tt
+XCP2 BP2 PG2 VDD VSS predriver_slew wn=2.54u ngn=6 wp=5.25u ngp=3 ; 4 unit switch gates, about 275 fF
 
 * pre-emphasis group 3
 XGP3 WIN ENP3 NP3 VDD VSS predriver_nand2 wn=1.5u wp=1.5u ; gates the data with the group enable
 XAP3 NP3 AP3 VDD VSS predriver_inv wn=1.5u wp=2.5u ; sized with the others so that the groups switch within 30 ps at tt
-XBP3 AP3 BP3 VDD VSS predriver_inv wn=1u wp=2u ; sized with the others so that the groups switch within 30 ps at tt
-XCP3 AP3 BP3 PG3 VDD VSS predriver_slew wn=2.42u ngn=6 wp=3.42u wf=3.1u ; 8 unit switch gates, about 530 fF
+XBP3 AP3 BP3 VDD VSS predriver_inv wn=2.4u wp=4.8u ; sized with the others so that the groups switch within 30 ps at tt
+XCP3 BP3 PG3 VDD VSS predriver_slew wn=4.84u ngn=12 wp=9.8u ngp=6 ; 8 unit switch gates, about 530 fF
 
 .ends predriver
 
@@ -82,14 +82,14 @@ XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={2*ng} ; 2 wn for equal FO4 edges,
 .ends predriver_inv
 
 * Slew-limited switch gate driver
-* A and B are the two previous stages, so A has the polarity of Y. The follower lifts the gate
-* quickly to about VDD - Vth, just below where the unit switch starts to conduct, and the weak
-* inverter then takes it through the switching region at a controlled rate. Without the follower
-* the output current rose about 170 ps later than it fell at tt.
-.subckt predriver_slew A B Y VDD VSS wn=0.4u ngn=1 wp=0.5u wf=0.6u
+* The unit switch turns on and off at 0.6 to 0.7 V of gate at every corner. Both edges come from
+* weak devices at the rails, so the instants at which the gate crosses that level move together
+* over the corners. A follower that first lifted the gate to VDD - Vth crossed it at once at the
+* fast corner and about 0.9 ns later at the slow one, so the ones came out 750 ps wider at fast
+* than at slow.
+.subckt predriver_slew B Y VDD VSS wn=0.74u ngn=2 wp=1.5u ngp=1
 XN Y B VSS VSS sg13_lv_nmos w={wn} l=1u ng={ngn} ; weak pull-down, fingers near 0.4 um track across the groups
-XP Y B VDD VDD sg13_lv_pmos w={wp} l=0.5u ; weak pull-up through the switching region
-XF VDD A Y VSS sg13_lv_nmos w={wf} l=0.13u ; follower, fast up to about VDD - Vth
+XP Y B VDD VDD sg13_lv_pmos w={wp} l=0.5u ng={ngp} ; weak pull-up, fingers near 1.6 um
 .ends predriver_slew
 
 .subckt predriver_nand2 A B Y VDD VSS wn=0.6u wp=0.6u

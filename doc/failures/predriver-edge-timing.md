@@ -17,3 +17,5 @@ because the switching region moves with VDD and the threshold while the gate sle
 For the same reason the edge rate spreads over the corners: the bias_lines bench gives 20 to 80%
 rises of 237 ps at tt, 373 ps at the slow corner and 104 ps at the fast corner, and falls of 221, 242
 and 251 ps.
+
+The follower was later removed, because its stop level moved the turn-on instant over the corners (see the note "Follower stop level over the corners").
