@@ -82,7 +82,7 @@ XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={2*ng} ; 2 wn for equal FO4 edges,
 .ends predriver_inv
 
 * Slew-limited switch gate driver
-* The unit switch turns on and off at 0.6 to 0.7 V of gate at every corner. Both edges come from
+* The unit switch turns on and off at 0.55 to 0.7 V of gate at every corner. Both edges come from
 * weak devices at the rails, so the instants at which the gate crosses that level move together
 * over the corners. A follower that first lifted the gate to VDD - Vth crossed it at once at the
 * fast corner and about 0.9 ns later at the slow one, so the ones came out 750 ps wider at fast
