@@ -22,8 +22,8 @@ and narrower at the slow corner.
 | tt | 165 ps wider | 241 ps, 275 ps |
 | slow | 315 ps narrower | 390 ps, 299 ps |
 
-The widths come from a test deck of the whole driver with the trim code fixed and PE code 0, the
-edges from the bias_lines bench on the previous predriver (`signoff sim signoff/led_driver.toml
+The widths come from a test deck of the whole driver with the trim code fixed and PE code 0 (not a
+sign-off bench), the edges from the bias_lines bench on the previous predriver (`signoff sim signoff/led_driver.toml
 bias_lines --corner tt,slow,fast -j 3`). With the follower, the best eye at the fast corner was
 66.6% at DLY 3 and PE 13 on the schematic, from the code sweep.
 
