@@ -23,9 +23,9 @@ and narrower at the slow corner.
 | slow | 315 ps narrower | 390 ps, 299 ps |
 
 The widths come from a test deck of the whole driver with the trim code fixed and PE code 0 (not a
-sign-off bench), the edges from the bias_lines bench on the previous predriver (`signoff sim signoff/led_driver.toml
-bias_lines --corner tt,slow,fast -j 3`). With the follower, the best eye at the fast corner was
-66.6% at DLY 3 and PE 13 on the schematic, from the code sweep.
+sign-off bench), the edges from the bias_lines bench on the previous predriver (`signoff sim
+signoff/led_driver.toml bias_lines --corner tt,slow,fast -j 3`). With the follower, the best eye at
+the fast corner was 66.6% at DLY 3 and PE 13 on the schematic, from the code sweep.
 
 ## Attempt 1: weak devices from both rails
 
@@ -75,15 +75,15 @@ signoff sim signoff/led_driver.toml link300 --corner fast --at dly_code=4 --at p
 | fast | 4 | 14 | 71.7% | 0 | 3.45 mA | 18,480 | 575 s |
 | fast | 4 | 15 | 71.2% | 0 | 3.46 mA | 18,416 | 562 s |
 
-Every corner keeps at least 65% at DLY 3 and PE 13, and each has a pair above 68%. The slow
-corner has not been swept again, and the fast corner only over DLY at PE 13 and over PE at DLY 4,
-so the best pairs may lie elsewhere. At
-the fast corner's best pair the lowest ones are the single ones after a run of zeros, at 0.98 of
-the settled step, and the highest zeros follow a 01 pattern at 0.28.
+Every corner keeps at least 65% at DLY 3 and PE 13, and each has a pair above 68%. The slow corner
+has not been swept again, and the fast corner only over DLY at PE 13 and over PE at DLY 4, so the
+best pairs may lie elsewhere. At the fast corner's best pair the lowest ones are the single ones
+after a run of zeros, at 0.98 of the settled step, and the highest zeros follow a 01 pattern at
+0.28.
 
 The output current edges are now faster, and the window on the output current is shorter at the
-typical and fast corners, as the window's units now also turn on later than with the follower.
-The bias_lines bench (`signoff sim signoff/led_driver.toml bias_lines --corner tt,slow,fast -j 3`)
+typical and fast corners, as the window's units now also turn on later than with the follower. The
+bias_lines bench (`signoff sim signoff/led_driver.toml bias_lines --corner tt,slow,fast -j 3`)
 gives these figures, against the same bench on the previous predriver.
 
 | Figure | tt | slow | fast | Before, tt, slow, fast |
