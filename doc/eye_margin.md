@@ -105,3 +105,10 @@ run took 9 to 10 s. The pulse generator is unchanged, and its bench (`signoff si
 signoff/led_driver.toml pulse_gen --corner tt,slow,fast --samples 0 -j 3`, 48 to 49 s a run) gives
 a window of 1.64 ns at DLY 3 at tt, 2.42 ns at the slow corner and 1.25 ns at the fast corner, as
 before.
+
+The 50 Mb/s link (`signoff sim signoff/led_driver.toml link50 --corner tt,slow,fast -j 3`) keeps
+its eye, 99.96% at tt, 99.98% at the slow corner and 99.96% at the fast corner, with core currents
+of 1.44, 1.36 and 1.57 mA. Its run at the fast corner has become much slower, though. It took 796 s
+in that run and 886 s when repeated alone, against 222 s on the previous predriver, while its time
+points only rose from 7,556 to 8,548. The tt and slow runs took 198 s and 190 s. The cause has not
+been found yet.
