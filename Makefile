@@ -78,7 +78,7 @@ eye: all
 # The block benches run first and link50 last, CROSSING_JOBS simulations at a time. A bench that misses a
 # row leaves signoff sim failing, so its status is kept and the page still lists the miss.
 CROSSING_BENCHES := rx_cml pulse_gen predriver comparator trim_dac trim compliance compliance_full \
-    stability startup headroom enable_low
+    stability startup headroom enable_low bias_lines
 CROSSING_JOBS ?= 3
 CROSSING_BLOCKS := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --out build/crossings/blocks
 CROSSING_LINK := signoff sim $(CROSSINGS) link50 -j $(CROSSING_JOBS) --out build/crossings/link50

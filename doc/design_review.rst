@@ -176,7 +176,7 @@ column says whether it runs in CI.
        the pad, bond wire and LED junction after every output edge kept the step near 8 ps.
      - minor
      - One period judged after a lead-in of 18 bits (16 at 50 Mb/s), data from 4.6 us, output
-       current edges slowed by the predriver's last stage, and link50 at ngspice's default
+       current edges of about 100 to 150 ps set by the predriver's weak last stage, and link50 at ngspice's default
        truncation tolerance, which the co-simulated search otherwise lowers for the whole deck.
      - Each link run prints its time points, and CI prints each run's time and points.
      - Runs in CI.

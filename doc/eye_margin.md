@@ -112,3 +112,11 @@ of 1.44, 1.36 and 1.57 mA. Its run at the fast corner has become much slower, th
 in that run and 886 s when repeated alone, against 222 s on the previous predriver, while its time
 points only rose from 7,556 to 8,548. The tt and slow runs took 198 s and 190 s. The cause has not
 been found yet.
+
+## Edge rate
+
+The faster edges miss the driver's own edge rows, which ask for 200 to 300 ps at tt. A version
+with every slew device twice as long gave 187 ps rising and 261 ps falling at tt, but the
+pre-emphasis current then no longer settled within the window (9.1% change with history at the
+fast corner) and the window gates lagged the main gates by 121 ps at the slow corner, so it was
+not kept. Both edge rows are on the list of rows not met.

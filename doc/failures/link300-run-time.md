@@ -12,3 +12,6 @@ The link benches now judge one PRBS7 period after a lead-in of 18 bits at 300 Mb
 50 Mb/s from the same running sequence, and the predriver sets output current edges of about 230 ps
 at tt, which leaves about 180 points after each data edge. The same link300 run now takes 15,342
 time points and 6.9 CPU minutes, run three at a time on a shared machine.
+The predriver later moved to output current edges of about 100 to 150 ps, so that ones and zeros
+keep their width over the corners, and the same run then took 17,683 time points (the eye margin
+page gives each run).
