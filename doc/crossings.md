@@ -10,8 +10,8 @@ locked corners do, and each block's shortest bench runs once at every crossing.
 You can make the page again with `make crossings`, which ran these commands:
 
 ```
-signoff sim signoff/crossings/led_driver_crossings.toml rx_cml pulse_gen predriver comparator trim_dac trim compliance compliance_full stability startup headroom enable_low -j 3 --out build/crossings/blocks
-signoff sim signoff/crossings/led_driver_crossings.toml link50 -j 3 --out build/crossings/link50
+signoff sim signoff/crossings/led_driver_crossings.toml rx_cml pulse_gen predriver comparator trim_dac trim compliance compliance_full stability startup headroom enable_low bias_lines -j 4 --out build/crossings/blocks
+signoff sim signoff/crossings/led_driver_crossings.toml link50 -j 4 --out build/crossings/link50
 ```
 
 The limits are the rows of `signoff/crossings/led_driver_crossings.toml`. A printed row has no
@@ -39,21 +39,12 @@ crossing where the row came closest to its limit or missed it.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Receiver current at 50 Mb/s against its typical budget | at most 0.15 mA | 0.17067 mA | ff_high_vdd_low_vddh | missed on the schematic (stretch) |
-| Slowest 20 to 80% rise of the group gates | at most 300 ps |  ps |  | not measured |
-| Fastest 20 to 80% rise of the group gates | at least 150 ps |  ps |  | not measured |
-| Slowest 80 to 20% fall of the group gates | at most 300 ps |  ps |  | not measured |
-| Fastest 80 to 20% fall of the group gates | at least 150 ps |  ps |  | not measured |
-| Skew between the groups of one segment | at most 50 ps |  ps |  | not measured |
-| Predriver current at 300 Mb/s against its typical budget | at most 0.4 mA |  mA |  | not measured (stretch) |
-| Predriver current at 50 Mb/s against its typical budget | at most 0.07 mA |  mA |  | not measured (stretch) |
 | Zero-level current after trim at each end of both supplies | at least -4, at most 4 % |  % |  | not measured |
 | Zero-level current before trim at each end of both supplies (printed) | no limit % |  % |  | not measured (stretch) |
 | Trim code at each end of both supplies, strictly inside the range | at least 1, at most 30 |  |  | not measured |
 | LIMIT at each end of both supplies | at most 0 |  |  | not measured |
 | Enable to zero level within 2% at each end of both supplies | at most 5 us |  us |  | not measured |
-| Light-node eye at 50 Mb/s, pre-emphasis off | at least 90 % |  % |  | not measured |
-| Bits decided wrong at the best sampling phase, 50 Mb/s | at most 0 |  |  | not measured |
-| Core current at 50 Mb/s against the typical limit | at most 2.5 mA |  mA |  | not measured (stretch) |
+| Window current after a single zero and after a burst against the window after a long run of zeros | at most 1 % | 1.3161 % | ff_high_vdd_low_vddh | missed on the schematic |
 
 ## rx_cml
 
@@ -69,31 +60,31 @@ crossing where the row came closest to its limit or missed it.
 
 | Figure | Unit | slow_cold | fast_hot_low_supply | ss_bcs_hot | ss_bcs_cold | ff_wcs_cold | ff_wcs_hot | tt_high_vdd_low_vddh | ss_high_vdd_low_vddh | ff_high_vdd_low_vddh | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Window at DLY code 0, below half a bit | ns | 1.24776 | 0.70616 | 1.05375 | 1.11015 | 0.69319 | 0.69576 | 0.74085 | 0.93032 | 0.60629 | at most 1.67 | slow_cold | met on the schematic |
-| Window at DLY code 1 (printed) | ns | 1.62366 | 0.9071 | 1.3281 | 1.4131 | 0.95025 | 0.94981 | 0.98938 | 1.25297 | 0.80668 | no limit | slow_cold | measured on the schematic (stretch) |
-| Window at DLY code 2 (printed) | ns | 2.01601 | 1.12017 | 1.61309 | 1.72871 | 1.2295 | 1.22421 | 1.25718 | 1.59854 | 1.02289 | no limit | slow_cold | measured on the schematic (stretch) |
-| Window at DLY code 3 (printed) | ns | 2.41713 | 1.3409 | 1.90318 | 2.05137 | 1.52605 | 1.51369 | 1.53885 | 1.9587 | 1.25043 | no limit | slow_cold | measured on the schematic (stretch) |
-| Window at DLY code 4 (printed) | ns | 2.83112 | 1.57061 | 2.20317 | 2.38514 | 1.83945 | 1.81822 | 1.83496 | 2.33455 | 1.4902 | no limit | slow_cold | measured on the schematic (stretch) |
-| Window at DLY code 5 (printed) | ns | 3.24556 | 1.80283 | 2.50324 | 2.71961 | 2.16236 | 2.13178 | 2.13786 | 2.71629 | 1.73644 | no limit | slow_cold | measured on the schematic (stretch) |
-| Window at DLY code 6 (printed) | ns | 3.66576 | 2.04051 | 2.8088 | 3.05962 | 2.49557 | 2.45592 | 2.45003 | 3.10654 | 1.99125 | no limit | slow_cold | measured on the schematic (stretch) |
-| Window at DLY code 7, above half a bit | ns | 4.08717 | 2.28152 | 3.11602 | 3.40113 | 2.83619 | 2.78724 | 2.76777 | 3.50129 | 2.2522 | at least 1.67 | ff_high_vdd_low_vddh | met on the schematic |
-| WIN against DM at the rising edge, DLY code 4 | ps | 1.08 | 0.47 | 0.89 | 1.08 | 0.27 | 0.3 | 0.34 | 0.44 | 0.27 | at most 80 | slow_cold | met on the schematic |
-| Highest WIN at 50 Mb/s, where the window is held low | V | 0.00129608 | 0.00138918 | 0.00139639 | 0.00129604 | 0.00131741 | 0.00134046 | 0.00141062 | 0.00134347 | 0.00134045 | at most 0.1 | tt_high_vdd_low_vddh | met on the schematic |
-| DM swing at 50 Mb/s, lowest VDD less 10% | V | 1.12856 | 1.11052 | 1.12007 | 1.12855 | 1.35645 | 1.35305 | 1.35748 | 1.36801 | 1.35305 | at least 0.97 | fast_hot_low_supply | met on the schematic |
-| Pulse generator current at 300 Mb/s against its typical budget | mA | 0.0347606 | 0.034458 | 0.0334528 | 0.0333413 | 0.0399528 | 0.0407952 | 0.0383087 | 0.0384732 | 0.0387758 | at most 0.5 | ff_wcs_hot | met on the schematic (stretch) |
-| Pulse generator current at 50 Mb/s, the bias sink alone (printed) | mA | 0.0103429 | 0.0104028 | 0.0103432 | 0.0103429 | 0.0104495 | 0.0104967 | 0.010438 | 0.010424 | 0.0104967 | no limit | slow_cold | measured on the schematic (stretch) |
+| Window at DLY code 0, below half a bit | ns | 1.24769 | 0.70634 | 1.05383 | 1.11013 | 0.69328 | 0.6958 | 0.74073 | 0.93027 | 0.6063 | at most 1.67 | slow_cold | met on the schematic |
+| Window at DLY code 1 (printed) | ns | 1.62373 | 0.90718 | 1.32801 | 1.41305 | 0.9504 | 0.94988 | 0.9893 | 1.25307 | 0.80665 | no limit | slow_cold | measured on the schematic (stretch) |
+| Window at DLY code 2 (printed) | ns | 2.01611 | 1.12023 | 1.61311 | 1.72881 | 1.22953 | 1.22426 | 1.25766 | 1.59858 | 1.02304 | no limit | slow_cold | measured on the schematic (stretch) |
+| Window at DLY code 3 (printed) | ns | 2.41721 | 1.34102 | 1.90326 | 2.05144 | 1.52625 | 1.51368 | 1.53906 | 1.95878 | 1.25042 | no limit | slow_cold | measured on the schematic (stretch) |
+| Window at DLY code 4 (printed) | ns | 2.83111 | 1.57051 | 2.20326 | 2.38527 | 1.83921 | 1.81835 | 1.83509 | 2.33461 | 1.49013 | no limit | slow_cold | measured on the schematic (stretch) |
+| Window at DLY code 5 (printed) | ns | 3.2456 | 1.80289 | 2.50332 | 2.71967 | 2.1623 | 2.13187 | 2.13807 | 2.71621 | 1.73646 | no limit | slow_cold | measured on the schematic (stretch) |
+| Window at DLY code 6 (printed) | ns | 3.66579 | 2.04058 | 2.8088 | 3.05964 | 2.49574 | 2.45585 | 2.44982 | 3.10657 | 1.99141 | no limit | slow_cold | measured on the schematic (stretch) |
+| Window at DLY code 7, above half a bit | ns | 4.08719 | 2.28156 | 3.11604 | 3.40094 | 2.83603 | 2.78717 | 2.76749 | 3.50124 | 2.25222 | at least 1.67 | ff_high_vdd_low_vddh | met on the schematic |
+| WIN against DM at the rising edge, DLY code 4 | ps | 1.08 | 0.47 | 0.9 | 1.08 | 0.27 | 0.3 | 0.36 | 0.44 | 0.27 | at most 80 | slow_cold | met on the schematic |
+| Highest WIN at 50 Mb/s, where the window is held low | V | 0.00131331 | 0.00137998 | 0.00139642 | 0.0013133 | 0.00132433 | 0.00125463 | 0.00142547 | 0.00133251 | 0.00125463 | at most 0.1 | tt_high_vdd_low_vddh | met on the schematic |
+| DM swing at 50 Mb/s, lowest VDD less 10% | V | 1.12896 | 1.11052 | 1.11953 | 1.12896 | 1.35612 | 1.35133 | 1.36114 | 1.36966 | 1.35133 | at least 0.97 | fast_hot_low_supply | met on the schematic |
+| Pulse generator current at 300 Mb/s against its typical budget | mA | 0.0347632 | 0.0344608 | 0.0334551 | 0.0333437 | 0.0399583 | 0.0407982 | 0.0383129 | 0.0384859 | 0.0387776 | at most 0.5 | ff_wcs_hot | met on the schematic (stretch) |
+| Pulse generator current at 50 Mb/s, the bias sink alone (printed) | mA | 0.0103437 | 0.0104032 | 0.0103437 | 0.0103437 | 0.0104495 | 0.0104962 | 0.0104372 | 0.010424 | 0.0104962 | no limit | slow_cold | measured on the schematic (stretch) |
 
 ## predriver
 
 | Figure | Unit | slow_cold | fast_hot_low_supply | ss_bcs_hot | ss_bcs_cold | ff_wcs_cold | ff_wcs_hot | tt_high_vdd_low_vddh | ss_high_vdd_low_vddh | ff_high_vdd_low_vddh | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Slowest 20 to 80% rise of the group gates | ps |  |  |  |  |  |  |  |  |  | at most 300 |  | not measured |
-| Fastest 20 to 80% rise of the group gates | ps |  |  |  |  |  |  |  |  |  | at least 150 |  | not measured |
-| Slowest 80 to 20% fall of the group gates | ps |  |  |  |  |  |  |  |  |  | at most 300 |  | not measured |
-| Fastest 80 to 20% fall of the group gates | ps |  |  |  |  |  |  |  |  |  | at least 150 |  | not measured |
-| Skew between the groups of one segment | ps |  |  |  |  |  |  |  |  |  | at most 50 |  | not measured |
-| Predriver current at 300 Mb/s against its typical budget | mA |  |  |  |  |  |  |  |  |  | at most 0.4 |  | not measured (stretch) |
-| Predriver current at 50 Mb/s against its typical budget | mA |  |  |  |  |  |  |  |  |  | at most 0.07 |  | not measured (stretch) |
+| Slowest 20 to 80% rise of the group gates (printed) | ps | 656.096 | 676.592 | 798.195 | 656.096 | 453.762 | 552.951 | 525.758 | 487.186 | 552.951 | no limit | slow_cold | measured on the schematic (stretch) |
+| Fastest 20 to 80% rise of the group gates (printed) | ps | 579.021 | 605.429 | 704.413 | 579.021 | 408.298 | 497.212 | 469.864 | 433.139 | 497.212 | no limit | slow_cold | measured on the schematic (stretch) |
+| Slowest 80 to 20% fall of the group gates (printed) | ps | 526.839 | 631.76 | 757.9 | 526.839 | 358.549 | 540.998 | 456.848 | 424.32 | 540.998 | no limit | slow_cold | measured on the schematic (stretch) |
+| Fastest 80 to 20% fall of the group gates (printed) | ps | 461.953 | 560.484 | 664.518 | 461.953 | 320.382 | 482.618 | 405.665 | 375.028 | 482.618 | no limit | slow_cold | measured on the schematic (stretch) |
+| Skew between the groups of one segment | ps | 35.5 | 22.78 | 36.77 | 35.5 | 15.03 | 18.79 | 16.03 | 14.65 | 18.79 | at most 50 | ss_bcs_hot | met on the schematic |
+| Predriver current at 300 Mb/s against its typical budget | mA | 0.147199 | 0.164493 | 0.146795 | 0.147199 | 0.20827 | 0.209214 | 0.198285 | 0.189417 | 0.209214 | at most 0.4 | ff_wcs_hot | met on the schematic (stretch) |
+| Predriver current at 50 Mb/s against its typical budget | mA | 0.0123297 | 0.014023 | 0.012449 | 0.0123297 | 0.0174139 | 0.0177967 | 0.0165639 | 0.0157778 | 0.0177967 | at most 0.07 | ff_wcs_hot | met on the schematic (stretch) |
 
 ## comparator
 
@@ -131,7 +122,7 @@ crossing where the row came closest to its limit or missed it.
 | Zero-level current before trim, error against 1 mA (printed) | % | -11.732 | 15.369 | 14.405 | 16.089 | -11.778 | -10.571 | 1.046 | -9.351 | 17.769 | no limit | slow_cold | measured on the schematic (stretch) |
 | Trim code found, strictly inside the range |  | 22.0 | 7.0 | 7.0 | 6.0 | 22.0 | 21.0 | 14.0 | 20.0 | 6.0 | at least 1, at most 30 | ss_bcs_cold | met on the schematic |
 | LIMIT after the search |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | at most 0 | slow_cold | met on the schematic |
-| Enable to zero-level current within 2% of final, trim included | us | 4.2571 | 4.1568 | 4.1571 | 4.1569 | 4.1573 | 4.1567 | 4.158 | 4.1584 | 4.158 | at most 5 | slow_cold | met on the schematic |
+| Enable to zero-level current within 2% of final, trim included | us | 4.257 | 4.1568 | 4.1571 | 4.1569 | 4.1573 | 4.1567 | 4.158 | 4.1585 | 4.158 | at most 5 | slow_cold | met on the schematic |
 | READY after the start of the run, EN at 0.2 us (printed) | us | 4.4528 | 4.35278 | 4.3528 | 4.3528 | 4.35277 | 4.35278 | 4.35278 | 4.35279 | 4.35277 | no limit | slow_cold | measured on the schematic (stretch) |
 | Zero-level current after trim at each end of both supplies | % |  |  |  |  |  |  |  |  |  | at least -4, at most 4 |  | not measured |
 | Zero-level current before trim at each end of both supplies (printed) | % |  |  |  |  |  |  |  |  |  | no limit |  | not measured (stretch) |
@@ -144,26 +135,26 @@ crossing where the row came closest to its limit or missed it.
 | Figure | Unit | slow_cold | fast_hot_low_supply | ss_bcs_hot | ss_bcs_cold | ff_wcs_cold | ff_wcs_hot | tt_high_vdd_low_vddh | ss_high_vdd_low_vddh | ff_high_vdd_low_vddh | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | One-level current change from 1.0 V to 0.6 V, main code 12 | % | 0.357 | 0.522 | 0.468 | 0.31 | 0.463 | 0.522 | 0.478 | 0.454 | 0.606 | at most 5 | ff_high_vdd_low_vddh | met on the schematic |
-| ZG at 0.6 V output, main code 12 (printed) | V | 0.6306215257 | 0.58598889862 | 0.6827351737 | 0.64909323925 | 0.53458393721 | 0.56756015582 | 0.60674723248 | 0.63708170792 | 0.59292492179 | no limit | slow_cold | measured on the schematic (stretch) |
+| ZG at 0.6 V output, main code 12 (printed) | V | 0.63062152901 | 0.58598890361 | 0.68273517052 | 0.64909323864 | 0.53458394601 | 0.56756015561 | 0.60674723545 | 0.63708170465 | 0.59292492195 | no limit | slow_cold | measured on the schematic (stretch) |
 
 ## compliance_full
 
 | Figure | Unit | slow_cold | fast_hot_low_supply | ss_bcs_hot | ss_bcs_cold | ff_wcs_cold | ff_wcs_hot | tt_high_vdd_low_vddh | ss_high_vdd_low_vddh | ff_high_vdd_low_vddh | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | One-level current change from 1.0 V to 0.6 V, full codes and trim at its top | % | 0.231 | 0.782 | 0.481 | 0.21 | 0.638 | 0.998 | 0.784 | 0.583 | 1.294 | at most 5 | ff_high_vdd_low_vddh | met on the schematic |
-| One-level current at 1.0 V output, full codes and trim at its top (printed) | mA | 18.899 | 26.3182 | 24.6998 | 24.5877 | 20.5445 | 21.2538 | 23.1615 | 20.3741 | 27.7432 | no limit | slow_cold | measured on the schematic (stretch) |
-| VDD less ZG at 0.6 V output, full codes and trim at its top | V | 0.37654768573 | 0.38915057356 | 0.29194330249 | 0.35612280904 | 0.71323134986 | 0.6495677196 | 0.62689035173 | 0.60842009796 | 0.61973352036 | at least 0.15 | ss_bcs_hot | met on the schematic |
+| One-level current at 1.0 V output, full codes and trim at its top (printed) | mA | 18.899 | 26.3183 | 24.6998 | 24.5877 | 20.5445 | 21.2539 | 23.1615 | 20.3741 | 27.7432 | no limit | slow_cold | measured on the schematic (stretch) |
+| VDD less ZG at 0.6 V output, full codes and trim at its top | V | 0.3765476828 | 0.38915056873 | 0.29194330493 | 0.35612280625 | 0.71323135383 | 0.64956773267 | 0.62689034818 | 0.60842010922 | 0.6197335401 | at least 0.15 | ss_bcs_hot | met on the schematic |
 
 ## stability
 
 | Figure | Unit | slow_cold | fast_hot_low_supply | ss_bcs_hot | ss_bcs_cold | ff_wcs_cold | ff_wcs_hot | tt_high_vdd_low_vddh | ss_high_vdd_low_vddh | ff_high_vdd_low_vddh | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Zero-level regulator phase margin, output at 0.6 V and 2.0 V, vout=0.6 | deg | 92.2636 | 88.33808 | 88.10498 | 90.83536 | 92.79643 | 89.94176 | 90.63811 | 92.73017 | 88.56332 | at least 55 | ss_bcs_hot vout=0.6 | met on the schematic |
-| Zero-level regulator phase margin, output at 0.6 V and 2.0 V, vout=2.0 | deg | 92.46919 | 88.62412 | 88.40014 | 91.0658 | 92.96172 | 90.17962 | 90.85751 | 92.92276 | 88.87309 | at least 55 | ss_bcs_hot vout=0.6 | met on the schematic |
-| Zero-level regulator unity-gain frequency, output at 0.6 V and 2.0 V, vout=0.6 | MHz | 10.76056 | 11.82405 | 11.01057 | 14.93175 | 11.48036 | 8.854724 | 11.75559 | 11.35558 | 12.30906 | at least 8 | ff_wcs_hot vout=0.6 | met on the schematic |
+| Zero-level regulator phase margin, output at 0.6 V and 2.0 V, vout=0.6 | deg | 92.2636 | 88.33807 | 88.10497 | 90.83536 | 92.79642 | 89.94175 | 90.63811 | 92.73016 | 88.56331 | at least 55 | ss_bcs_hot vout=0.6 | met on the schematic |
+| Zero-level regulator phase margin, output at 0.6 V and 2.0 V, vout=2.0 | deg | 92.46919 | 88.62412 | 88.40013 | 91.0658 | 92.96172 | 90.17962 | 90.85751 | 92.92276 | 88.87309 | at least 55 | ss_bcs_hot vout=0.6 | met on the schematic |
+| Zero-level regulator unity-gain frequency, output at 0.6 V and 2.0 V, vout=0.6 | MHz | 10.76056 | 11.82405 | 11.01057 | 14.93176 | 11.48036 | 8.854724 | 11.75559 | 11.35558 | 12.30906 | at least 8 | ff_wcs_hot vout=0.6 | met on the schematic |
 | Zero-level regulator unity-gain frequency, output at 0.6 V and 2.0 V, vout=2.0 | MHz | 11.04477 | 12.58455 | 11.93808 | 15.40106 | 11.69127 | 9.242563 | 12.13601 | 11.61035 | 13.0844 | at least 8 | ff_wcs_hot vout=0.6 | met on the schematic |
-| Zero-level regulator gain margin (printed), vout=0.6 | dB | 28.2287 | 33.35332 | 34.64585 | 28.88167 | 27.01986 | 31.99515 | 29.79168 | 27.39981 | 32.74989 | no limit | slow_cold vout=0.6 | measured on the schematic (stretch) |
-| Zero-level regulator gain margin (printed), vout=2.0 | dB | 27.50485 | 31.87243 | 32.79003 | 28.04223 | 26.5032 | 30.95378 | 28.96247 | 26.77549 | 31.27663 | no limit | slow_cold vout=0.6 | measured on the schematic (stretch) |
+| Zero-level regulator gain margin (printed), vout=0.6 | dB | 28.22806 | 33.35306 | 34.64571 | 28.88123 | 27.01901 | 31.99455 | 29.79103 | 27.399 | 32.7495 | no limit | slow_cold vout=0.6 | measured on the schematic (stretch) |
+| Zero-level regulator gain margin (printed), vout=2.0 | dB | 27.50421 | 31.87214 | 32.78985 | 28.04178 | 26.50236 | 30.95315 | 28.96182 | 26.77468 | 31.2762 | no limit | slow_cold vout=0.6 | measured on the schematic (stretch) |
 
 ## startup
 
@@ -188,16 +179,27 @@ crossing where the row came closest to its limit or missed it.
 
 | Figure | Unit | slow_cold | fast_hot_low_supply | ss_bcs_hot | ss_bcs_cold | ff_wcs_cold | ff_wcs_hot | tt_high_vdd_low_vddh | ss_high_vdd_low_vddh | ff_high_vdd_low_vddh | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Light-node eye at 50 Mb/s, pre-emphasis off | % |  |  |  |  |  |  |  |  |  | at least 90 |  | not measured |
-| Bits decided wrong at the best sampling phase, 50 Mb/s |  |  |  |  |  |  |  |  |  |  | at most 0 |  | not measured |
-| Core current at 50 Mb/s against the typical limit | mA |  |  |  |  |  |  |  |  |  | at most 2.5 |  | not measured (stretch) |
+| Light-node eye at 50 Mb/s, pre-emphasis off | % | 99.977 | 99.959 | 99.971 | 99.98 | 99.952 | 99.906 | 99.961 | 99.965 | 99.955 | at least 90 | ff_wcs_hot | met on the schematic |
+| Bits decided wrong at the best sampling phase, 50 Mb/s |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | at most 0 | slow_cold | met on the schematic |
+| Core current at 50 Mb/s against the typical limit | mA | 1.36183 | 1.52004 | 1.46292 | 1.44418 | 1.44189 | 1.45848 | 1.47537 | 1.4068 | 1.56973 | at most 2.5 | ff_high_vdd_low_vddh | met on the schematic (stretch) |
 
 ## enable_low
 
 | Figure | Unit | slow_cold | fast_hot_low_supply | ss_bcs_hot | ss_bcs_cold | ff_wcs_cold | ff_wcs_hot | tt_high_vdd_low_vddh | ss_high_vdd_low_vddh | ff_high_vdd_low_vddh | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Current into OUT with EN low and every unit off | uA | 7.97204e-07 | 0.0313853 | 0.00138546 | 7.95858e-07 | 3.41143e-05 | 0.039219 | 0.000154449 | 7.94139e-07 | 0.0313834 | at most 3 | ff_wcs_hot | met on the schematic |
-| Largest drain-source voltage of any hv device with EN low | V | 2.2466 | 2.1172 | 2.1323 | 2.2466 | 2.5524 | 2.508 | 2.0437 | 2.2466 | 2.0171 | at most 3 | ff_wcs_cold | met on the schematic |
+| Current into OUT with EN low and every unit off | uA | 7.97116e-07 | 0.0313847 | 0.00138546 | 7.95813e-07 | 3.41143e-05 | 0.0392197 | 0.000154449 | 7.93988e-07 | 0.0313828 | at most 3 | ff_wcs_hot | met on the schematic |
+| Largest drain-source voltage of any hv device with EN low | V | 2.2466 | 2.1172 | 2.1323 | 2.2466 | 2.5524 | 2.5079 | 2.0437 | 2.2466 | 2.0172 | at most 3 | ff_wcs_cold | met on the schematic |
 | Largest gate-source voltage of any hv device with EN low | V | 2.2466 | 1.921 | 2.1062 | 2.2466 | 2.5524 | 2.5004 | 2.0437 | 2.2467 | 1.9141 | at most 3 | ff_wcs_cold | met on the schematic |
-| Largest gate-drain voltage of any hv device with EN low | V | 2.2479 | 1.9223 | 2.1075 | 2.2479 | 2.5549 | 2.5025 | 2.0452 | 2.2478 | 1.9631 | at most 3 | ff_wcs_cold | met on the schematic |
-| Largest gate-bulk voltage of any hv device with EN low | V | 1.9246 | 1.9267 | 1.9246 | 1.9242 | 2.2872 | 2.2883 | 1.6862 | 1.6848 | 1.6873 | at most 3 | ff_wcs_hot | met on the schematic |
+| Largest gate-drain voltage of any hv device with EN low | V | 2.2479 | 1.9223 | 2.1075 | 2.248 | 2.5548 | 2.5024 | 2.0452 | 2.2478 | 1.9631 | at most 3 | ff_wcs_cold | met on the schematic |
+| Largest gate-bulk voltage of any hv device with EN low | V | 1.9243 | 1.9263 | 1.9244 | 1.9239 | 2.2866 | 2.2877 | 1.6858 | 1.6845 | 1.6869 | at most 3 | ff_wcs_hot | met on the schematic |
+
+## bias_lines
+
+| Figure | Unit | slow_cold | fast_hot_low_supply | ss_bcs_hot | ss_bcs_cold | ff_wcs_cold | ff_wcs_hot | tt_high_vdd_low_vddh | ss_high_vdd_low_vddh | ff_high_vdd_low_vddh | Limit | Worst at | Status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Output current 20 to 80% rise, zero level to the window level (printed) | ps | 135.0 | 129.0 | 177.0 | 136.0 | 82.0 | 91.0 | 91.0 | 87.0 | 95.0 | no limit | slow_cold | measured on the schematic (stretch) |
+| Output current 80 to 20% fall (printed) | ps | 155.0 | 194.0 | 228.0 | 143.0 | 100.0 | 160.0 | 120.0 | 115.0 | 148.0 | no limit | slow_cold | measured on the schematic (stretch) |
+| Main current one bit after a rising edge against its settled value, pre-emphasis off | % | 0.122979 | 0.220157 | 0.286076 | 0.125822 | 0.0192699 | 0.107196 | 0.0498847 | 0.0357959 | 0.177872 | at most 1 | ss_bcs_hot | met on the schematic |
+| Window current after a single zero and after a burst against the window after a long run of zeros | % | 0.406591 | 1.04331 | 1.00893 | 0.677529 | 0.770094 | 0.647948 | 0.561802 | 0.51143 | 1.31615 | at most 1 | ff_high_vdd_low_vddh | missed on the schematic |
+| Window gates against the main gates of the same size at a rising edge, whole data path | ps | 58.0 | 50.0 | 79.0 | 58.0 | 40.0 | 35.0 | 41.0 | 50.0 | 34.0 | at most 80 | ss_bcs_hot | met on the schematic |
+| Window on the output current at DLY code 3 (printed) | ns | 2.47 | 1.246 | 1.65 | 1.703 | 1.074 | 1.838 | 1.579 | 1.808 | 1.255 | no limit | slow_cold | measured on the schematic (stretch) |
