@@ -31,32 +31,62 @@ make layout  # draws the output array into build/gds/output_array.gds
 
 ## Results
 
-Every figure below comes from `signoff run signoff/led_driver.toml`, the run that CI makes, on
-the schematic netlists (it was made before the output array was drawn) with estimated decoupling and bench parasitics. The
-link benches run at the nominal codes MAIN 12, PE 13 and DLY 3, because the model that picks the
-codes for each corner is not built yet.
+Every figure below comes from `signoff run signoff/led_driver.toml` in a run of `.ci/run` on a
+clean clone with an empty HOME. The output array is its extracted netlist in every bench that
+holds it (link300, link50, trim, compliance, stability and the others built on the driver), and
+the other blocks are their schematic netlists. The link benches run at the fixed codes MAIN 12,
+PE 13 and DLY 3, because the model that picks the codes for each corner is not built yet.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Eye at 300 Mb/s | at least 65% | 71.0% | 63.8% | 63.5% | missed at slow and fast, pending |
+| Eye at 300 Mb/s | at least 65% | 73.1% | 69.6% | 67.8% | met |
 | Bits wrong at 300 Mb/s | 0 | 0 | 0 | 0 | met |
-| Core current at 300 Mb/s | at most 7 mA | 0.92 mA | | | met |
-| Eye at 50 Mb/s, pre-emphasis off | at least 90% | 99.98% | 99.98% | 99.97% | met |
-| Core current at 50 Mb/s | at most 2.5 mA (1.5 mA stretch) | 0.43 mA | | | met, stretch met |
-| Zero level after trim | within 4% | 0.02% | 0.83% | 1.02% | met |
-| Zero level after trim, 10 mismatch samples at tt | within 4% | -0.50% to 1.04% | | | met |
-| Zero level before trim (printed) | none | 0.03% | -11.8% | 17.8% | printed |
-| Zero level before trim, 10 mismatch samples at tt | none | -6.0% to 7.4% | | | printed |
-| Enable to zero level within 2% | at most 5 us | 4.06 us | 4.16 us | 3.96 us | met |
-| One-level change from 1.0 V to 0.6 V output | at most 5% | | 0.37% | | met |
-| Regulator phase margin, OUT at 0.6 V and 2.0 V | at least 55 deg | 88.7, 89.6 deg | 90.8, 91.5 deg | 86.3, 87.6 deg | met |
+| Core current at 300 Mb/s | at most 7 mA | 3.18 mA | | | met |
+| Eye at 50 Mb/s, pre-emphasis off | at least 90% | 99.96% | 99.98% | 99.96% | met |
+| Core current at 50 Mb/s | at most 2.5 mA (1.5 mA stretch) | 1.44 mA | | | met, stretch met |
+| Zero level after trim | within 4% | 0.03% | 0.83% | 1.02% | met |
+| Zero level after trim, VDD 1.32 V and VDDH 3.0 V | within 4% | 1.03% | 0.33% | 1.03% | met |
+| Zero level after trim, 10 mismatch samples at tt | within 4% | -0.75% to 0.63% | | | met |
+| Zero level before trim (printed) | none | 0.04% | -11.7% | 17.8% | printed |
+| Enable to zero level within 2% | at most 5 us | 4.16 us | 4.26 us | 4.16 us | met |
+| One-level change from 1.0 V to 0.6 V output | at most 5% | | 0.36% | | met |
+| The same at full codes with the trim at its top, 18.9 mA | at most 5% | | 0.23% | | met |
+| Regulator phase margin, OUT at 0.6 V and 2.0 V | at least 55 deg | 90.5, 90.7 deg | 92.3, 92.5 deg | 88.6, 88.9 deg | met |
 | Bias start-up to 95% | at most 2 us | 0.24 us | 0.33 us | 0.23 us | met |
 | Model against transistor eye | within 5 points | | | | model not built, pending |
 | Trim logic bench, reset test, slack and routing | | | | | not built, pending |
 
+The project's own rows hold the statements of the specification that no locked row checks, and the
+cases of the design review. The main figures, from the same run:
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Main current at code 12, OUT at 1.0 V | 7.2 mA within 3% | 7.20 mA | | | met |
+| Main unit current | 0.6 mA within 3% | 0.600 mA | | | met |
+| Pre-emphasis current at code 13, window open | 6.5 mA within 3% | 6.47 mA | | | met |
+| Pre-emphasis unit current | 0.5 mA within 3% | 0.498 mA | | | met |
+| Window at DLY 3 | about half a bit, 1.5 to 1.83 ns | 1.63 ns | | | met |
+| Main current one bit after a rising edge | within 1% of settled | 0.07% | 0.12% | 0.19% | met |
+| Window current against its history | within 1% | 0.52% | 0.41% | 0.84% | met, 1.32% at fast with VDDH 3.0 V, pending |
+| VCAS follower phase margin | at least 55 deg | 102 deg | 102 deg | 102 deg | met |
+| Trim code after the slow VDDH ramp, against a normal start | equal | equal | equal | equal | met |
+| Code and zero level after a VDDH dip with IREF gone | unchanged | unchanged | unchanged | unchanged | met |
+| VDDH arriving 5 us after EN, zero level | within 4% | 0.03% | 0.83% | 1.02% | met |
+| hv devices with EN low, VDDH 3.6 V, 85 C | at most 3.0 V | 2.62 V | | 2.51 V | met |
+| hv devices in use from 0.8 us after EN, VDDH 3.6 V | at most 3.0 V | 2.62 V | 2.84 V | 2.55 V | met |
+| hv devices at the rising edge of EN, VDDH 3.6 V | at most 3.0 V | 3.22 V | 3.35 V | 3.09 V | missed, pending |
+| Output current rise and fall, 20 to 80% | 200 to 300 ps at tt | 102, 136 ps | 135, 155 ps | 92, 151 ps | missed, pending |
+| One-level spread, 10 mismatch samples | printed | 4.2% sigma over mean | | | printed |
+
 The eye diagram of the typical run is `doc/eye_300.png`, written by `make eye`. The planted
-fault (the comparator's inputs swapped) is caught by the zero-level row. In a run of the trim
-bench on a patched copy at the typical corner its error reached 30%.
+fault (the comparator's inputs swapped) is caught by the zero-level row, and the output array's
+planted layout fault (a pre-emphasis unit's gate on a main group line) is caught by LVS.
+
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the supply,
+temperature and passive ranges and writes `doc/crossings.md`, and `make code_sweep` sweeps the
+delay and pre-emphasis codes at the slow and fast corners and writes `doc/code_sweep.md`. Its best
+pairs are DLY 2 with PE 11 at the slow corner (73.6%) and DLY 5 with PE 12 at the fast corner
+(71.6%). `doc/eye_margin.md` records how the fast corner reached that margin.
 
 ## Drawn output array
 
@@ -132,26 +162,31 @@ EN must stay low until VDD is valid, which the chip's power-on reset ensures.
 
 ## Continuous integration
 
-`.ci/run` checks the tools, builds the Python environment, the co-simulated search and the PRBS7
-stimulus, runs the unit tests, sweeps the sizing tables beside the sign-off, runs `signoff run` on
-each configuration in `signoff/`, prints the run time of every bench run and then
-`signoff/pending`. It fails on SIGNOFF FAIL, on a failed test and on a failed sweep.
+`.ci/run` checks the tools, builds the Python environment, the co-simulated search, the PRBS7
+stimulus and the extracted output array, runs the unit tests, sweeps the sizing tables beside the
+sign-off, runs `signoff run` on each configuration in `signoff/`, prints the run time and time
+points of every bench run and then `signoff/pending`. It fails on SIGNOFF FAIL, on a failed test
+and on a failed sweep.
 
-A run on a clean clone with an empty HOME took 1446 s of wall time on 8 cores, and ended with
-SIGNOFF OPEN: every row not met is on the pending list. The benches run in parallel, one thread
-each. Their run times in that run were as follows (each is close to its CPU time, because no run
-shares a core).
+The run on a clean clone with an empty HOME that made the figures above took 1488 s of wall time on
+8 cores and 137 CPU minutes, and ended with SIGNOFF OPEN for the driver (every row not met is on the
+pending list) and SIGNOFF PASS for the output array. Three link300 runs of the code sweep shared
+the machine during that run, so the run times below are wall times under load and exceed the CPU
+time of each run. The first cut's times come from the same kind of run before the link benches
+were shortened.
 
-| Bench | Runs | Seconds per run |
-|---|---|---|
-| link300 | tt, slow, fast | 1167, 1091, 1371 |
-| link50 | tt, slow, fast | 964, 992, 1074 |
-| trim | tt, slow, fast and 10 mismatch samples | 66 to 116 |
-| compliance | slow | 18 |
-| stability | 3 corners at 0.6 V and 2.0 V | 9 to 15 |
-| startup | tt, slow, fast | 1 to 2 |
+| Bench | Runs | Seconds per run, first cut | Seconds per run, now | Time points now |
+|---|---|---|---|---|
+| link300 | tt, slow, fast | 1167, 1091, 1371 | 705, 677, 845 | 17,670, 15,609, 17,716 |
+| link50 | tt, slow, fast | 964, 992, 1074 | 373, 326, 375 | 7,986, 7,394, 8,550 |
+| trim | 3 corners, 2 supply pairs, 10 mismatch samples | 66 to 116 | 91 to 139 | 2,800 to 3,000 |
+| ramp | tt, slow, fast | | 326, 333, 389 | 12,700 to 12,950 |
+| bias_lines | 3 corners and fast at VDDH 3.0 V | | 195 to 232 | 7,381 to 8,169 |
+| enable_high, dip, late_vddh | 3 corners each | | 136 to 193 | 4,300 to 5,900 |
 
-The link benches exceed their planned CPU budgets (15 and 8 minutes). A time point of the whole
-driver costs about 10 ms in the kit's PSP models (profiled on the trim bench), and the first link300
-run at the typical corner took 39,000 time points. An earlier whole run of the same benches used 143 minutes of CPU, so a
-machine with 2 cores should need a little over an hour. That estimate has not been run.
+Run three at a time on an otherwise quiet machine, link300 took 427 to 575 s and link50 about
+200 s at tt and slow (the eye margin page gives each run), under the 10 and 6 CPU-minute targets.
+Under the load above, link300 at the fast corner took 845 s of wall time, which has not been
+separated into CPU time. The sum of all bench run times in the CI run was 162 minutes against 137
+CPU minutes, so a machine with 2 cores should need a little over an hour. That estimate has not
+been run.
