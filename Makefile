@@ -71,7 +71,7 @@ test: all
 eye: all
 	signoff sim $(CONFIG) link300 --corner tt
 	$(PYTHON) -m measure.eye build/signoff/led_driver.sim.link300/spec/link300/tt/link.raw \
-	    --bit-ns 3.3333 --first-bit-ns 4660 --lead-in-bits 18 --current 'i(lbond)' --plot doc/eye_300.png \
+	    --bit-ns 3.3333 --first-bit-ns 4660 --preamble-bits 18 --current 'i(lbond)' --plot doc/eye_300.png \
 	    --label "link300, tt, schematic, codes 12/13/3"
 
 # Block benches at the crossings of the specification's ranges

@@ -6,12 +6,12 @@ bdn dn_source 0 v={vdd} * v(dn_unit)
 rdp dp_source dp 200
 rdn dn_source dn 200
 
-* judge one PRBS7 period after the lead-in
-.csparam half_supply={vdd / 2} judged_from={data_start_s + lead_bits * bit_s}
-.csparam judged_to={data_start_s + (lead_bits + 127) * bit_s} data_start={data_start_s}
+* judge one PRBS7 period after the preamble
+.csparam half_supply={vdd / 2} judged_from={data_start_s + preamble_bits * bit_s}
+.csparam judged_to={data_start_s + (preamble_bits + 127) * bit_s} data_start={data_start_s}
 .csparam truncation={truncation_tolerance}
 .option method=gear
-.tran 100n {data_start_s + (lead_bits + 133) * bit_s}
+.tran 100n {data_start_s + (preamble_bits + 133) * bit_s}
 .control
 set num_threads=1
 
@@ -32,7 +32,7 @@ if ready_us < 0
   quit 1
 end
 if ready_us > data_start
-  echo "error: READY rose after the data started, so the lead-in was held at the zero level"
+  echo "error: READY rose after the data started, so the preamble was held at the zero level"
   quit 1
 end
 let idd = 1

@@ -172,10 +172,10 @@ column says whether it runs in CI.
        fall and needs the code and zero level unchanged after recovery.
      - Runs in CI at every corner. The logic bench that toggles the condition is not built yet.
    * - DR16
-     - Judging one PRBS7 period after a lead-in saves only 42% of the link run, and the ring of
+     - Judging one PRBS7 period after a preamble saves only 42% of the link run, and the ring of
        the pad, bond wire and LED junction after every output edge kept the step near 8 ps.
      - minor
-     - One period judged after a lead-in of 18 bits (16 at 50 Mb/s), data from 4.6 us, output
+     - One period judged after a preamble of 18 bits (16 at 50 Mb/s), data from 4.6 us, output
        current edges of about 100 to 150 ps set by the predriver's weak last stage, and link50 at ngspice's default
        truncation tolerance, which the co-simulated search otherwise lowers for the whole deck.
      - Each link run prints its time points, and CI prints each run's time and points.

@@ -90,7 +90,7 @@ def measure(time, value, bits, bit_s, first_bit_s, search_bits=8):
 def settled_current(time, current, bits, bit_s, start_s):
     """Magnitudes of a current in the last bit but one of the longest runs of ones and zeros.
 
-    The current leads the light by less than a bit, so the middle of the last bit but one of each
+    The current is ahead of the light by less than a bit, so the middle of the last bit but one of each
     run is inside the run whatever the light's phase."""
     one_end, zero_end = run_ends(bits)
     instants = start_s + (np.array([one_end, zero_end]) - 0.5) * bit_s
@@ -108,7 +108,7 @@ def main():
     parser.add_argument("--node", default="v(light)")
     parser.add_argument("--bit-ns", type=float, required=True)
     parser.add_argument("--first-bit-ns", type=float, required=True, help="start of the PRBS7 period that is judged")
-    parser.add_argument("--lead-in-bits", type=int, required=True, help="bits of the running sequence before the judged period")
+    parser.add_argument("--preamble-bits", type=int, required=True, help="bits of the running sequence before the judged period")
     parser.add_argument("--current", help="output current node, whose settled one and zero levels are printed")
     parser.add_argument("--plot", help="write an eye diagram to this PNG")
     parser.add_argument("--label", default="", help="run named in the diagram's title")
@@ -120,7 +120,7 @@ def main():
         for node in [arguments.node] + ([arguments.current] if arguments.current else []):
             if node.lower() not in vectors or "time" not in vectors:
                 raise EyeError(f"{arguments.raw} has no {node} or time")
-        bits = prbs.judged(arguments.lead_in_bits)
+        bits = prbs.judged(arguments.preamble_bits)
         result = measure(vectors["time"], vectors[arguments.node.lower()], bits, arguments.bit_ns * 1e-9,
                          arguments.first_bit_ns * 1e-9)
         if arguments.current:

@@ -33,11 +33,11 @@ def stimulus(bits, bit_ns, edge_ns, start_ns, high):
     return np.array(times) * 1e-9, np.array(levels)
 
 
-def judged(lead_in):
-    """The PRBS7 period that follows a lead-in of the same running sequence."""
-    if lead_in < 0:
-        raise ValueError("the lead-in can't be negative")
-    return prbs7(lead_in + 127)[lead_in:]
+def judged(preamble):
+    """The PRBS7 period that follows a preamble of the same running sequence."""
+    if preamble < 0:
+        raise ValueError("the preamble can't be negative")
+    return prbs7(preamble + 127)[preamble:]
 
 
 def main():
@@ -46,7 +46,7 @@ def main():
     parser.add_argument("--bit-ns", type=float, required=True)
     parser.add_argument("--edge-ns", type=float, required=True)
     parser.add_argument("--start-ns", type=float, required=True)
-    parser.add_argument("--bits", type=int, required=True, help="length of the running sequence, lead-in and tail included")
+    parser.add_argument("--bits", type=int, required=True, help="length of the running sequence, preamble and tail included")
     parser.add_argument("--high", type=float, default=1.0)
     parser.add_argument("--invert", action="store_true")
     arguments = parser.parse_args()

@@ -32,8 +32,8 @@ def test_prbs7_is_maximal():
     assert bits[:127].sum() == 64
 
 
-def test_judged_period_follows_lead_in():
-    print("the judged period after a lead-in of 18 bits is the running sequence's next 127 bits")
+def test_judged_period_follows_preamble():
+    print("the judged period after a preamble of 18 bits is the running sequence's next 127 bits")
     running = prbs.prbs7(151)
     judged = prbs.judged(18)
     assert np.array_equal(judged, running[18:145])
@@ -43,8 +43,8 @@ def test_judged_period_follows_lead_in():
         prbs.judged(-1)
 
 
-def test_lead_in_is_skipped():
-    print("a staircase that starts with an 18-bit lead-in is judged on the period after it")
+def test_preamble_is_skipped():
+    print("a staircase that starts with an 18-bit preamble is judged on the period after it")
     running = prbs.prbs7(151)
     time, value = staircase(running, LEVELS)
     result = eye.measure(time, value, prbs.judged(18), BIT, 18 * BIT)
@@ -53,8 +53,8 @@ def test_lead_in_is_skipped():
     assert result["latency_bits"] == 2
 
 
-def test_lead_in_ignored_fails():
-    print("judging the record against the sequence from its seed, as if it had no lead-in, closes the eye")
+def test_preamble_ignored_fails():
+    print("judging the record against the sequence from its seed, as if it had no preamble, closes the eye")
     running = prbs.prbs7(151)
     time, value = staircase(running, LEVELS)
     with pytest.raises(eye.EyeError):

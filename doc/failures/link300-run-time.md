@@ -8,7 +8,7 @@ in about 60 ps and rang the pad, the bond wire, the LED junction and the array's
 for about 3.5 ns, so the simulator held steps near 8 ps, and two whole PRBS7 periods were simulated to
 judge the second one.
 
-The link benches now judge one PRBS7 period after a lead-in of 18 bits at 300 Mb/s and 16 bits at
+The link benches now judge one PRBS7 period after a preamble of 18 bits at 300 Mb/s and 16 bits at
 50 Mb/s from the same running sequence, and the predriver sets output current edges of about 230 ps
 at tt, which leaves about 180 points after each data edge. The same link300 run now takes 15,342
 time points and 6.9 CPU minutes, run three at a time on a shared machine.
