@@ -168,25 +168,23 @@ sign-off, runs `signoff run` on each configuration in `signoff/`, prints the run
 points of every bench run and then `signoff/pending`. It fails on SIGNOFF FAIL, on a failed test
 and on a failed sweep.
 
-The run on a clean clone with an empty HOME that made the figures above took 1488 s of wall time on
-8 cores and 137 CPU minutes, and ended with SIGNOFF OPEN for the driver (every row not met is on the
-pending list) and SIGNOFF PASS for the output array. Three link300 runs of the code sweep shared
-the machine during that run, so the run times below are wall times under load and exceed the CPU
-time of each run. The first cut's times come from the same kind of run before the link benches
-were shortened.
+The latest run on a clean clone with an empty HOME took 1135 s of wall time on 8 cores and 125
+CPU minutes, and ended with SIGNOFF OPEN for the driver (every row not met is on the pending list)
+and SIGNOFF PASS for the output array. Its figures equal those above, which came from an earlier
+run of the same circuits while three code-sweep runs shared the machine. The benches run in
+parallel, one thread each, and no other simulation shared the machine, so each run time is close
+to its CPU time. The first cut's times come from the same kind of run before the link benches were
+shortened.
 
 | Bench | Runs | Seconds per run, first cut | Seconds per run, now | Time points now |
 |---|---|---|---|---|
-| link300 | tt, slow, fast | 1167, 1091, 1371 | 705, 677, 845 | 17,670, 15,609, 17,716 |
-| link50 | tt, slow, fast | 964, 992, 1074 | 373, 326, 375 | 7,986, 7,394, 8,550 |
-| trim | 3 corners, 2 supply pairs, 10 mismatch samples | 66 to 116 | 91 to 139 | 2,800 to 3,000 |
-| ramp | tt, slow, fast | | 326, 333, 389 | 12,700 to 12,950 |
-| bias_lines | 3 corners and fast at VDDH 3.0 V | | 195 to 232 | 7,381 to 8,169 |
-| enable_high, dip, late_vddh | 3 corners each | | 136 to 193 | 4,300 to 5,900 |
+| link300 | tt, slow, fast | 1167, 1091, 1371 | 515, 465, 586 | 17,670, 15,609, 17,716 |
+| link50 | tt, slow, fast | 964, 992, 1074 | 269, 231, 274 | 7,986, 7,394, 8,550 |
+| trim | 3 corners, 2 supply pairs, 10 mismatch samples | 66 to 116 | 71 to 92 | 2,800 to 3,000 |
+| ramp | tt, slow, fast | | 250, 251, 268 | 12,700 to 12,950 |
+| bias_lines | 3 corners and fast at VDDH 3.0 V | | 172 to 197 | 7,381 to 8,169 |
+| enable_high, dip, late_vddh | 3 corners each | | 100 to 139 | 4,300 to 5,900 |
 
-Run three at a time on an otherwise quiet machine, link300 took 427 to 575 s and link50 about
-200 s at tt and slow (the eye margin page gives each run), under the 10 and 6 CPU-minute targets.
-Under the load above, link300 at the fast corner took 845 s of wall time, which has not been
-separated into CPU time. The sum of all bench run times in the CI run was 162 minutes against 137
-CPU minutes, so a machine with 2 cores should need a little over an hour. That estimate has not
-been run.
+Every link300 run is under its 10 CPU-minute target and every link50 run under its 6. The sum of
+all bench run times was 120 minutes against 125 CPU minutes for the whole run, so a machine with 2
+cores should need a little over an hour. That estimate has not been run.
