@@ -51,8 +51,12 @@ XS3N O3 O2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; fast fall, table stage
 
 * delay caps, two fixed units and 1, 2, 4 switched units a stage
 * Units of 5.1 fF span windows of 0.82 to 2.86 ns at tt in the pulse_gen bench.
-* The switch holds the bottom plate at VSS, so a cap loads its node over the whole swing
-* in both directions.
+* The switch holds the bottom plate at the rail where its node rests (VSS for O1 and O3, VDD for
+* O2), so a selected cap loads its node over the whole swing in both directions. An unselected
+* plate then rests at that same rail, to which its switch's leakage also pulls it, and swings
+* with the node away from the switch's junction. With O2's plates switched to VSS, an unselected
+* plate was driven below VSS at every fall, clamped, and then drifted back over microseconds, so
+* the window after a long idle was 11% longer than after a single zero.
 XC1X O1 VSS cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, fixed
 XC1Y O1 VSS cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, fixed
 XC1A O1 B1A cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY0
@@ -74,9 +78,9 @@ XC2D O2 B2D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY2
 XC2E O2 B2D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY2
 XC2F O2 B2D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY2
 XC2G O2 B2D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY2
-XW2A B2A DLYI0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; one unit cap
-XW2B B2B DLYI1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; two unit caps
-XW2D B2D DLYI2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ; four unit caps
+XW2A B2A DLYB0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; one unit cap, twice the nmos switch
+XW2B B2B DLYB1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; two unit caps
+XW2D B2D DLYB2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ; four unit caps
 XC3X O3 VSS cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, fixed
 XC3Y O3 VSS cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, fixed
 XC3A O3 B3A cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by DLY0
