@@ -8,7 +8,8 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CROSSINGS := signoff/crossings/led_driver_crossings.toml
 export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl stimulus layout pex layout_png sizing test eye crossings code_sweep signoff clean
+.PHONY: all venv rtl stimulus layout pex layout_png sizing test eye crossings code_sweep signoff clean \
+    sar_bench sar_reset sar_flow
 
 all: rtl stimulus layout pex
 
@@ -25,6 +26,17 @@ rtl: build/rtl/trim_sar.vvp
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# Trim search testbench and reset test in Icarus
+# Each compiles the search from its source, so a changed RTL needs no other build first.
+sar_bench sar_reset:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/$@.vvp rtl/trim_sar.sv benches/$@.sv
+	vvp -n build/logic/$@.vvp
+
+# Trim search through the kit's stock OpenROAD flow
+sar_flow:
+	flow/sar_flow.sh
 
 # PRBS7 data of the link benches
 stimulus: build/stimulus/prbs7_300.sp build/stimulus/prbs7_50.sp

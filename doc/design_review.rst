@@ -27,7 +27,7 @@ test exists and runs in CI yet.
      - The search's self-checking bench with a comparator model that answers 250 ns after each
        code change, over every code 0 to 31. The trim bench at every corner.
      - The trim bench runs in CI at the three corners and over ten mismatch samples. The
-       self-checking bench is not built yet.
+       self-checking bench sar_bench runs in CI and finds every code 0 to 31.
    * - DR2
      - The error budget after trim came to 4.3% to 5.7%: the search ends up to a whole step low,
        the step grows with the bias factor, the comparator offset is a larger share of a small
@@ -39,7 +39,8 @@ test exists and runs in CI yet.
      - The logic bench sweeping the target across one step. The trim bench at the fast corner and
        over mismatch samples. A crossing run at low rsil and -20 C.
      - Trim bench at the three corners and the mismatch samples run in CI. The crossing run at
-       ss with bcs passives and -20 C is in the crossing page. The logic sweep is not built yet.
+       ss with bcs passives and -20 C is in the crossing page. The logic sweep runs in CI in
+       sar_bench, eight points a step over every code.
    * - DR3
      - The trim span covers too little of the untrimmed spread when the bias core runs in strong
        inversion (bias factor from 0.67 to 1.55 over the corners).
@@ -74,8 +75,9 @@ test exists and runs in CI yet.
        With EN rising together with VDD, the flops start at random.
      - serious
      - The search waits for VDDH_OK and restarts if it falls. EN must stay low until VDD is valid.
-     - The trim bench with VDDH arriving 5 us after EN.
-     - Runs in CI at every corner.
+     - The trim bench with VDDH arriving 5 us after EN. sar_bench with VDDH_OK rising 5 us and
+       20 us after EN, and sar_reset from unknown and random flop states.
+     - Runs in CI at every corner. sar_bench and sar_reset run in CI in Icarus.
    * - DR7
      - A 10 pF zero-bias capacitance in the LED's diode model grows to about 33 pF in forward bias
        and its current was counted as light, which closes the eye at the fast corner.
@@ -157,11 +159,12 @@ column says whether it runs in CI.
      - With VDDH ramping slowly after EN, a detector whose reference is not yet valid reads VDDH
        as good, the search ends at code 31 and the held code freezes it.
      - serious
-     - Both conditions read low while VDDH is low. A search that ends at code 0 or 31 while a
-       condition fell runs again.
+     - Both conditions read low while VDDH is low. A search during which a condition fell runs
+       again, and one that ends at code 0 or 31 also waits out the filter's time.
      - The ramp bench holds VDDH at 1.0, 1.5, 2.0 and 2.5 V for 6 us each and must end with the
-       code of a normal start.
-     - Runs in CI at every corner.
+       code of a normal start. sar_bench drops each condition from every quarter cycle of the
+       search.
+     - Runs in CI at every corner. sar_bench runs in CI in Icarus.
    * - DR15
      - After READY, a VDDH dip removes the LED load when READY falls, the rail recovers and READY
        returns, so the link chatters.
@@ -170,7 +173,8 @@ column says whether it runs in CI.
        hysteresis of 0.25 x VDD exceeds the LED's load step in 15 ohm of rail.
      - The dip bench removes IREF after READY and dips VDDH through 15 ohm. It allows one READY
        fall and needs the code and zero level unchanged after recovery.
-     - Runs in CI at every corner. The logic bench that toggles the condition is not built yet.
+     - Runs in CI at every corner. sar_bench drops VDDH_OK after READY for 20 cycles and for
+       2 cycles, with the reference gone, and runs in CI in Icarus.
    * - DR16
      - Judging one PRBS7 period after a preamble saves only 42% of the link run, and the ring of
        the pad, bond wire and LED junction after every output edge kept the step near 8 ps.
@@ -194,5 +198,6 @@ column says whether it runs in CI.
      - serious
      - Only an EN cycle starts a new search after a completed one. The code is held through any
        supply event.
-     - The dip bench, as for DR15.
-     - Runs in CI at every corner.
+     - The dip bench, as for DR15. sar_bench holds the code through flag drops after READY and
+       restarts only on an EN cycle.
+     - Runs in CI at every corner. sar_bench runs in CI in Icarus.

@@ -79,10 +79,13 @@ module trim_sar #(
     assign flags_held = vddh_sampled && out_sampled;
 
     // Restart while the zero cell lacks headroom
-    // A search that ends at either end counts only if neither flag fell during it or in the
-    // filter's time after it, because a zero cell losing headroom drives the code to an end.
+    // A search counts only if neither flag fell before its last comparator sample, because the
+    // filter passes a fall too late to stop the last decisions, which a compressed zero cell turns
+    // to ones. The synchroniser shows a fall before that sample one cycle after the last decision,
+    // so every search confirms for a cycle. One that ends at either end also waits out the
+    // filter's time, since a zero cell losing headroom drives the code to an end.
     assign restart = (state != DONE && !headroom)
-                  || (last_decision && at_limit && (dropped || !flags_held))
+                  || (last_decision && (dropped || !flags_held))
                   || (state == CONFIRM && !flags_held);
 
     // Search sequence
@@ -121,16 +124,14 @@ module trim_sar #(
                             code[bit_index] <= 1'b1;
                         if (bit_index != '0)
                             bit_index <= bit_index - 1'b1;
-                        else if (at_limit)
-                            state <= CONFIRM;
                         else
-                            state <= DONE;
+                            state <= CONFIRM;
                     end
                 end
 
                 CONFIRM: begin
                     wait_count <= wait_count + 1'b1;
-                    if (wait_count == COUNT_WIDTH'(FILTER_CYCLES + 1))
+                    if (!at_limit || wait_count == COUNT_WIDTH'(FILTER_CYCLES + 1))
                         state <= DONE;
                 end
 

@@ -24,6 +24,7 @@ zero level against a 10 uA reference and then powers its comparator down.
 make eye     # installs the Python packages, builds everything and runs the 300 Mb/s link at the typical corner, writing doc/eye_300.png
 make test    # unit tests of the measurement code, the layout scripts and the LED bench model
 make layout  # draws the output array into build/gds/output_array.gds
+make sar_bench sar_reset sar_flow  # the trim search's testbench, reset test and OpenROAD flow
 ```
 
 `make signoff` runs the whole sign-off, and `bash .ci/run` is what CI runs. The project needs
@@ -54,7 +55,6 @@ PE 13 and DLY 3, because the model that picks the codes for each corner is not b
 | Regulator phase margin, OUT at 0.6 V and 2.0 V | at least 55 deg | 90.5, 90.7 deg | 92.3, 92.5 deg | 88.6, 88.9 deg | met |
 | Bias start-up to 95% | at most 2 us | 0.24 us | 0.33 us | 0.23 us | met |
 | Model against transistor eye | within 5 points | | | | model not built, pending |
-| Trim logic bench, reset test, slack and routing | | | | | not built, pending |
 
 The project's own rows hold the statements of the specification that no locked row checks, and the
 cases of the design review. The main figures, from the same run:
@@ -96,10 +96,59 @@ LVS and one row on the array alone, and every bench of the driver simulates its 
 netlist. `doc/output_array.md` describes the floorplan, the straps and the checks, and
 `doc/output_array_layout.png` shows it.
 
+## Trim logic
+
+The search is checked in Icarus and laid out with the kit's stock OpenROAD flow, as three
+command benches of `signoff/led_driver.toml`. The search confirms for one cycle after its last
+decision and restarts if a headroom condition fell before its last comparator sample, as the
+design failure note "Trim search completed on a compressed zero cell" explains. That change moves
+READY and the time from enable to the zero level 0.1 us later than in the run behind the results
+above. The trim bench at the slow corner since gave 4.357 us from enable to the zero level and
+READY at 4.553 us, against the link benches' data from 4.6 us. The other transistor benches have
+not been run again since.
+
+`make sar_bench` runs the search around a behavioural comparator, which compares the zero cell's
+current (the untrimmed factor times the DAC gain of 0.75 plus 1.77% a code step and the half step)
+with the reference and answers 250 ns after each change. The zero cell loses its current whenever
+either headroom condition is low. The bench sweeps every code 0 to 31 in eight points a step and
+six targets beyond the ends, cycles EN from every cycle of the search, drops VDDH_OK and OUT_OK
+from every quarter cycle before READY, lets VDDH arrive late or never, and drops the conditions
+after READY with the reference gone. Every READY must come with a code within half a step of the
+target, LIMIT exactly at code 0 or 31, and a code held until the next EN cycle.
+
+`make sar_reset` powers the search up 100 times from unknown flop states and 100 times from
+random ones, with EN undefined at first and the inputs undefined while EN is low, and cycles EN
+three times in each. Icarus has no random start state of its own, so the test writes every
+register once before the logic runs. An output sample that holds an unknown or undriven bit,
+while EN is low or after it rises, counts as a failure.
+
+`make sar_flow` runs `flow/sar_flow.sh`, which takes the RTL through the flow on two cores into
+`build/flow`, counts the DRC violations after detailed routing and the antenna checker's last
+violations, and times the routed netlist with its extracted parasitics in OpenSTA, one Liberty
+corner at a time, against `flow/constraint.sdc`. The constraints give a 100 ns clock, a 5% derate,
+the comparator's settling before its sample, a 10 ns budget for every output and the timing of
+EN's release at the asynchronous clears. The two headroom conditions enter two-flop synchronisers
+and are the only untimed paths.
+
+| Row | Limit | Figure | Run time |
+|---|---|---|---|
+| sar_bench, failed checks | 0 | 0 in 1153 searches | 0.5 s |
+| sar_reset, unknown outputs | 0 | 0 in 135,929 samples | 2.0 s |
+| Setup slack, slow and fast Liberty, 5% derate | at least 0 | 7.41 ns, 8.56 ns | |
+| Hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.38 ns, 0.10 ns | |
+| Routed violations | 0 | 0 | 136 s wall, 3.5 CPU minutes |
+
+The figures come from `signoff sim signoff/led_driver.toml sar_bench sar_reset -j 2` and
+`signoff sim signoff/led_driver.toml sar_flow -j 1`, not from a CI run. The flow's five rows come
+from one run. The planted fault `tests/faults/sar_step_short.patch` steps the search every three
+cycles, so that the comparator is sampled before it answers, and sar_bench then counts 1166
+failures.
+
 ## Tools
 
 The project needs ngspice 45 with XSPICE and its Icarus Verilog bridge (`ivlng`), Icarus Verilog
-13, GNU make, Python 3 with venv, KLayout with the kit's PCells, the IHP SG13G2 kit under
+13, the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) with Yosys, OpenROAD and
+OpenSTA (`sta`), GNU make, Python 3 with venv, KLayout with the kit's PCells, the IHP SG13G2 kit under
 `PDK_ROOT`, and `signoff`, the project's sign-off command, which runs Magic and netgen for the drawn
 array. Python packages (numpy, pytest, matplotlib, gdstk) are installed from PyPI into `build/venv`
 by the Makefile. `signoff run signoff/led_driver.toml` judges every row of the
@@ -114,7 +163,8 @@ prints.
 |---|---|
 | `circuits/` | one hand-written ngspice subcircuit for each block, and the top `led_driver` |
 | `rtl/` | the trim search in SystemVerilog |
-| `benches/` | ngspice testbenches, the LED bench model and the shared test fixture |
+| `benches/` | ngspice testbenches, the LED bench model, the shared test fixture, and the SystemVerilog testbench and reset test of the trim search |
+| `flow/` | the trim search's script through the kit's stock OpenROAD flow, with its settings, constraints and timing script |
 | `measure/` | the eye, settling and compliance measurements and the raw-file reader |
 | `sizing/` | gm/ID and delay table sweeps that the device sizes come from |
 | `layout/` | the output array's layout script, its PCell helper, picture script and netlist reduction |
