@@ -42,10 +42,10 @@ sar_flow:
 stimulus: build/stimulus/prbs7_300.sp build/stimulus/prbs7_50.sp
 
 build/stimulus/prbs7_300.sp: measure/prbs.py Makefile | $(PYTHON)
-	$(PYTHON) -m measure.prbs $@ --bit-ns 3.3333 --edge-ns 0.1 --start-ns 4600 --bits 151
+	$(PYTHON) -m measure.prbs $@ --bit-ns 3.3333 --edge-ns 0.1 --start-ns 4700 --bits 151
 
 build/stimulus/prbs7_50.sp: measure/prbs.py Makefile | $(PYTHON)
-	$(PYTHON) -m measure.prbs $@ --bit-ns 20 --edge-ns 0.5 --start-ns 4600 --bits 149
+	$(PYTHON) -m measure.prbs $@ --bit-ns 20 --edge-ns 0.5 --start-ns 4700 --bits 149
 
 # Drawn output array
 layout: build/gds/output_array.gds
@@ -83,7 +83,7 @@ test: all
 eye: all
 	signoff sim $(CONFIG) link300 --corner tt
 	$(PYTHON) -m measure.eye build/signoff/led_driver.sim.link300/spec/link300/tt/link.raw \
-	    --bit-ns 3.3333 --first-bit-ns 4660 --preamble-bits 18 --current 'i(lbond)' --plot doc/eye_300.png \
+	    --bit-ns 3.3333 --first-bit-ns 4760 --preamble-bits 18 --current 'i(lbond)' --plot doc/eye_300.png \
 	    --label "link300, tt, schematic, codes 12/13/3"
 
 # Block benches at the crossings of the specification's ranges

@@ -11,7 +11,7 @@
 * eight 10 pairs. Each of them starts a run of 48 ones. The pre-emphasis code then goes to 0, and
 * edges D and E repeat A and B with the main units alone, so that the tail of the window's own
 * units does not count against the mirror lines.
-.param edge_a=4.7u
+.param edge_a=4.8u
 .param edge_b={edge_a + 49 * bit}
 .param burst={edge_a + 145 * bit}
 .param edge_c={burst + 16 * bit}

@@ -40,8 +40,8 @@ run
 let falls = 0
 let previous = 1
 let cycle = 0
-while cycle < 54
-  let instant = 4.6u + cycle * 100n
+while cycle < 53
+  let instant = 4.7u + cycle * 100n
   let ready_level = -1
   meas tran ready_level find v(ready) at=$&instant
   if ready_level < -0.5

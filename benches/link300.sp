@@ -4,7 +4,7 @@
 .include $ROOT/benches/led.sp
 .include $ROOT/benches/fixture.sp
 .param main_code=12 pe_code=13 dly_code=3 speed=1
-.param bit_s=3.3333n data_start_s=4.6u preamble_bits=18
+.param bit_s=3.3333n data_start_s=4.7u preamble_bits=18
 * The eye at 300 Mb/s is judged at the tolerance of 1 that ngspice sets for XSPICE decks.
 .param truncation_tolerance=1
 

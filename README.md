@@ -104,7 +104,8 @@ decision and restarts if a headroom condition fell before its last comparator sa
 design failure note "Trim search completed on a compressed zero cell" explains. That change moves
 READY and the time from enable to the zero level 0.1 us later than in the run behind the results
 above. The trim bench at the slow corner since gave 4.357 us from enable to the zero level and
-READY at 4.553 us, against the link benches' data from 4.6 us. The other transistor benches have
+READY at 4.553 us. The link benches now start their data at 4.7 us, and the bias_lines bench its first edge at
+4.8 us, to keep the margin to READY that they had. The other transistor benches have
 not been run again since.
 
 `make sar_bench` runs the search around a behavioural comparator, which compares the zero cell's
