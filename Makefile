@@ -8,7 +8,8 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CROSSINGS := signoff/crossings/led_driver_crossings.toml
 export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl stimulus layout pex layout_png sizing test eye crossings code_sweep signoff clean
+.PHONY: all venv rtl stimulus layout pex layout_png sizing test eye crossings code_sweep datasheet datasheet_plots \
+    datasheet_results signoff clean
 
 all: rtl stimulus layout pex
 
@@ -109,6 +110,39 @@ code_sweep: all
 	    --command "$(SWEEP) --corner slow --at dly_code=$$slow --at pe_code=11,12,14,15 -j 3 --out build/sweep/pe_slow" \
 	    --view "$(if $(SWEEP_VIEW),on the schematic netlists,with the extracted output array)" \
 	    --output doc/code_sweep.md; }
+
+# Datasheet plots and results page from a whole sign-off run
+# RUN is the run's folder. The sign-off runs pulse_gen at tt alone, so its other corners come from
+# their own run, and signoff sim fails there on the tt-only window row, so its status is not taken.
+# STABILITY_RUN can name a folder of the stability bench alone, LINK300_RAW the raw file's name in
+# each link300 run, and RESULT_VIEWS the view of a bench whose runs keep no cells.spice, such as
+# link300=extracted.
+RUN ?= build/signoff/led_driver
+RUN_COMMAND ?= signoff run $(CONFIG)
+STABILITY_RUN ?= $(RUN)
+STABILITY_COMMAND ?= $(RUN_COMMAND)
+LINK300_RAW ?= link.raw
+LINK50_RAW ?= link.raw
+RESULT_VIEWS ?=
+WINDOW_RUN := build/datasheet/pulse_gen
+WINDOW_COMMAND := signoff sim $(CONFIG) pulse_gen --corner slow,fast --samples 0 -j 1 --out $(WINDOW_RUN)
+
+$(WINDOW_RUN)/spec/values.csv: benches/pulse_gen.sp circuits/pulse_gen.sp circuits/predriver.sp
+	$(WINDOW_COMMAND); echo "pulse_gen ended with status $$?"
+
+datasheet_plots: $(WINDOW_RUN)/spec/values.csv | $(PYTHON)
+	$(PYTHON) -m measure.datasheet_plots $(RUN) --label "$(RUN_COMMAND)" --output-dir doc/datasheet \
+	    --stability $(STABILITY_RUN) --stability-label "$(STABILITY_COMMAND)" \
+	    --window $(WINDOW_RUN) --window-label "$(WINDOW_COMMAND)" \
+	    --link300-raw $(LINK300_RAW) --link300-bit-ns 3.3333 --link300-first-bit-ns 4660 --link300-preamble-bits 18 \
+	    --link50-raw $(LINK50_RAW) --link50-bit-ns 20 --link50-first-bit-ns 4920 --link50-preamble-bits 16
+
+datasheet_results: $(WINDOW_RUN)/spec/values.csv | $(PYTHON)
+	$(PYTHON) -m measure.results_page $(RUN) --command "$(RUN_COMMAND)" \
+	    --window $(RUN) --window-command "$(RUN_COMMAND)" --window $(WINDOW_RUN) --window-command "$(WINDOW_COMMAND)" \
+	    $(foreach view,$(RESULT_VIEWS),--view $(view)) --output doc/datasheet_results.md
+
+datasheet: datasheet_plots datasheet_results
 
 # Whole sign-off
 signoff: all

@@ -39,6 +39,11 @@ let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_ph = 180 / pi * cph(loop)
 
+* write the loop gain curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loop_db loop_ph
+
 * read crossover and margins
 let ugf = -1
 let ph_ugf = 1000

@@ -141,24 +141,28 @@ def main():
     return 0
 
 
-def plot(time, value, arguments, result):
+def draw(axes, time, value, bit_s, result, color="tab:red"):
     """Fold the judged period onto two bits."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    bit_s = arguments.bit_ns * 1e-9
     start = result["start_s"]
     stop = start + 127 * bit_s
     mask = (time >= start) & (time <= stop)
     folded = ((time[mask] - start) % (2 * bit_s)) / bit_s
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     order = np.argsort(time[mask])
     wraps = np.where(np.diff(folded[order]) < 0)[0] + 1
     for piece_time, piece_value in zip(np.split(folded[order], wraps), np.split(value[mask][order], wraps)):
-        axes.plot(piece_time, piece_value, color="tab:red", linewidth=0.6, alpha=0.6)
+        axes.plot(piece_time, piece_value, color=color, linewidth=0.6, alpha=0.6)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("light node (V)")
+
+
+def plot(time, value, arguments, result):
+    """Write the eye diagram of one run."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    draw(axes, time, value, arguments.bit_ns * 1e-9, result)
     title = f"eye {result['eye_pct']:.1f}% at {1e3 / arguments.bit_ns:.0f} Mb/s"
     axes.set_title(f"{title}, {arguments.label}" if arguments.label else title, fontsize=10)
     figure.tight_layout()

@@ -1,0 +1,319 @@
+# Datasheet plots
+
+import argparse
+import re
+import sys
+import textwrap
+from pathlib import Path
+
+import numpy as np
+
+from measure import compliance, eye, prbs, rawfile
+from measure.results_page import ResultsError, folder_view, read_figures, read_values
+
+CORNERS = ("tt", "slow", "fast")
+COLORS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+WIDTH_IN = 8
+DPI = 100
+HALF_BIT_NS = 1.6667
+EYE_TOLERANCE_PP = 0.01
+
+
+class PlotError(ValueError):
+    """Run data that a plot can't be drawn from."""
+
+
+def pyplot():
+    """Matplotlib without a display."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def save(figure, path, label):
+    """Write a figure with the run that made it along its bottom edge."""
+    lines = textwrap.wrap(label, 150)
+    figure.text(0.005, 0.005, "\n".join(lines), fontsize=7, color="0.3", ha="left", va="bottom")
+    footer = (0.04 + 0.13 * len(lines)) / figure.get_figheight()
+    figure.tight_layout(rect=(0, footer, 1, 1))
+    figure.savefig(path, dpi=DPI)
+    pyplot().close(figure)
+    print(f"wrote {path} ({Path(path).stat().st_size // 1024} kB)", flush=True)
+
+
+def view_words(folders):
+    """The output array's view in a set of run folders."""
+    views = {folder_view(folder) for folder in folders}
+    if None in views:
+        raise PlotError(f"no cells.spice in one of {', '.join(str(folder) for folder in folders)}")
+    return "view: " + " and ".join(sorted(views)) + ", other blocks schematic"
+
+
+def run_eye(raw, bit_ns, first_bit_ns, preamble_bits, node):
+    """Light node and its eye from one link run's raw file."""
+    vectors = rawfile.read(raw)
+    if "time" not in vectors or node.lower() not in vectors:
+        raise PlotError(f"{raw} has no time or {node}")
+    result = eye.measure(vectors["time"], vectors[node.lower()], prbs.judged(preamble_bits), bit_ns * 1e-9,
+                         first_bit_ns * 1e-9)
+    return vectors["time"], vectors[node.lower()], result
+
+
+def link_codes(folder):
+    """MAIN, PE and DLY codes of a link run, as printed by the run or else as set in its deck."""
+    names = ("main_code", "pe_code", "dly_code")
+    codes = {}
+    for log in ("run.log", "post.log"):
+        if (Path(folder) / log).is_file():
+            codes.update({name: value for name, value in read_figures(Path(folder) / log).items() if name in names})
+    deck = Path(folder) / "run.sp"
+    if len(codes) < len(names) and deck.is_file():
+        for line in deck.read_text(errors="replace").splitlines():
+            if line.lower().startswith(".param"):
+                for name, value in re.findall(r"(\w+)\s*=\s*([0-9.]+)", line):
+                    if name in names and name not in codes:
+                        codes[name] = float(value)
+    if len(codes) < len(names):
+        raise PlotError(f"{folder}: no {', '.join(name for name in names if name not in codes)} printed or set")
+    return "MAIN {:.0f}, PE {:.0f}, DLY {:.0f}".format(*(codes[name] for name in names))
+
+
+def signed_off_eyes(run, row):
+    """The eye of each corner as the run's value list gives it."""
+    return {where: value for name, where, value, _, _ in read_values(Path(run) / "spec" / "values.csv")
+            if name == row}
+
+
+def plot_eyes(run, label, bench, raw_name, bit_ns, first_bit_ns, preamble_bits, row, output):
+    """Eye diagrams of one link bench at each corner, checked against the run's own eye figures."""
+    plt = pyplot()
+    listed = signed_off_eyes(run, row)
+    folders = [Path(run) / "spec" / bench / corner for corner in CORNERS]
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(WIDTH_IN, 2.9), sharey=True)
+    for axis, corner, folder in zip(axes, CORNERS, folders):
+        print(f"reading {folder / raw_name}", flush=True)
+        time, light, result = run_eye(folder / raw_name, bit_ns, first_bit_ns, preamble_bits, "v(light)")
+
+        # Refuse an eye that differs from the one the run judged
+        if corner not in listed:
+            raise PlotError(f"{run}: values.csv has no {row} at {corner}")
+        if abs(result["eye_pct"] - listed[corner]) > EYE_TOLERANCE_PP:
+            raise PlotError(f"{bench} at {corner}: the plotted eye is {result['eye_pct']:.3f}% but the run "
+                            f"gave {listed[corner]:.3f}%, so the plot's bit timing is not the bench's")
+        eye.draw(axis, time, light, bit_ns * 1e-9, result, color=COLORS[corner])
+        axis.set_title(f"{corner}: {result['eye_pct']:.2f}%, {result['bit_errors']} bits wrong\n{link_codes(folder)}",
+                       fontsize=9)
+        if axis is not axes[0]:
+            axis.set_ylabel("")
+    figure.suptitle(f"{bench}, light node over one PRBS7 period at {1e3 / bit_ns:.0f} Mb/s", fontsize=10)
+    save(figure, output, f"{label}; {bench} at tt, slow, fast; {view_words(folders)}")
+
+
+def plot_trim(run, label, output):
+    """Zero level before and after trim over the mismatch samples and the corners."""
+    plt = pyplot()
+    bench = Path(run) / "spec" / "trim"
+    samples = sorted((folder for folder in bench.glob("tt_sample_*")), key=lambda folder: int(folder.name[10:]))
+    folders = samples + [bench / corner for corner in CORNERS]
+    if not samples:
+        raise PlotError(f"{bench}: no mismatch samples")
+    before, after = [], []
+    for folder in folders:
+        figures = read_figures(folder / "post.log")
+        for name in ("untrimmed_error_pct", "zero_error_pct"):
+            if name not in figures:
+                raise PlotError(f"{folder / 'post.log'}: no {name}")
+        before.append(figures["untrimmed_error_pct"])
+        after.append(figures["zero_error_pct"])
+    names = [folder.name[10:] for folder in samples] + list(CORNERS)
+    positions = np.arange(len(names))
+    figure, axis = plt.subplots(figsize=(WIDTH_IN, 3.2))
+    axis.axhspan(-4, 4, color="0.92", label="specification, within 4%")
+    axis.plot(positions, before, "o", color="tab:orange", label="before trim")
+    axis.plot(positions, after, "s", color="tab:blue", label="after trim")
+    axis.axhline(0, color="0.5", linewidth=0.6)
+    axis.axvline(len(samples) - 0.5, color="0.5", linewidth=0.6, linestyle=":")
+    axis.set_xticks(positions, names, fontsize=8)
+    axis.set_ylabel("zero level error against 1 mA (%)")
+    axis.set_xlabel("mismatch sample at tt, then corner")
+    axis.set_title("trim, zero level at the nominal code before the search and at the end of the run", fontsize=10)
+    axis.legend(fontsize=8, loc="upper left")
+    save(figure, output, f"{label}; trim; {view_words(folders)}")
+
+
+def plot_one_level(run, label, output):
+    """One-level current at the compliance benches' two output voltages."""
+    plt = pyplot()
+    spec = Path(run) / "spec"
+    samples = sorted(spec.glob("compliance/tt_sample_*"))
+    if not samples:
+        raise PlotError(f"{spec / 'compliance'}: no mismatch samples")
+    runs = [(folder, "tt mismatch samples" if index == 0 else None, "0.6") for index, folder in enumerate(samples)]
+    runs += [(spec / "compliance" / "slow", "slow, code 12", "tab:green"),
+             (spec / "compliance" / "tt", "tt, code 12", "tab:blue"),
+             (spec / "compliance_full" / "slow", "slow, full codes, trim 31", "tab:purple")]
+    volts = np.array([1.0, 0.6])
+    figure, (current_axis, change_axis) = plt.subplots(1, 2, figsize=(WIDTH_IN, 3.2))
+    for folder, name, color in runs:
+        try:
+            high, low = compliance.read_currents(folder / "one_level.txt")
+        except compliance.ComplianceError as error:
+            raise PlotError(str(error)) from error
+        currents = 1e3 * np.array([high, low])
+        change = 100 * (currents / currents[0] - 1)
+        width = 0.8 if color == "0.6" else 1.6
+        current_axis.plot(volts, currents, "o-", color=color, linewidth=width, markersize=3, label=name)
+        change_axis.plot(volts, change, "o-", color=color, linewidth=width, markersize=3, label=name)
+    for axis in (current_axis, change_axis):
+        axis.set_xlabel("OUT (V)")
+        axis.set_xlim(1.05, 0.55)
+    current_axis.set_ylabel("one-level current (mA)")
+    change_axis.set_ylabel("change from OUT at 1.0 V (%)")
+    change_axis.set_title("the specification allows 5% either way", fontsize=9)
+    change_axis.axhline(0, color="0.5", linewidth=0.6)
+    current_axis.legend(fontsize=7)
+    figure.suptitle("compliance and compliance_full, one level at the two operating points each bench reads",
+                    fontsize=10)
+    save(figure, output, f"{label}; {view_words([folder for folder, _, _ in runs])}")
+
+
+def read_loop_gain(path):
+    """Frequency, magnitude and phase of the loop gain that the stability bench writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no loop gain file")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["frequency", "loop_db", "loop_ph"]:
+        raise PlotError(f"{path}: the header is not frequency, loop_db and loop_ph")
+    try:
+        data = np.array([[float(item) for item in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise PlotError(f"{path}: unreadable number") from error
+    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 10:
+        raise PlotError(f"{path}: fewer than ten points of three columns")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise PlotError(f"{path}: values that are not finite or frequencies that do not rise")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def plot_loop_gain(run, label, corner, output):
+    """Regulator loop gain with OUT at 0.6 V and 2.0 V."""
+    plt = pyplot()
+    folders = [Path(run) / "spec" / "stability" / f"{corner}_vout_{vout}" for vout in ("0.6", "2.0")]
+    figure, (magnitude_axis, phase_axis) = plt.subplots(2, 1, figsize=(WIDTH_IN, 4.6), sharex=True)
+    for folder, color in zip(folders, ("tab:blue", "tab:orange")):
+        frequency, magnitude, phase = read_loop_gain(folder / "loop_gain.txt")
+        figures = read_figures(folder / "run.log")
+        if "pm_deg" not in figures or "ugf_mhz" not in figures:
+            raise PlotError(f"{folder / 'run.log'}: no pm_deg or ugf_mhz")
+        vout = folder.name.rsplit("_", 1)[1]
+        name = f"OUT {vout} V: {figures['ugf_mhz']:.1f} MHz, {figures['pm_deg']:.1f} deg margin"
+        magnitude_axis.semilogx(frequency, magnitude, color=color, label=name)
+        phase_axis.semilogx(frequency, phase, color=color)
+    magnitude_axis.axhline(0, color="0.5", linewidth=0.6)
+    phase_axis.axhline(-180, color="0.5", linewidth=0.6)
+    magnitude_axis.set_ylabel("loop gain (dB)")
+    phase_axis.set_ylabel("phase (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    magnitude_axis.legend(fontsize=8)
+    magnitude_axis.set_title(f"stability, zero-level regulator loop broken at ZG, {corner}", fontsize=10)
+    save(figure, output, f"{label}; stability; {view_words(folders)}")
+
+
+def window_runs(run, label, extra_runs, extra_labels):
+    """Window against DLY for each corner and the tt samples, with the run each came from."""
+    curves = {}
+    for folder, name in [(run, label)] + list(zip(extra_runs, extra_labels)):
+        bench = Path(folder) / "spec" / "pulse_gen"
+        if not bench.is_dir():
+            raise PlotError(f"{bench}: no pulse_gen runs")
+        for entry in sorted(bench.iterdir()):
+            if entry.name in curves or not (entry.name in CORNERS or entry.name.startswith("tt_sample_")):
+                continue
+            figures = read_figures(entry / "run.log")
+            missing = [code for code in range(8) if f"win_ns_{code}" not in figures]
+            if missing:
+                raise PlotError(f"{entry / 'run.log'}: no window at DLY {missing}")
+            curves[entry.name] = ([figures[f"win_ns_{code}"] for code in range(8)], name)
+    absent = [corner for corner in CORNERS if corner not in curves]
+    if absent:
+        raise PlotError(f"no pulse_gen run at {', '.join(absent)}")
+    return curves
+
+
+def plot_window(run, label, extra_runs, extra_labels, output):
+    """Window width against the DLY code at each corner."""
+    plt = pyplot()
+    curves = window_runs(run, label, extra_runs, extra_labels)
+    codes = np.arange(8)
+    figure, axis = plt.subplots(figsize=(WIDTH_IN, 3.4))
+    samples = [name for name in curves if name.startswith("tt_sample_")]
+    for index, name in enumerate(samples):
+        axis.plot(codes, curves[name][0], color="0.7", linewidth=0.7,
+                  label="tt mismatch samples" if index == 0 else None)
+    for corner in CORNERS:
+        axis.plot(codes, curves[corner][0], "o-", color=COLORS[corner], markersize=4, label=corner)
+    axis.axhline(HALF_BIT_NS, color="0.3", linestyle="--", linewidth=0.8, label="half a bit at 300 Mb/s")
+    axis.set_xlabel("DLY code")
+    axis.set_ylabel("window (ns)")
+    axis.set_title("pulse_gen, window WIN against DLY, predriver as load", fontsize=10)
+    axis.legend(fontsize=8)
+    sources = {}
+    for name, (_, source) in curves.items():
+        sources.setdefault(source, []).append("samples" if name.startswith("tt_sample_") else name)
+    footer = "; ".join(f"{', '.join(sorted(set(names)))}: {source}" for source, names in sources.items())
+    folders = [Path(folder) / "spec" / "pulse_gen" for folder in [run] + list(extra_runs)]
+    views = {folder_view(entry) for folder in folders for entry in folder.iterdir()}
+    save(figure, output, f"{footer}; view: {' and '.join(sorted(view for view in views if view))}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Plots of the datasheet from a sign-off run's folder")
+    parser.add_argument("run", help="the sign-off run's folder, which holds spec/")
+    parser.add_argument("--label", required=True, help="the command that made the run")
+    parser.add_argument("--output-dir", required=True)
+    parser.add_argument("--stability", help="a run folder with the stability bench's loop gain, if not the run's")
+    parser.add_argument("--stability-label", help="the command that made the --stability folder")
+    parser.add_argument("--stability-corner", default="tt")
+    parser.add_argument("--window", action="append", default=[], help="a run folder with more pulse_gen corners")
+    parser.add_argument("--window-label", action="append", default=[], help="the command of each --window")
+    parser.add_argument("--link300-raw", default="link.raw", help="the raw file's name in each link300 run")
+    parser.add_argument("--link300-bit-ns", type=float, default=3.3333)
+    parser.add_argument("--link300-first-bit-ns", type=float, default=4660)
+    parser.add_argument("--link300-preamble-bits", type=int, default=18)
+    parser.add_argument("--link50-raw", default="link.raw", help="the raw file's name in each link50 run")
+    parser.add_argument("--link50-bit-ns", type=float, default=20)
+    parser.add_argument("--link50-first-bit-ns", type=float, default=4920)
+    parser.add_argument("--link50-preamble-bits", type=int, default=16)
+    arguments = parser.parse_args()
+
+    output = Path(arguments.output_dir)
+    output.mkdir(parents=True, exist_ok=True)
+    stability = arguments.stability or arguments.run
+    stability_label = arguments.stability_label or arguments.label
+    try:
+        if len(arguments.window) != len(arguments.window_label):
+            raise PlotError("give one --window-label for each --window")
+        print("drawing the 300 Mb/s eyes", flush=True)
+        plot_eyes(arguments.run, arguments.label, "link300", arguments.link300_raw, arguments.link300_bit_ns,
+                  arguments.link300_first_bit_ns, arguments.link300_preamble_bits, "eye_300", output / "eye_300.png")
+        print("drawing the 50 Mb/s eyes", flush=True)
+        plot_eyes(arguments.run, arguments.label, "link50", arguments.link50_raw, arguments.link50_bit_ns,
+                  arguments.link50_first_bit_ns, arguments.link50_preamble_bits, "eye_50", output / "eye_50.png")
+        print("drawing the trim spread", flush=True)
+        plot_trim(arguments.run, arguments.label, output / "trim.png")
+        print("drawing the one level", flush=True)
+        plot_one_level(arguments.run, arguments.label, output / "one_level.png")
+        print("drawing the loop gain", flush=True)
+        plot_loop_gain(stability, stability_label, arguments.stability_corner, output / "loop_gain.png")
+        print("drawing the window", flush=True)
+        plot_window(arguments.run, arguments.label, arguments.window, arguments.window_label, output / "window.png")
+    except (PlotError, ResultsError, rawfile.RawFileError, eye.EyeError) as error:
+        print(f"datasheet plots failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -24,6 +24,7 @@ zero level against a 10 uA reference and then powers its comparator down.
 make eye     # installs the Python packages, builds everything and runs the 300 Mb/s link at the typical corner, writing doc/eye_300.png
 make test    # unit tests of the measurement code, the layout scripts and the LED bench model
 make layout  # draws the output array into build/gds/output_array.gds
+make datasheet RUN=build/signoff/led_driver  # the datasheet's plots and results page from a whole sign-off run
 ```
 
 `make signoff` runs the whole sign-off, and `bash .ci/run` is what CI runs. The project needs
@@ -78,7 +79,10 @@ cases of the design review. The main figures, from the same run:
 | Output current rise and fall, 20 to 80% | 200 to 300 ps at tt | 102, 136 ps | 135, 155 ps | 92, 151 ps | missed, pending |
 | One-level spread, 10 mismatch samples | printed | 4.2% sigma over mean | | | printed |
 
-The eye diagram of the typical run is `doc/eye_300.png`, written by `make eye`. The planted
+The datasheet, `doc/datasheet.md`, describes the pins, the enable and trim sequence and the
+codes, and its results page `doc/datasheet_results.md` gives every row by corner and view with
+the plots, both made from a whole sign-off run by `make datasheet`. The eye diagram of the typical
+run is `doc/eye_300.png`, written by `make eye`. The planted
 fault (the comparator's inputs swapped) is caught by the zero-level row, and the output array's
 planted layout fault (a pre-emphasis unit's gate on a main group line) is caught by LVS.
 
@@ -115,12 +119,12 @@ prints.
 | `circuits/` | one hand-written ngspice subcircuit for each block, and the top `led_driver` |
 | `rtl/` | the trim search in SystemVerilog |
 | `benches/` | ngspice testbenches, the LED bench model and the shared test fixture |
-| `measure/` | the eye, settling and compliance measurements and the raw-file reader |
+| `measure/` | the eye, settling and compliance measurements, the raw-file reader and the datasheet's plots and results page |
 | `sizing/` | gm/ID and delay table sweeps that the device sizes come from |
 | `layout/` | the output array's layout script, its PCell helper, picture script and netlist reduction |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, their input cases and the planted faults |
-| `doc/` | the design review, notes on design failures and plots |
+| `doc/` | the datasheet, the design review, notes on design failures and plots |
 
 ## Blocks
 

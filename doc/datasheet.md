@@ -1,0 +1,219 @@
+# Red-LED uplink driver datasheet
+
+The driver sinks current from OUT through an external red LED whose anode is on the 3.3 V rail. A
+zero level of 1 mA keeps the LED conducting between ones, a main segment of 0.6 mA units sets the
+one level, and a pre-emphasis segment of 0.5 mA units adds current for about half a bit after every
+rising edge of the data. That overdrive lets an LED whose own response ends near 70 MHz carry
+300 Mb/s. A low-power speed carries 50 Mb/s without pre-emphasis. At enable, a successive-approximation
+search trims the zero level against the 10 uA reference on IREF, holds the code it found and
+powers its comparator down. The main and pre-emphasis units follow the same trim, because their
+mirrors take a copy of the trim current.
+
+The figures of the sign-off are given on the generated results page, `doc/datasheet_results.md`,
+and the plots below. This page gives how you connect and operate the driver.
+
+## Pins
+
+| Pin | Kind | Function |
+|---|---|---|
+| VDD, VSS | supply | core supply and ground |
+| VDDH | supply | cascode bias supply, the same rail as the LED anode outside the IP |
+| PGND | ground | return of the output stage, the zero cell and the reference resistors |
+| OUT | analog | LED cathode |
+| DP, DN | input | complementary full-swing CMOS data |
+| EN | input | high enables the driver, and each rising edge restarts bias and trim |
+| CLK | input | trim clock |
+| SPEED | input | 1 selects 300 Mb/s, 0 the 50 Mb/s low-power speed |
+| MAIN[3:0] | input | main code |
+| PE[3:0] | input | pre-emphasis code |
+| DLY[2:0] | input | window delay code |
+| IREF | input | reference current for the trim |
+| READY | output | trim done and data path released |
+| LIMIT | output | the search ended at code 0 or 31 |
+| TRIM[4:0] | output | trim code found |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| VDD | 1.08 to 1.32 V |
+| VDDH | 3.0 to 3.6 V |
+| Temperature | -20 to 85 C |
+| OUT in use | 0.6 to 2.4 V |
+| Current into OUT | 1 mA to about 18.2 mA nominal, at full codes with the trim at its top |
+| IREF | 10 uA, sunk from the pin |
+| CLK | 10 MHz |
+| DP, DN | complementary 0 to VDD levels |
+
+Every hv device must keep its terminal voltages within the kit's hv limits, which holds while OUT
+stays below 2.4 V. Note that the sign-off finds one exception at the rising edge of EN, listed under
+the rows not met below.
+
+The testbenches drive DP and DN through 200 ohm with 100 ps edges at 300 Mb/s and 500 ps edges at
+50 Mb/s, CLK through 1 kohm with 1 ns edges, and the supplies through 1 nH and 0.2 ohm. OUT reaches
+the LED through 1 pF of pad and 1 nH of bond wire. Drive the pins of your chip no worse than that,
+because no weaker source has been simulated.
+
+## Enable and trim
+
+Hold EN low until VDD is valid. The chip's power-on reset ensures this, and the driver relies on it
+because its search flip-flops would otherwise start at random. With EN low, every bias is off, the
+cascode gates VCAS and VCZ are held at 0 V, the search is in reset, and OUT and both supplies draw
+leakage only. VDDH can arrive before or after EN and can ramp slowly.
+
+Once you raise EN, you must keep CLK running for as long as EN is high, because the search, the
+filters of the headroom flags and the hold after the search are all clocked. Without CLK, READY
+never rises and OUT stays at the zero level. IREF must flow from the rising edge of EN until READY
+rises. After that, the code is held and IREF can be removed.
+
+The search waits for the headroom condition, which shows that the zero cell can carry its current
+in regulation. It combines two flags of the headroom block, which compare resistor ratios with VDD
+and so need no reference of their own: VDDH_OK (VDDH above about 2.1 times VDD) and OUT_OK (OUT above
+about 0.7 times VDD while the data path is held at the zero level). Each flag passes two
+synchronising flip-flops and must then hold for four CLK cycles before the search sees it. The
+search then waits 16 cycles for the bias, VCAS, the trim voltage and the comparator to settle, and
+takes five steps of four cycles each. After the last decision the half-step cell is switched on,
+the comparator is powered down and READY rises.
+
+| Event | CLK cycles |
+|---|---|
+| Both flags high to the filtered headroom condition | 6 |
+| Headroom condition to the first trial code | 16 |
+| Five search steps | 20 |
+| Both flags high to READY | 42 |
+
+At 10 MHz, READY therefore rises about 4.2 us after both flags are high, or after EN when the
+supplies are already up. The results page gives the time from EN until the zero level has settled
+at every corner.
+
+If the headroom condition falls before the search has finished, the search starts again from the
+wait. A search that ends at code 0 or 31 counts only if neither flag fell during it, because a zero
+cell without headroom drives the code to an end of its range.
+
+After a completed search, the code is held whatever the supplies do, and only a new rising edge of
+EN starts another search. READY follows the filtered VDDH flag, so it falls if VDDH drops out and
+rises again when VDDH returns, with the same code. The flag's hysteresis exceeds the rail step that
+the LED's own load makes through 15 ohm, so READY falls once and does not chatter. Until READY
+rises, and while it is low, the data path holds OUT at the zero level.
+
+LIMIT is asserted when a completed search ended at code 0 or 31. It means that the trim ran out of
+range, which happens when IREF is missing or far from its nominal value. The zero level is then not
+trimmed, and you should treat the link as faulty.
+
+SPEED and the codes can change at any time. Allow the bits within 100 ns of a change to be lost.
+No testbench changes them during data.
+
+## Codes
+
+The codes are static CMOS inputs. The currents below are the design's nominal values after trim
+with OUT at 1.0 V. The pre-emphasis current flows only inside the window that follows each rising
+edge of the data, on top of the one level.
+
+| Code | MAIN current (mA) | One level (mA) | PE current (mA) |
+|---|---|---|---|
+| 0 | 0 | 1.0 | 0 |
+| 1 | 0.6 | 1.6 | 0.5 |
+| 2 | 1.2 | 2.2 | 1.0 |
+| 3 | 1.8 | 2.8 | 1.5 |
+| 4 | 2.4 | 3.4 | 2.0 |
+| 5 | 3.0 | 4.0 | 2.5 |
+| 6 | 3.6 | 4.6 | 3.0 |
+| 7 | 4.2 | 5.2 | 3.5 |
+| 8 | 4.8 | 5.8 | 4.0 |
+| 9 | 5.4 | 6.4 | 4.5 |
+| 10 | 6.0 | 7.0 | 5.0 |
+| 11 | 6.6 | 7.6 | 5.5 |
+| 12 | 7.2 | 8.2 | 6.0 |
+| 13 | 7.8 | 8.8 | 6.5 |
+| 14 | 8.4 | 9.4 | 7.0 |
+| 15 | 9.0 | 10.0 | 7.5 |
+
+The nominal codes are MAIN 12 and PE 13. The measured unit and segment currents are rows of the
+results page.
+
+DLY sets the length of the pre-emphasis window, and code 0 gives the shortest window. The window
+should last about half a bit at 300 Mb/s, where the overdrive brings the light to its settled one
+level. Because the delay line is current-starved, its delay moves with the process
+corner, so each corner needs its own code. Code 3 holds the window near half a bit at the typical
+corner. The window at every code and corner is tabulated at the end of the results page and drawn
+in the window plot below, and `doc/code_sweep.md` gives the eye against DLY and PE at the slow and
+fast corners. The Verilog-A model that is to pick the codes for each corner is not built yet.
+
+| SPEED | Data rate | Receiver | Pulse generator and window | Pre-emphasis reference |
+|---|---|---|---|---|
+| 1 | 300 Mb/s | full tail current | running | on |
+| 0 | 50 Mb/s | tail current cut to a quarter | off, window held low | off |
+
+At SPEED 0 the PE code has no effect.
+
+## Results
+
+`make datasheet RUN=folder` writes the results page and the plots from the folder of a whole run
+of `signoff run signoff/led_driver.toml` (by default `build/signoff/led_driver`). The results page
+gives every row of the run at each corner with its limit, its view and the sign-off's verdict, the
+mismatch samples, and the rows and parts that are still open with their reasons from
+`signoff/pending`. The view is the netlist that the run simulated. The extracted array is the
+drawn output array's extracted netlist with the other blocks as schematics, and the schematic view
+has no drawn block. No figure comes from the model yet.
+
+Each plot names the run that made it along its bottom edge. The plots and the results page of this
+revision come from an earlier whole run of `signoff run signoff/led_driver.toml`, whose figures
+equal the README's results. That run wrote no loop gain curve, so the loop gain plot comes from
+`signoff sim signoff/led_driver.toml stability --corner tt --out build/sheet/stability` with the
+same deck and circuits, and its printed figures equal those of the whole run. The sign-off runs
+the pulse generator's bench at the typical corner alone, so `make datasheet` runs it at the slow
+and fast corners itself, and the window plot and table name that run.
+
+### Rows not met
+
+The run that this revision's results page comes from ended with SIGNOFF OPEN, because these rows
+are not met and are listed in `signoff/pending`. The results page gives the figures of each.
+
+| Row | What is missed |
+|---|---|
+| model_agreement | the Verilog-A model is not built, so no model eye is compared with the transistors |
+| sar_bench, sar_reset | the trim search has no self-checking bench and no reset test yet |
+| sar_setup_slow, sar_hold_slow, sar_setup_fast, sar_hold_fast, sar_route | the trim search has not been through the kit's OpenROAD flow |
+| enable_edge_vds | the headroom string's cascode briefly exceeds the hv drain-source limit at the rising edge of EN with VDDH at the top of its range |
+| output_rise, output_fall | the output current edges are faster than the range that the project sets at the typical corner |
+| bias_pe_settling_low_vddh | the window current depends on the bits before it by more than the project allows at the fast corner with VDDH at the bottom of its range |
+
+Two stretch rows are printed as missed and gate nothing: the stretch eye at 300 Mb/s at the slow
+and fast corners, and the main current one bit after a rising edge with the window on at the slow
+corner.
+
+### Plots
+
+![300 Mb/s eye at each corner](datasheet/eye_300.png)
+
+The light node over the judged PRBS7 period at 300 Mb/s, folded onto two bits, at the codes that
+each panel gives. The eye in each title is measured by the link bench's own eye code and equals the
+run's figure.
+
+![50 Mb/s eye at each corner](datasheet/eye_50.png)
+
+The same at 50 Mb/s with SPEED low, so without pre-emphasis.
+
+![Zero level before and after trim](datasheet/trim.png)
+
+The zero level at the nominal code before the search and at the end of the trim run, for the ten
+fixed-seed mismatch samples at the typical corner and the three corners.
+
+![One level against the output voltage](datasheet/one_level.png)
+
+The one level of the compliance bench at MAIN 12 and of the full-code bench with the trim at its
+top. Each bench reads its current at two operating points, OUT at 1.0 V and 0.6 V, so each line
+joins two points and does not show the shape of the curve between them.
+
+![Regulator loop gain](datasheet/loop_gain.png)
+
+The zero-level regulator's loop gain, broken at ZG, with OUT held at 0.6 V and 2.0 V.
+
+![Window against DLY](datasheet/window.png)
+
+The window at each DLY code and corner, with the ten mismatch samples at the typical corner.
+
+![Drawn output array](output_array_layout.png)
+
+The drawn output array, written by `make layout_png`. `doc/output_array.md` describes its
+floorplan and checks.
