@@ -83,8 +83,9 @@ the comparator is powered down and READY rises.
 | Both flags high to READY | 42 |
 
 At 10 MHz, READY therefore rises about 4.2 us after both flags are high, or after EN when the
-supplies are already up. The results page gives the time from EN until the zero level has settled
-at every corner.
+supplies are already up. In the trim testbench at the typical corner of the whole run that the
+results page comes from, EN rises at 0.2 us and READY at 4.35 us. The results page gives the time
+from EN until the zero level has settled at every corner.
 
 If the headroom condition falls before the search has finished, the search starts again from the
 wait. A search that ends at code 0 or 31 counts only if neither flag fell during it, because a zero
