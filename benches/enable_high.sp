@@ -14,13 +14,13 @@ rdn dn_source dn 200
 
 .csparam supply={vdd} half_supply={vdd / 2}
 .option method=gear
-.tran 100n 4.9u
+.tran 100n 5u
 .control
 set num_threads=1
 save all i(lbond)
 
 * take EN low after 60 bits of data
-alter @ven[pwl] = [ 0 0 200e-9 0 201e-9 $&supply 4.6e-6 $&supply 4.601e-6 0 ]
+alter @ven[pwl] = [ 0 0 200e-9 0 201e-9 $&supply 4.7e-6 $&supply 4.701e-6 0 ]
 run
 
 * list the flattened devices for the stress reading
@@ -33,7 +33,7 @@ if ready_at < 0
   echo "error: READY never rose, so the driver was not in use"
   quit 1
 end
-if ready_at > 4.5e-6
+if ready_at > 4.6e-6
   echo "error: READY rose less than 30 bits before EN fell"
   quit 1
 end

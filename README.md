@@ -215,6 +215,13 @@ prints.
 
 EN must stay low until VDD is valid, which the chip's power-on reset ensures.
 
+## Release
+
+`signoff run signoff/output_array.toml --release` ended with SIGNOFF PASS (DRC, LVS, extraction,
+its row and its layout fault). `signoff run signoff/led_driver.toml --release` has not been run,
+because the driver still has open rows on `signoff/pending` and the Verilog-A model that picks the
+codes is not built, so no release of the driver can be cut yet.
+
 ## Continuous integration
 
 `.ci/run` checks the tools, builds the Python environment, the co-simulated search, the PRBS7
