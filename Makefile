@@ -8,7 +8,7 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CROSSINGS := signoff/crossings/led_driver_crossings.toml
 export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl stimulus layout pex layout_png sizing test eye crossings code_sweep datasheet datasheet_plots \
+.PHONY: all venv rtl stimulus layout pex layout_png sizing test eye crossings datasheet datasheet_plots \
     datasheet_results signoff clean sar_bench sar_reset sar_flow
 
 all: rtl stimulus layout pex
@@ -82,9 +82,9 @@ test: all
 # Link at 300 Mb/s, typical corner, with its eye diagram
 eye: all
 	signoff sim $(CONFIG) link300 --corner tt
-	$(PYTHON) -m measure.eye build/signoff/led_driver.sim.link300/spec/link300/tt/link.raw \
+	$(PYTHON) -m measure.eye build/signoff/led_driver.sim.link300/spec/link300/tt/link/link.raw \
 	    --bit-ns 3.3333 --first-bit-ns 4760 --preamble-bits 18 --current 'i(lbond)' --plot doc/eye_300.png \
-	    --label "link300, tt, schematic, codes 12/13/3"
+	    --label "link300, tt, extracted array, the model's codes"
 
 # Block benches at the crossings of the specification's ranges
 # The block benches run first and link50 last, CROSSING_JOBS simulations at a time. A bench that misses a
@@ -102,26 +102,6 @@ crossings: all
 	    --command "$(CROSSING_BLOCKS)" --command "$(CROSSING_LINK)" \
 	    --output doc/crossings.md
 
-# Pre-emphasis and delay codes at the slow and fast corners
-# The sweep's own misses are its result, so its exit status is not taken, and the page fails
-# instead when a run gave no eye or no bit count. SWEEP_VIEW=--schematic runs the schematic array.
-SWEEP := signoff sim $(CONFIG) link300 $(SWEEP_VIEW)
-SWEEP_PAGE = $(PYTHON) -m measure.code_sweep
-
-code_sweep: all
-	-$(SWEEP) --corner slow,fast --at dly_code=0,1,2,3,4,5,6,7 -j 3 --out build/sweep/dly
-	slow=$$($(SWEEP_PAGE) best build/sweep/dly/spec/values.csv --corner slow) && \
-	fast=$$($(SWEEP_PAGE) best build/sweep/dly/spec/values.csv --corner fast) && \
-	{ $(SWEEP) --corner fast --at dly_code=$$fast --at pe_code=10,11,12,14,15 -j 3 --out build/sweep/pe_fast; \
-	  $(SWEEP) --corner slow --at dly_code=$$slow --at pe_code=11,12,14,15 -j 3 --out build/sweep/pe_slow; \
-	  $(SWEEP_PAGE) page --delay build/sweep/dly/spec/values.csv \
-	    --emphasis build/sweep/pe_fast/spec/values.csv --emphasis build/sweep/pe_slow/spec/values.csv \
-	    --command "$(SWEEP) --corner slow,fast --at dly_code=0,1,2,3,4,5,6,7 -j 3 --out build/sweep/dly" \
-	    --command "$(SWEEP) --corner fast --at dly_code=$$fast --at pe_code=10,11,12,14,15 -j 3 --out build/sweep/pe_fast" \
-	    --command "$(SWEEP) --corner slow --at dly_code=$$slow --at pe_code=11,12,14,15 -j 3 --out build/sweep/pe_slow" \
-	    --view "$(if $(SWEEP_VIEW),on the schematic netlists,with the extracted output array)" \
-	    --output doc/code_sweep.md; }
-
 # Datasheet plots and results page from a whole sign-off run
 # RUN is the run's folder. The sign-off runs pulse_gen at tt alone, so its other corners come from
 # their own run, and signoff sim fails there on the tt-only window row, so its status is not taken.
@@ -132,7 +112,7 @@ RUN ?= build/signoff/led_driver
 RUN_COMMAND ?= signoff run $(CONFIG)
 STABILITY_RUN ?= $(RUN)
 STABILITY_COMMAND ?= $(RUN_COMMAND)
-LINK300_RAW ?= link.raw
+LINK300_RAW ?= link/link.raw
 LINK50_RAW ?= link.raw
 RESULT_VIEWS ?=
 WINDOW_RUN := build/datasheet/pulse_gen
@@ -145,8 +125,8 @@ datasheet_plots: $(WINDOW_RUN)/spec/values.csv | $(PYTHON)
 	$(PYTHON) -m measure.datasheet_plots $(RUN) --label "$(RUN_COMMAND)" --output-dir doc/datasheet \
 	    --stability $(STABILITY_RUN) --stability-label "$(STABILITY_COMMAND)" \
 	    --window $(WINDOW_RUN) --window-label "$(WINDOW_COMMAND)" \
-	    --link300-raw $(LINK300_RAW) --link300-bit-ns 3.3333 --link300-first-bit-ns 4660 --link300-preamble-bits 18 \
-	    --link50-raw $(LINK50_RAW) --link50-bit-ns 20 --link50-first-bit-ns 4920 --link50-preamble-bits 16
+	    --link300-raw $(LINK300_RAW) --link300-bit-ns 3.3333 --link300-first-bit-ns 4760 --link300-preamble-bits 18 \
+	    --link50-raw $(LINK50_RAW) --link50-bit-ns 20 --link50-first-bit-ns 5020 --link50-preamble-bits 16
 
 datasheet_results: $(WINDOW_RUN)/spec/values.csv | $(PYTHON)
 	$(PYTHON) -m measure.results_page $(RUN) --command "$(RUN_COMMAND)" \

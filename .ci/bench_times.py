@@ -29,7 +29,17 @@ def main():
         # Count the points of every analysis in the run
         points = sum(int(count) for count in ROWS.findall(log.read_text(errors="replace")))
         print(f"{bench:<14} {run:<34} {seconds:8.1f} {points:8d}")
-    print(f"sum of bench run times {total / 60:.1f} min")
+
+    # Time each command bench as a whole, from its command line to the end of its log
+    for line in sorted(root.glob("spec/*/**/command.log.cmd")):
+        log = line.with_name("command.log")
+        if not log.is_file():
+            print(f"{line.parent}: no command.log")
+            continue
+        parts = line.parent.relative_to(root).parts
+        seconds = log.stat().st_mtime - line.stat().st_mtime
+        print(f"{parts[1]:<14} {'/'.join(parts[2:]) or '-':<34} {seconds:8.1f} {'command':>8}")
+    print(f"sum of bench run times {total / 60:.1f} min, deck runs and the decks inside commands")
     return 0
 
 

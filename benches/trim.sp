@@ -12,7 +12,10 @@ rdp dp_source dp 200
 rdn dn_source dn 200
 
 .csparam low_limit={0.3 * vdd} high_limit={0.7 * vdd} half_supply={vdd / 2}
-.option method=gear
+* Raise abstol to 100 pA, because with the default 1 pA the LED diode's iteration failed to
+* converge in one mismatch sample at tt, 11 ns before a clock edge of the search. Every current
+* that the bench reads is 10 uA or more.
+.option method=gear abstol=1e-10
 .tran 100n 6u
 .control
 set num_threads=1

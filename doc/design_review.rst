@@ -22,8 +22,9 @@ test exists and runs in CI yet.
        can be wrong and the search can't recover.
      - serious
      - Four-cycle steps (200 ns settling, 100 ns comparator, one sampling flop, decision on the
-       next edge), a 16-cycle wait after VDDH_OK, READY after 39 cycles, loop unity-gain frequency
-       of at least 8 MHz. Counts are RTL parameters.
+       next edge), a 16-cycle wait after the filtered headroom condition, READY 43 cycles after
+       both headroom flags are high (a one-cycle confirmation since the late headroom drop found
+       by sar_bench), loop unity-gain frequency of at least 8 MHz. Counts are RTL parameters.
      - The search's self-checking bench with a comparator model that answers 250 ns after each
        code change, over every code 0 to 31. The trim bench at every corner.
      - The trim bench runs in CI at the three corners and over ten mismatch samples. The

@@ -64,11 +64,13 @@ def link_codes(folder):
     """MAIN, PE and DLY codes of a link run, as printed by the run or else as set in its deck."""
     names = ("main_code", "pe_code", "dly_code")
     codes = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         if (Path(folder) / log).is_file():
             codes.update({name: value for name, value in read_figures(Path(folder) / log).items() if name in names})
-    deck = Path(folder) / "run.sp"
-    if len(codes) < len(names) and deck.is_file():
+    # a command bench keeps the deck of its transistor link in a folder of its own
+    for deck in (Path(folder) / "run.sp", Path(folder) / "link" / "run.sp"):
+        if len(codes) == len(names) or not deck.is_file():
+            continue
         for line in deck.read_text(errors="replace").splitlines():
             if line.lower().startswith(".param"):
                 for name, value in re.findall(r"(\w+)\s*=\s*([0-9.]+)", line):
@@ -268,6 +270,48 @@ def plot_window(run, label, extra_runs, extra_labels, output):
     save(figure, output, f"{footer}; view: {' and '.join(sorted(view for view in views if view))}")
 
 
+def read_sweep(path):
+    """Model eyes at 300 Mb/s by PE and DLY code from a link300 run's model_sweep.csv."""
+    import csv
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no model sweep")
+    grid = np.full((16, 8), np.nan)
+    with path.open(newline="") as handle:
+        for line in csv.DictReader(handle):
+            if line.get("speed") == "300":
+                grid[int(line["pe_code"]), int(line["dly_code"])] = float(line["eye_pct"])
+    if np.isnan(grid).any():
+        raise PlotError(f"{path}: the 300 Mb/s sweep does not cover every PE and DLY code")
+    return grid
+
+
+def plot_model_sweep(run, label, output):
+    """Model eye at 300 Mb/s against PE and DLY at each corner, with the picked codes and the transistors' eye."""
+    plt = pyplot()
+    folders = [Path(run) / "spec" / "link300" / corner for corner in CORNERS]
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(WIDTH_IN, 3.4), sharey=True)
+    for axis, corner, folder in zip(axes, CORNERS, folders):
+        grid = read_sweep(folder / "model_sweep.csv")
+        figures = read_figures(folder / "command.log")
+        missing = [name for name in ("pe_code", "dly_code", "model_eye_pct", "eye_pct") if name not in figures]
+        if missing:
+            raise PlotError(f"{folder / 'command.log'}: no {', '.join(missing)}")
+        image = axis.imshow(grid, origin="lower", aspect="auto", cmap="viridis", vmin=50, vmax=80,
+                            extent=(-0.5, 7.5, -0.5, 15.5))
+        contours = axis.contour(np.arange(8), np.arange(16), grid, levels=[65, 70], colors="white", linewidths=0.8)
+        axis.clabel(contours, fmt="%.0f%%", fontsize=7)
+        axis.plot(figures["dly_code"], figures["pe_code"], marker="x", color="red", markersize=9, mew=2)
+        axis.set_title(f"{corner}: model {figures['model_eye_pct']:.1f}% at PE {figures['pe_code']:.0f}, "
+                       f"DLY {figures['dly_code']:.0f}\ntransistors {figures['eye_pct']:.1f}% at the same codes",
+                       fontsize=8)
+        axis.set_xlabel("DLY code")
+    axes[0].set_ylabel("PE code")
+    figure.colorbar(image, ax=axes, label="model eye at 300 Mb/s (%)", shrink=0.9)
+    save(figure, output, f"{label}; link300 at tt, slow, fast; model fitted at each corner, main code 12; "
+                         f"{view_words(folders)}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Plots of the datasheet from a sign-off run's folder")
     parser.add_argument("run", help="the sign-off run's folder, which holds spec/")
@@ -278,13 +322,13 @@ def main():
     parser.add_argument("--stability-corner", default="tt")
     parser.add_argument("--window", action="append", default=[], help="a run folder with more pulse_gen corners")
     parser.add_argument("--window-label", action="append", default=[], help="the command of each --window")
-    parser.add_argument("--link300-raw", default="link.raw", help="the raw file's name in each link300 run")
+    parser.add_argument("--link300-raw", default="link/link.raw", help="the raw file's name in each link300 run")
     parser.add_argument("--link300-bit-ns", type=float, default=3.3333)
-    parser.add_argument("--link300-first-bit-ns", type=float, default=4660)
+    parser.add_argument("--link300-first-bit-ns", type=float, default=4760)
     parser.add_argument("--link300-preamble-bits", type=int, default=18)
     parser.add_argument("--link50-raw", default="link.raw", help="the raw file's name in each link50 run")
     parser.add_argument("--link50-bit-ns", type=float, default=20)
-    parser.add_argument("--link50-first-bit-ns", type=float, default=4920)
+    parser.add_argument("--link50-first-bit-ns", type=float, default=5020)
     parser.add_argument("--link50-preamble-bits", type=int, default=16)
     arguments = parser.parse_args()
 
@@ -307,6 +351,8 @@ def main():
         plot_one_level(arguments.run, arguments.label, output / "one_level.png")
         print("drawing the loop gain", flush=True)
         plot_loop_gain(stability, stability_label, arguments.stability_corner, output / "loop_gain.png")
+        print("drawing the model's code sweep", flush=True)
+        plot_model_sweep(arguments.run, arguments.label, output / "model_sweep.png")
         print("drawing the window", flush=True)
         plot_window(arguments.run, arguments.label, arguments.window, arguments.window_label, output / "window.png")
     except (PlotError, ResultsError, rawfile.RawFileError, eye.EyeError) as error:

@@ -55,9 +55,12 @@ def run_ends(bits):
 
 
 def settled_levels(samples, bits):
-    """One and zero levels at the last bit of the longest runs."""
+    """One and zero levels at the last bit but one of the longest runs.
+
+    The phase scan reaches half a bit beyond each bit, so the last bit's sample can fall after
+    the run has ended."""
     one_end, zero_end = run_ends(bits)
-    return samples[one_end], samples[zero_end]
+    return samples[one_end - 1], samples[zero_end - 1]
 
 
 def measure(time, value, bits, bit_s, first_bit_s, search_bits=8):
@@ -67,9 +70,12 @@ def measure(time, value, bits, bit_s, first_bit_s, search_bits=8):
         raise EyeError("too few bits for an eye")
     shift = align(time, value, bits, bit_s, first_bit_s, search_bits)
     start = first_bit_s + shift * bit_s
-    # Scan the phase over one bit, with the level step read at each phase
+
+    # Scan the phase over two bits centred on the aligned bit, with the level step read at each phase
+    # The correlation at mid-bit can pick either of two latencies when the light lags by about half a
+    # bit, and the best phase then sits at the edge of the aligned bit.
     best = None
-    for phase in (np.arange(PHASES) + 0.5) / PHASES:
+    for phase in (np.arange(2 * PHASES) + 0.5) / PHASES - 0.5:
         samples = sample(time, value, start, bit_s, len(bits), phase)
         one, zero = settled_levels(samples, bits)
         step = one - zero

@@ -137,3 +137,29 @@ def test_window_missing_code_fails(tmp_path):
     log.write_text(log.read_text().replace("win_ns_5 =", "win_ns_5 :"))
     with pytest.raises(datasheet_plots.PlotError, match=r"no window at DLY \[5\]"):
         datasheet_plots.window_runs(run, "whole run", [], [])
+
+
+def write_sweep(path, skip=None):
+    lines = ["speed,main_code,pe_code,dly_code,eye_pct,step_v"]
+    for pe in range(16):
+        for dly in range(8):
+            if (pe, dly) != skip:
+                lines.append(f"300,12,{pe},{dly},{50 + pe + dly:.3f},0.72")
+    lines.append("50,4,0,,99.9,0.24")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_model_sweep_grid(tmp_path):
+    print("model sweep read into a PE by DLY grid")
+    write_sweep(tmp_path / "model_sweep.csv")
+    grid = datasheet_plots.read_sweep(tmp_path / "model_sweep.csv")
+    assert grid.shape == (16, 8)
+    assert grid[13, 3] == 66.0
+    assert grid[3, 7] == 60.0
+
+
+def test_model_sweep_missing_code_fails(tmp_path):
+    print("a model sweep without one code pair must fail")
+    write_sweep(tmp_path / "model_sweep.csv", skip=(9, 5))
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.read_sweep(tmp_path / "model_sweep.csv")

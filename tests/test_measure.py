@@ -95,6 +95,41 @@ def test_known_opening():
     assert result["latency_bits"] == 2
 
 
+def late_eye(bits, levels, points_per_bit=40):
+    """A waveform whose full eye sits 3.2 bits after each bit, with a weak copy at 2.5 bits that a
+    correlation at mid-bit aligns to, and a level halfway between zero and one elsewhere."""
+    count = (len(bits) + 5) * points_per_bit
+    time = np.arange(count) * BIT / points_per_bit
+    value = np.full(count, 0.5)
+    previous = 0
+    for index, bit in enumerate(bits):
+        level = levels[(previous, bit)]
+        previous = bit
+        for centre, width, scale in ((index + 2.5, 0.2, 0.3), (index + 3.2, 0.3, 1.0)):
+            inside = np.abs(time / BIT - centre) < width / 2
+            value[inside] = 0.5 + scale * (level - 0.5)
+    return time, value
+
+
+def test_eye_beyond_the_aligned_bit():
+    print("an eye 0.7 bit after the latency that the correlation picks is still found")
+    bits = prbs.judged(0)
+    time, value = late_eye(bits, LEVELS)
+    result = eye.measure(time, value, bits, BIT, 0.0)
+    assert result["eye_pct"] == pytest.approx(65.0, abs=0.5)
+    assert result["latency_bits"] == 2
+    assert result["phase_ui"] > 1.0
+
+
+def test_settled_levels_skip_the_last_bit_of_a_run():
+    print("settled levels are read inside the longest runs, not at a last bit that the next edge has reached")
+    bits = prbs.judged(0)
+    samples = np.where(bits == 1, 1.0, 0.0)
+    one_end, zero_end = eye.run_ends(bits)
+    samples[one_end], samples[zero_end] = 0.7, 0.3
+    assert eye.settled_levels(samples, bits) == (1.0, 0.0)
+
+
 def test_scaled_waveform_keeps_ratio():
     print("eye is a ratio, so doubling the waveform leaves it")
     bits = prbs.judged(0)

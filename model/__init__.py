@@ -1,0 +1,1 @@
+# Behavioural model of the red-LED driver and its code picks

@@ -1,0 +1,96 @@
+# Eye of the model against the codes
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from measure import eye, prbs
+from model.fit import DLY_CODES
+
+PE_CODES = range(16)
+MAIN_CODES = range(1, 16)
+NOMINAL_MAIN = 12
+
+
+class Speed:
+    """Bit time, preamble and run length of one link speed, with the data starting at start_s."""
+
+    def __init__(self, bit_s, edge_s, bits, preamble, start_s=20e-9):
+        self.bit_s, self.edge_s, self.bits, self.preamble, self.start_s = bit_s, edge_s, bits, preamble, start_s
+
+    @property
+    def first_bit_s(self):
+        return self.start_s + self.preamble * self.bit_s
+
+    @property
+    def stop_s(self):
+        return self.start_s + (self.preamble + 133) * self.bit_s
+
+
+FAST = Speed(3.3333e-9, 0.1e-9, 151, 18)
+SLOW = Speed(20e-9, 0.5e-9, 149, 16)
+
+
+def stimulus(path, speed):
+    """PRBS7 data of the model deck, true and complement, as the link benches take them."""
+    return prbs.write(path, prbs.prbs7(speed.bits), speed.bit_s * 1e9, speed.edge_s * 1e9, speed.start_s * 1e9)
+
+
+def deck(root, parameters, corner, runs, speed, stimulus_path):
+    """A deck that runs the model link once for each set of parameter changes and writes the light node."""
+    lines = ["* Model code sweep", f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']} vddh={corner['vddh']} speed=1 main_code={NOMINAL_MAIN} pe_code=0",
+             f".param window={parameters['window_0']:.6g}"]
+    lines += [f".param {name}={value:.6g}" for name, value in sorted(parameters.items()) if not name.startswith("window_")]
+    lines += [f".include {root}/benches/model_link.sp", f".include {stimulus_path}", ".control", "set num_threads=1"]
+    for name, changes, _ in runs:
+        lines += [f"alterparam {key}={value:.6g}" for key, value in changes.items()]
+        lines += ["reset", f"tran 20p {speed.stop_s:.6g}", f"wrdata {name}.txt v(light)", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fast_runs(parameters):
+    """Every pre-emphasis and delay code at 300 Mb/s, main code at its nominal value."""
+    return [(f"fast_pe{pe}_dly{dly}", {"speed": 1, "main_code": NOMINAL_MAIN, "pe_code": pe,
+                                       "window": parameters[f"window_{dly}"]}, (pe, dly))
+            for dly in DLY_CODES for pe in PE_CODES]
+
+
+def slow_runs(parameters):
+    """Every main code at 50 Mb/s with the pre-emphasis off."""
+    return [(f"slow_main{main}", {"speed": 0, "main_code": main, "pe_code": 0, "window": parameters["window_0"]}, main)
+            for main in MAIN_CODES]
+
+
+def light_eye(path, speed):
+    """Eye of one model run from its light node, written by wrdata."""
+    path = Path(path)
+    if not path.is_file():
+        raise eye.EyeError(f"{path}: the model run wrote no light node")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 2 or len(data) < 100:
+        raise eye.EyeError(f"{path}: too few points")
+    result = eye.measure(data[:, 0], data[:, 1], prbs.judged(speed.preamble), speed.bit_s, speed.first_bit_s)
+    return result
+
+
+def pick_fast(eyes):
+    """The pre-emphasis and delay codes of the widest eye; a tie goes to the weaker pre-emphasis."""
+    if not eyes:
+        raise ValueError("no model eye to pick from")
+    return max(eyes, key=lambda codes: (round(eyes[codes]["eye_pct"], 2), -codes[0], -codes[1]))
+
+
+def pick_slow(eyes, fast_opening):
+    """The lowest main code whose 50 Mb/s opening gives the signal-to-noise ratio of the 300 Mb/s link.
+
+    A receiver's noise grows with the square root of its bandwidth, so the 50 Mb/s opening may be
+    smaller by the square root of six. Where no code reaches that, the widest opening is taken."""
+    if not eyes:
+        raise ValueError("no model eye to pick from")
+    wanted = fast_opening / math.sqrt(SLOW.bit_s / FAST.bit_s)
+    openings = {code: result["eye_pct"] / 100 * result["step"] for code, result in eyes.items()}
+    enough = [code for code in sorted(openings) if openings[code] >= wanted and eyes[code]["eye_pct"] >= 90]
+    return enough[0] if enough else max(openings, key=openings.get)

@@ -1,0 +1,219 @@
+# Tests of the behavioural model, its fit and its code picks
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import fit, sweep
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def test_spice_numbers():
+    print("SPICE numbers with and without scale suffixes")
+    assert fit.spice_number("22.7p") == pytest.approx(22.7e-12)
+    assert fit.spice_number("1meg") == pytest.approx(1e6)
+    assert fit.spice_number("1.4e-18") == pytest.approx(1.4e-18)
+    assert fit.spice_number("3") == 3.0
+    with pytest.raises(fit.FitError):
+        fit.spice_number("x3")
+
+
+def test_figures_take_the_last_value():
+    print("printed figures: the last value of a name is kept and words are skipped")
+    figures = fit.read_figures("a = 1\nwin_ns_3 = 1.6\nwin_ns_3 = 1.7\nnote = pending\nline without figure\n")
+    assert figures == {"a": 1.0, "win_ns_3": 1.7}
+
+
+def test_led_parameters_of_the_bench_model():
+    print("LED parameters read from the bench model")
+    led = fit.led_parameters(ROOT / "benches/led.sp")
+    assert led["c_junction"] == pytest.approx(10e-12)
+    assert led["r_series"] == pytest.approx(3.0)
+    assert 1 / (2 * np.pi * led["r_light"] * led["c_light"]) == pytest.approx(70e6, rel=0.01)
+
+
+def test_led_parameters_missing_fail(tmp_path):
+    print("an LED file without a diode model, and a missing one, must fail")
+    broken = tmp_path / "led.sp"
+    broken.write_text("* LED\nrseries a j 3\n")
+    with pytest.raises(fit.FitError):
+        fit.led_parameters(broken)
+    with pytest.raises(fit.FitError):
+        fit.led_parameters(tmp_path / "none.sp")
+
+
+def crossing(level, tau):
+    """Time at which the lag chain reaches a level, by bisection."""
+    low, high = 0.0, 100 * tau
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if fit.lag_chain(middle / tau) < level else (low, middle)
+    return low
+
+
+@pytest.mark.parametrize("threshold", [0.42, 0.58])
+def test_path_fit_round_trip(threshold):
+    print(f"lag chain with a threshold of {threshold}: delays fitted back to their time constant")
+    tau = 0.3e-9
+    rise, fall = crossing(threshold, tau), crossing(1 - threshold, tau)
+    fitted_tau, fitted_threshold = fit.fit_path(rise, fall)
+    assert fitted_tau == pytest.approx(tau, rel=1e-4)
+    assert fitted_threshold == pytest.approx(threshold, abs=1e-4)
+
+
+def test_path_fit_negative_delay_fails():
+    print("a negative delay can't be fitted")
+    with pytest.raises(fit.FitError):
+        fit.fit_path(-1e-10, 1e-9)
+
+
+def block_figures():
+    compliance = {"i_main_unit_ma": 0.6, "i_pe_unit_ma": 0.5}
+    pulse = {f"win_ns_{code}": 0.8 + 0.3 * code for code in range(8)}
+    edges = {"out_rise_ps": 70, "out_fall_ps": 90, "path_rise_ps": 1100, "path_fall_ps": 1000, "c_out_pf": 2.0}
+    trim = {"zero_ma": 1.0}
+    return compliance, pulse, edges, trim
+
+
+def test_fit_units():
+    print("fitted parameters come out in SI units")
+    parameters = fit.fit(*block_figures(), fit.led_parameters(ROOT / "benches/led.sp"))
+    assert parameters["main_unit"] == pytest.approx(0.6e-3)
+    assert parameters["pe_unit"] == pytest.approx(0.5e-3)
+    assert parameters["window_3"] == pytest.approx(1.7e-9)
+    assert parameters["rise_20_80"] == pytest.approx(70e-12)
+    assert parameters["path_threshold"] > 0.5
+
+
+def test_fit_missing_figure_fails():
+    print("a block run that printed no window at one code must fail the fit")
+    compliance, pulse, edges, trim = block_figures()
+    del pulse["win_ns_5"]
+    with pytest.raises(fit.FitError, match="win_ns_5"):
+        fit.fit(compliance, pulse, edges, trim, {})
+
+
+def result(eye_pct, step=1.0):
+    return {"eye_pct": eye_pct, "step": step}
+
+
+@pytest.mark.parametrize("order", ["best first", "best last"])
+def test_pick_fast_in_either_order(order):
+    print(f"widest model eye picked with the {order}")
+    pairs = [((13, 3), result(70.0)), ((11, 2), result(73.5)), ((15, 5), result(69.0))]
+    if order == "best last":
+        pairs = pairs[::-1]
+    assert sweep.pick_fast(dict(pairs)) == (11, 2)
+
+
+def test_pick_fast_tie_takes_weaker_emphasis():
+    print("a tie goes to the weaker pre-emphasis")
+    assert sweep.pick_fast({(14, 3): result(72.0), (12, 4): result(72.0)}) == (12, 4)
+
+
+def test_pick_slow_takes_lowest_code_with_enough_opening():
+    print("the 50 Mb/s main code is the lowest whose opening reaches the 300 Mb/s opening over the root of six")
+    eyes = {code: result(99.0, step=0.06 * code) for code in range(1, 16)}
+    fast_opening = 0.7 * 0.72
+    wanted = fast_opening / np.sqrt(6)
+    expected = min(code for code in eyes if 0.99 * 0.06 * code >= wanted)
+    assert sweep.pick_slow(eyes, fast_opening) == expected
+    assert sweep.pick_slow(eyes, 100.0) == 15
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    target = folder / "led_driver.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model/led_driver.va"), "-o", str(target)], check=True)
+    return target
+
+
+def simulate(folder, osdi, text):
+    deck = folder / "run.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return fit.read_figures(done.stdout)
+
+
+def test_model_led_matches_bench_diode(tmp_path, osdi):
+    print("the model's LED against the bench's diode at 5 mA, cold, typical and hot")
+    text = f"""* LED against the model
+.include {ROOT}/benches/led.sp
+vrail1 rail1 0 3.3
+xled rail1 cathode1 light1 led
+isink1 cathode1 0 5m
+vrail2 rail2 0 3.3
+vdp dp 0 0
+vdn dn 0 1.2
+nmodel dp dn cathode2 rail2 cathode2 light2 ledm
+isink2 cathode2 0 5m
+.model ledm led_driver_model i_zero=0 i_main=0 i_pe=0
+.control
+pre_osdi {osdi}
+let index = 0
+foreach temperature -20 27 85
+  option temp = $temperature
+  op
+  let difference = abs(v(cathode1) - v(cathode2))
+  let light_difference = abs(v(light1) - v(light2))
+  echo "difference_$&index = $&difference"
+  echo "light_$&index = $&light_difference"
+  let index = index + 1
+end
+.endc
+.end
+"""
+    figures = simulate(tmp_path, osdi, text)
+    for index in range(3):
+        assert figures[f"difference_{index}"] < 1e-4
+        assert figures[f"light_{index}"] < 1e-4
+
+
+def test_model_edges_and_window(tmp_path, osdi):
+    print("the model's output edge and pre-emphasis window against their parameters")
+    text = f"""* Model edges
+vdp dp 0 pulse(0 1.2 5n 50p 50p 20n 40n)
+vdn dn 0 pulse(1.2 0 5n 50p 50p 20n 40n)
+vrail rail 0 1.0
+nmodel dp dn out rail cathode light edgem
+vout out 0 1.0
+vrail2 cathode 0 0
+.model edgem led_driver_model i_zero=1m i_main=7m i_pe=0 rise_20_80=100p fall_80_20=150p
+nwindow dp dn out2 rail cathode2 light2 windowm
+vout2 out2 0 1.0
+vrail3 cathode2 0 0
+.model windowm led_driver_model i_zero=0 i_main=0 i_pe=5m window=1.6n
+.control
+pre_osdi {osdi}
+tran 2p 30n
+let current = -i(vout)
+let pulse = -i(vout2)
+meas tran rise_low when current=2.4m rise=1
+meas tran rise_high when current=6.6m rise=1
+meas tran fall_high when current=6.6m fall=1
+meas tran fall_low when current=2.4m fall=1
+meas tran open when pulse=2.5m rise=1
+meas tran close when pulse=2.5m fall=1
+meas tran settled find current at=20n
+let rise_ps = (rise_high - rise_low) * 1e12
+let fall_ps = (fall_low - fall_high) * 1e12
+let window_ns = (close - open) * 1e9
+let one_ma = settled * 1e3
+echo "rise_ps = $&rise_ps"
+echo "fall_ps = $&fall_ps"
+echo "window_ns = $&window_ns"
+echo "one_ma = $&one_ma"
+.endc
+.end
+"""
+    figures = simulate(tmp_path, osdi, text)
+    assert figures["rise_ps"] == pytest.approx(100, rel=0.1)
+    assert figures["fall_ps"] == pytest.approx(150, rel=0.1)
+    assert figures["window_ns"] == pytest.approx(1.6, rel=0.1)
+    assert figures["one_ma"] == pytest.approx(8.0, rel=0.01)

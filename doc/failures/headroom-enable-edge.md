@@ -8,17 +8,10 @@ signoff/led_driver.toml enable_high --corner tt,slow,fast --schematic` at VDDH 3
 about 0.1 ns. The rows enable_edge_vds to enable_edge_vgb print this edge. The rows enable_high_vds
 to enable_high_vgb judge the run from 0.8 us after EN, where no hv device exceeds 2.85 V.
 
-Three fixes in the headroom block did not work and were taken out again.
-
-- A weak pull-up on the switch gate alone ramped it over about 6 ns and left XHSC at 3.04 V at tt.
-- A 37 fF capacitor on that gate stretched the ramp to about 50 ns and brought XHSC to 2.73 to
-  2.89 V on the block alone. The VDDH comparator, biased within 20 ns, then read the undischarged
-  string as VDDH good, LOWH fell with VDDH still on the string, and XHY saw 3.46 V from gate to
-  source at tt and 3.45 V at fast for about 25 ns.
-- A detector that held the decision low until the string bottom fell below VDD less a threshold
-  kept XHY at 2.52 V, but it moved VDDH_OK past a CLK edge, so READY rose after 4.4 us at tt and at
-  the slow process, and other capacitor sizes gave 3.06 V on XHSC at the slow process. The margin
-  depended on the race between the ramp and the string's discharge.
+Three fixes in the headroom block did not work and were taken out again: a weak pull-up on the
+switch gate, a capacitor on that gate, and a detector that held the decision low until the string
+bottom had fallen. Each is recorded in `doc/failures/attempts/enable_edge_1.md` to
+`enable_edge_3.md`.
 
 A fix needs the string bottom held at an intermediate level with EN low without drawing current
 from VDDH, or a switch gate that ramps without delaying VDDH_OK.

@@ -1,0 +1,19 @@
+# Trim bench stopped in the LED diode
+
+After the search gained its confirmation cycle, mismatch sample 9 of the trim bench at the typical
+corner stopped with "timestep too small" at 2.439 us, naming the LED's diode, 11 ns before a clock
+edge and with every node of the driver at rest. The same deck with a 10 ns maximum step stopped in
+the typical run without mismatch instead, so the failure follows the sequence of steps rather than
+any event in the circuit.
+
+The deck was run by hand up to the failure and then with one option changed at a time. itl4 = 50,
+chgtol = 1e-16 and reltol = 1e-4 with vntol = 1e-7 still stopped there; trap integration and
+abstol = 1e-10 (100 pA, from the default 1 pA) both ran through. The diode carries 1 mA at about
+1.8 V with no series resistance of its own, so its current tolerance was nine decades below its
+current. The trim bench now sets abstol = 1e-10, which is five decades below the 10 uA reference,
+the smallest current that it reads. `signoff sim signoff/led_driver.toml trim --samples 10 -j 6`
+then met every row at the three corners and over the ten samples, from -0.746% to 0.638% after
+trim.
+
+The crossing of the slow process with bcs passives, -20 C, VDD 1.32 V and VDDH 3.6 V still stops in
+the same diode at 3.674 us with abstol = 1e-10, so it stays listed.
