@@ -192,7 +192,10 @@ def main():
         print(f"model eye {result['eye_pct']:.2f}% at 300 Mb/s, PE {pe}, DLY {dly}")
     for main, result in sorted(eyes["slow"].items()):
         print(f"model eye {result['eye_pct']:.2f}% at 50 Mb/s, main {main}, opening {1e3 * result['step'] * result['eye_pct'] / 100:.1f} mV")
-    pe_code, dly_code = sweep.pick_fast(eyes["fast"])
+    # keep the window about half a bit, as the pulse generator is specified, where a code gives that
+    half_bit = sweep.half_bit_codes(parameters)
+    print(f"DLY codes within 10% of half a bit: {', '.join(map(str, half_bit)) or 'none, so every code'}")
+    pe_code, dly_code = sweep.pick_fast(eyes["fast"], half_bit)
     picked = eyes["fast"][(pe_code, dly_code)]
     main_code_50 = sweep.pick_slow(eyes["slow"], picked["eye_pct"] / 100 * picked["step"])
 

@@ -76,11 +76,19 @@ def light_eye(path, speed):
     return result
 
 
-def pick_fast(eyes):
-    """The pre-emphasis and delay codes of the widest eye; a tie goes to the weaker pre-emphasis."""
+def half_bit_codes(parameters, tolerance=0.1):
+    """DLY codes whose window lies within a tolerance of half a bit at 300 Mb/s."""
+    half = FAST.bit_s / 2
+    return [code for code in DLY_CODES if abs(parameters[f"window_{code}"] - half) <= tolerance * half]
+
+
+def pick_fast(eyes, dly_codes=None):
+    """The pre-emphasis and delay codes of the widest eye among the given DLY codes; a tie goes to the
+    weaker pre-emphasis. With no DLY code given, or none swept, every code is a candidate."""
     if not eyes:
         raise ValueError("no model eye to pick from")
-    return max(eyes, key=lambda codes: (round(eyes[codes]["eye_pct"], 2), -codes[0], -codes[1]))
+    candidates = {codes: result for codes, result in eyes.items() if dly_codes and codes[1] in dly_codes} or eyes
+    return max(candidates, key=lambda codes: (round(candidates[codes]["eye_pct"], 2), -codes[0], -codes[1]))
 
 
 def pick_slow(eyes, fast_opening):

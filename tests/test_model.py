@@ -115,6 +115,21 @@ def test_pick_fast_tie_takes_weaker_emphasis():
     assert sweep.pick_fast({(14, 3): result(72.0), (12, 4): result(72.0)}) == (12, 4)
 
 
+def test_pick_fast_keeps_to_the_given_delay_codes():
+    print("a wider eye at a window far from half a bit is passed over for the given codes")
+    eyes = {(9, 5): result(74.0), (15, 3): result(73.0), (14, 3): result(72.5)}
+    assert sweep.pick_fast(eyes, [3]) == (15, 3)
+    assert sweep.pick_fast(eyes, [6]) == (9, 5)
+
+
+def test_half_bit_codes():
+    print("DLY codes within 10% of half a bit, from the fitted windows")
+    windows = {f"window_{code}": (0.84 + 0.28 * code) * 1e-9 for code in range(8)}
+    assert sweep.half_bit_codes(windows) == [3]
+    windows["window_4"] = 1.80e-9
+    assert sweep.half_bit_codes(windows) == [3, 4]
+
+
 def test_pick_slow_takes_lowest_code_with_enough_opening():
     print("the 50 Mb/s main code is the lowest whose opening reaches the 300 Mb/s opening over the root of six")
     eyes = {code: result(99.0, step=0.06 * code) for code in range(1, 16)}

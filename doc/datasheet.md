@@ -137,11 +137,15 @@ results page.
 
 DLY sets the length of the pre-emphasis window, and code 0 gives the shortest window. The window
 should last about half a bit at 300 Mb/s, where the overdrive brings the light to its settled one
-level. Because the delay line is current-starved, its delay moves with the process
-corner, so each corner needs its own code. Code 3 holds the window near half a bit at the typical
-corner. The window at every code and corner is tabulated at the end of the results page and drawn
-in the window plot below, and `doc/code_sweep.md` gives the eye against DLY and PE at the slow and
-fast corners. The Verilog-A model that is to pick the codes for each corner is not built yet.
+level. Because the delay line is current-starved, its delay moves with the process corner, so each
+corner needs its own code. Code 3 holds the window near half a bit at the typical corner. The window
+at every code and corner is tabulated at the end of the results page and drawn in the window plot
+below.
+
+The behavioural model described below picks the PE and DLY codes for 300 Mb/s at each corner, and
+the sign-off runs the transistors at the codes it picked. The eye against PE and DLY is nearly flat
+along a ridge where the window's charge, PE times the window, stays constant, so a longer window
+with a weaker PE code serves about as well as the nominal pair.
 
 | SPEED | Data rate | Receiver | Pulse generator and window | Pre-emphasis reference |
 |---|---|---|---|---|
@@ -149,6 +153,69 @@ fast corners. The Verilog-A model that is to pick the codes for each corner is n
 | 0 | 50 Mb/s | tail current cut to a quarter | off, window held low | off |
 
 At SPEED 0 the PE code has no effect.
+
+## Behavioural model
+
+`model/led_driver.va` is a Verilog-A model of the whole link, from DP and DN to the LED's light node,
+for OpenVAF. It uses no events (no cross, timer, transition or delay), so every state is a node
+with a time derivative. `benches/model_link.sp` shows how you instantiate it with the same bond
+wire and pad as the transistor testbenches.
+
+| Part | Equation |
+|---|---|
+| Receiver | r = (1 + tanh((V(DP) - V(DN)) / rx_width)) / 2 |
+| Data path | four equal lags, path_tau dv(k)/dt = v(k-1) - v(k), with v(0) = r |
+| Data | d = (1 + tanh((v(4) - path_threshold) / slice_width)) / 2 |
+| Window | tau dl/dt = d - l, with tau = window while d > l and window_reset while d < l |
+| Window open | w = speed (1 + tanh((d - l - 1/e) / slice_width)) / 2 |
+| Output current | tau_out di/dt = i_zero + i_main d + i_pe w - i, tau_out = rise_20_80 / ln 4 rising, fall_80_20 / ln 4 falling |
+| Output node | the current i and c_out from OUT to ground |
+| LED | diode current is(T) (exp(V(junction, cathode) / (n VT)) - 1), r_series from the anode, c_junction across the diode |
+| Light | c_light dV(light)/dt = diode current - V(light) / r_light |
+
+The difference d - l is a high-pass of the data with the window's time constant. It jumps to one
+at each rising edge and decays as exp(-t / window), so the window stays open for one window after
+each rising edge, and a falling edge resets it within window_reset (50 ps). The diode follows the
+kit simulator's temperature law, is(T) = is exp((T/Tnom - 1) eg / (n VT)) (T/Tnom)^(xti/n), with
+Tnom = 27 C.
+
+The link300 testbench fits the model at each corner from that corner's own transistor runs, with
+the extracted output array. No parameter is carried over from another run.
+
+| Parameter | Taken from |
+|---|---|
+| i_zero | the trim testbench, zero level after the search |
+| i_main, i_pe | the compliance testbench, unit currents at MAIN 12 and PE 13 with OUT at 1.0 V, times the code |
+| window at each DLY code | the pulse_gen testbench, width of WIN at codes 0 to 7 |
+| rise_20_80, fall_80_20 | a testbench of the data path and output stage (`benches/model_edges.sp`), 20 to 80% edges of the output current at MAIN 12 and PE 0 with OUT held at 1.0 V |
+| path_tau, path_threshold | the same testbench, delay from the DP and DN crossing to half the output step for rising and falling data, less half of each edge |
+| c_out | the same testbench, the output's capacitance at 100 MHz less the 1 pF pad |
+| LED | `benches/led.sp`, read as it is |
+
+The model then runs the 300 Mb/s PRBS7 link at MAIN 12 for every PE code 0 to 15 and DLY code 0 to
+7, and picks the pair with the widest eye (a tie goes to the weaker PE code). It also runs the
+50 Mb/s link with SPEED low for every MAIN code 1 to 15. A receiver's noise grows with the square
+root of its bandwidth, so at 50 Mb/s the light needs an opening smaller by the square root of six
+for the same signal-to-noise ratio as at 300 Mb/s. The model picks the lowest MAIN code whose
+opening at 50 Mb/s reaches the 300 Mb/s opening at the picked codes divided by the square root of
+six. Note that the link50 testbench runs at the nominal MAIN 12, not at that code. The eye of every
+model run uses the same measurement as the transistor testbenches.
+
+The picks keep the window within 10% of half a bit (1.5 to 1.83 ns), as the pulse generator is
+specified, and the row picked_window_half_bit holds that at every corner. Without that bound the
+widest model eye lies at longer windows with weaker PE codes, by less than half a point. The
+results page gives, for each corner, the picked codes (rows picked_pe_code, picked_dly_code and
+picked_main_code_50), the window at the picked DLY code, the model's eyes at both speeds (model_eye
+and model_eye_50), the transistors' eye at the picked codes (eye_300) and their difference
+(model_agreement at tt, model_error_corners at every corner). Rows model_main_unit and model_pe_unit
+hold the fitted unit currents to the specification's 0.6 mA and 0.5 mA at tt. The planted fault
+that draws the pre-emphasis reference copy with half its fingers moves model_pe_unit out of its
+band.
+
+![Model eye against PE and DLY](datasheet/model_sweep.png)
+
+The model's eye at 300 Mb/s against PE and DLY at each corner, with the picked pair marked and the
+transistors' eye at that pair in each title.
 
 ## Results
 

@@ -16,4 +16,8 @@ then met every row at the three corners and over the ten samples, from -0.746% t
 trim.
 
 The crossing of the slow process with bcs passives, -20 C, VDD 1.32 V and VDDH 3.6 V still stops in
-the same diode at 3.674 us with abstol = 1e-10, so it stays listed.
+the same diode at 3.674 us with abstol = 1e-10, and also with abstol = 1e-9 and with itl4 = 100 and
+reltol = 2e-3 added. Trap integration with abstol = 1e-10 carried that deck through, run by hand,
+to a zero level 0.066% from 1 mA. The same options in the trim bench then stopped four of its
+sixteen runs (fast, slow at VDD 1.32 V and VDDH 3.0 V, and two mismatch samples at tt), so the bench
+keeps gear integration and the crossing stays listed.
