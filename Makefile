@@ -84,7 +84,7 @@ eye: all
 	signoff sim $(CONFIG) link300 --corner tt
 	$(PYTHON) -m measure.eye build/signoff/led_driver.sim.link300/spec/link300/tt/link/link.raw \
 	    --bit-ns 3.3333 --first-bit-ns 4760 --preamble-bits 18 --current 'i(lbond)' --plot doc/eye_300.png \
-	    --label "link300, tt, extracted array, the model's codes"
+	    --label "tt, extracted array, model codes"
 
 # Block benches at the crossings of the specification's ranges
 # The block benches run first and link50 last, CROSSING_JOBS simulations at a time. A bench that misses a

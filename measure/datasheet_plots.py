@@ -290,7 +290,9 @@ def plot_model_sweep(run, label, output):
     """Model eye at 300 Mb/s against PE and DLY at each corner, with the picked codes and the transistors' eye."""
     plt = pyplot()
     folders = [Path(run) / "spec" / "link300" / corner for corner in CORNERS]
-    figure, axes = plt.subplots(1, len(CORNERS), figsize=(WIDTH_IN, 3.4), sharey=True)
+    figure, panels = plt.subplots(1, len(CORNERS) + 1, figsize=(WIDTH_IN, 3.4),
+                                  gridspec_kw={"width_ratios": [1] * len(CORNERS) + [0.06]})
+    axes, bar = panels[:-1], panels[-1]
     for axis, corner, folder in zip(axes, CORNERS, folders):
         grid = read_sweep(folder / "model_sweep.csv")
         figures = read_figures(folder / "command.log")
@@ -306,8 +308,12 @@ def plot_model_sweep(run, label, output):
                        f"DLY {figures['dly_code']:.0f}\ntransistors {figures['eye_pct']:.1f}% at the same codes",
                        fontsize=8)
         axis.set_xlabel("DLY code")
+        axis.set_xticks(range(8))
+        axis.set_yticks(range(0, 16, 3))
+        if axis is not axes[0]:
+            axis.set_yticklabels([])
     axes[0].set_ylabel("PE code")
-    figure.colorbar(image, ax=axes, label="model eye at 300 Mb/s (%)", shrink=0.9)
+    figure.colorbar(image, cax=bar, label="model eye at 300 Mb/s (%)")
     save(figure, output, f"{label}; link300 at tt, slow, fast; model fitted at each corner, main code 12; "
                          f"{view_words(folders)}")
 

@@ -62,7 +62,7 @@ module led_driver_model(dp, dn, out, anode, cathode, light);
         fade = data - V(line);
         opened = speed * 0.5 * (1 + tanh((fade - exp(-1)) / slice_width));
 
-        // output current with first-order edges, in volts per milliamp on drive
+        // output current with first-order edges, held on drive as one volt a milliamp
         target = r_unit * (i_zero + i_main * data + i_pe * opened);
         tau_rise = rise_20_80 / ln(4);
         tau_fall = fall_80_20 / ln(4);

@@ -33,29 +33,32 @@ make datasheet RUN=build/signoff/led_driver  # the datasheet's plots and results
 
 ## Results
 
-Every figure below comes from `signoff run signoff/led_driver.toml` in a run of `.ci/run` on a
-clean clone with an empty HOME. The output array is its extracted netlist in every bench that
-holds it (link300, link50, trim, compliance, stability and the others built on the driver), and
-the other blocks are their schematic netlists. The link benches run at the fixed codes MAIN 12,
-PE 13 and DLY 3, because the model that picks the codes for each corner is not built yet.
+Every figure below comes from the release run `signoff run signoff/led_driver.toml --release` at
+commit 392710c. The last run of `.ci/run` on a clean clone with an empty HOME gave the same
+figures (see Continuous integration). The output array is its extracted netlist in every
+bench that holds it (link300, link50, trim, compliance, stability and the others built on the
+driver), and the other blocks are their schematic netlists. The link at 300 Mb/s runs at the PE and
+DLY codes that the behavioural model picks at each corner, and the link at 50 Mb/s at MAIN 12.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Eye at 300 Mb/s | at least 65% | 73.1% | 69.6% | 67.8% | met |
+| Eye at 300 Mb/s, at the model's codes | at least 65% (72% stretch) | 71.5% | 72.7% | 71.1% | met, stretch met at slow |
 | Bits wrong at 300 Mb/s | 0 | 0 | 0 | 0 | met |
 | Core current at 300 Mb/s | at most 7 mA | 3.18 mA | | | met |
-| Eye at 50 Mb/s, pre-emphasis off | at least 90% | 99.96% | 99.98% | 99.96% | met |
+| Model against transistor eye at 300 Mb/s | within 5 points | 1.46 pp | 0.53 pp | 1.83 pp | met at tt, the others printed |
+| Eye at 50 Mb/s, pre-emphasis off | at least 90% | 99.97% | 99.98% | 99.96% | met |
 | Core current at 50 Mb/s | at most 2.5 mA (1.5 mA stretch) | 1.44 mA | | | met, stretch met |
 | Zero level after trim | within 4% | 0.03% | 0.83% | 1.02% | met |
 | Zero level after trim, VDD 1.32 V and VDDH 3.0 V | within 4% | 1.03% | 0.33% | 1.03% | met |
-| Zero level after trim, 10 mismatch samples at tt | within 4% | -0.75% to 0.63% | | | met |
+| Zero level after trim, 10 mismatch samples at tt | within 4% | -0.75% to 0.64% | | | met |
 | Zero level before trim (printed) | none | 0.04% | -11.7% | 17.8% | printed |
-| Enable to zero level within 2% | at most 5 us | 4.16 us | 4.26 us | 4.16 us | met |
+| Enable to zero level within 2% | at most 5 us | 4.26 us | 4.36 us | 4.26 us | met |
 | One-level change from 1.0 V to 0.6 V output | at most 5% | | 0.36% | | met |
 | The same at full codes with the trim at its top, 18.9 mA | at most 5% | | 0.23% | | met |
 | Regulator phase margin, OUT at 0.6 V and 2.0 V | at least 55 deg | 90.5, 90.7 deg | 92.3, 92.5 deg | 88.6, 88.9 deg | met |
 | Bias start-up to 95% | at most 2 us | 0.24 us | 0.33 us | 0.23 us | met |
-| Model against transistor eye | within 5 points | | | | model not built, pending |
+| Trim search bench, reset test and routed violations | 0 each | 0, 0, 0 | | | met |
+| Trim logic setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | 7.41, 0.38 ns (slow) | | 8.56, 0.10 ns (fast) | met |
 
 The project's own rows hold the statements of the specification that no locked row checks, and the
 cases of the design review. The main figures, from the same run:
@@ -63,34 +66,47 @@ cases of the design review. The main figures, from the same run:
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | Main current at code 12, OUT at 1.0 V | 7.2 mA within 3% | 7.20 mA | | | met |
-| Main unit current | 0.6 mA within 3% | 0.600 mA | | | met |
+| Main unit current, transistors and fitted model | 0.6 mA within 3% | 0.600, 0.600 mA | | | met |
 | Pre-emphasis current at code 13, window open | 6.5 mA within 3% | 6.47 mA | | | met |
-| Pre-emphasis unit current | 0.5 mA within 3% | 0.498 mA | | | met |
-| Window at DLY 3 | about half a bit, 1.5 to 1.83 ns | 1.63 ns | | | met |
+| Pre-emphasis unit current, transistors and fitted model | 0.5 mA within 3% | 0.498, 0.498 mA | | | met |
+| Window at DLY 3 | about half a bit, 1.5 to 1.83 ns | 1.65 ns | | | met |
+| Window at the DLY code that the model picks | 1.5 to 1.83 ns | 1.65 ns (PE 15, DLY 3) | 1.65 ns (PE 14, DLY 1) | 1.74 ns (PE 13, DLY 5) | met |
 | Main current one bit after a rising edge | within 1% of settled | 0.07% | 0.12% | 0.19% | met |
-| Window current against its history | within 1% | 0.52% | 0.41% | 0.84% | met, 1.32% at fast with VDDH 3.0 V, pending |
+| Window current against its history | within 1% | 0.54% | 0.64% | 0.10% | met, 0.66% at fast with VDDH 3.0 V |
 | VCAS follower phase margin | at least 55 deg | 102 deg | 102 deg | 102 deg | met |
 | Trim code after the slow VDDH ramp, against a normal start | equal | equal | equal | equal | met |
 | Code and zero level after a VDDH dip with IREF gone | unchanged | unchanged | unchanged | unchanged | met |
 | VDDH arriving 5 us after EN, zero level | within 4% | 0.03% | 0.83% | 1.02% | met |
 | hv devices with EN low, VDDH 3.6 V, 85 C | at most 3.0 V | 2.62 V | | 2.51 V | met |
 | hv devices in use from 0.8 us after EN, VDDH 3.6 V | at most 3.0 V | 2.62 V | 2.84 V | 2.55 V | met |
-| hv devices at the rising edge of EN, VDDH 3.6 V | at most 3.0 V | 3.22 V | 3.35 V | 3.09 V | missed, pending |
-| Output current rise and fall, 20 to 80% | 200 to 300 ps at tt | 102, 136 ps | 135, 155 ps | 92, 151 ps | missed, pending |
+| hv devices at the rising edge of EN, VDDH 3.6 V | at most 3.0 V | 3.22 V | 3.35 V | 3.09 V | missed, out of reach after three attempts |
+| Output current rise and fall, 20 to 80% | 200 to 300 ps at tt | 103, 136 ps | 135, 156 ps | 93, 150 ps | missed, out of reach after three attempts |
 | One-level spread, 10 mismatch samples | printed | 4.2% sigma over mean | | | printed |
 
-The datasheet, `doc/datasheet.md`, describes the pins, the enable and trim sequence and the
-codes, and its results page `doc/datasheet_results.md` gives every row by corner and view with
-the plots, both made from a whole sign-off run by `make datasheet`. The eye diagram of the typical
-run is `doc/eye_300.png`, written by `make eye`. The planted
-fault (the comparator's inputs swapped) is caught by the zero-level row, and the output array's
-planted layout fault (a pre-emphasis unit's gate on a main group line) is caught by LVS.
+The datasheet, `doc/datasheet.md`, describes the pins, the enable and trim sequence, the codes and
+the behavioural model, and its results page `doc/datasheet_results.md` gives every row by corner
+and view with the plots, both made from a whole sign-off run by `make datasheet`. The eye diagram
+of the typical run is `doc/eye_300.png`, written by `make eye`.
+
+Four planted faults are caught in the run above: the comparator's inputs swapped, by the
+zero-level row; the pre-emphasis reference copy drawn with half its fingers, by the fitted model's
+pre-emphasis unit; the trim search stepping every three cycles, by sar_bench; and, in
+`signoff/output_array.toml`, a pre-emphasis unit's gate strapped to a main group line, by LVS.
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the supply,
-temperature and passive ranges and writes `doc/crossings.md`, and `make code_sweep` sweeps the
-delay and pre-emphasis codes at the slow and fast corners and writes `doc/code_sweep.md`. Its best
-pairs are DLY 2 with PE 11 at the slow corner (73.6%) and DLY 5 with PE 12 at the fast corner
-(71.6%). `doc/eye_margin.md` records how the fast corner reached that margin.
+temperature and passive ranges and writes `doc/crossings.md`. `doc/eye_margin.md` records how the
+fast corner reached its eye margin, with eyes read before the eye measurement was corrected (design
+failure note "Eye measured against a step read at a moving edge").
+
+## Behavioural model
+
+`model/led_driver.va` models the whole link for OpenVAF, with tanh switching, the pre-emphasis as a
+high-pass of the data with the window's time constant, and the LED's junction and light node. The
+link300 bench (`model/link300.py`, a command bench) runs at each corner the trim, compliance,
+pulse_gen and model_edges decks on the transistors, fits the model from them, sweeps the model's
+eye over every PE and DLY code at 300 Mb/s and every MAIN code at 50 Mb/s, picks the codes, and
+runs the transistor link at the picked 300 Mb/s codes. The datasheet gives the equations, where each
+parameter comes from and how the codes are picked.
 
 ## Drawn output array
 
@@ -105,12 +121,10 @@ netlist. `doc/output_array.md` describes the floorplan, the straps and the check
 The search is checked in Icarus and laid out with the kit's stock OpenROAD flow, as three
 command benches of `signoff/led_driver.toml`. The search confirms for one cycle after its last
 decision and restarts if a headroom condition fell before its last comparator sample, as the
-design failure note "Trim search completed on a compressed zero cell" explains. That change moves
-READY and the time from enable to the zero level 0.1 us later than in the run behind the results
-above. The trim bench at the slow corner since gave 4.357 us from enable to the zero level and
-READY at 4.553 us. The link benches now start their data at 4.7 us, and the bias_lines bench its first edge at
-4.8 us, to keep the margin to READY that they had. The other transistor benches have
-not been run again since.
+design failure note "Trim search completed on a compressed zero cell" explains. READY rises 43
+clock cycles after both headroom flags are high. In the trim bench, with EN rising at 0.2 us and a
+10 MHz clock, it rises at 4.45 us at tt and fast and at 4.55 us at the slow corner, and the link
+benches start their data at 4.7 us.
 
 `make sar_bench` runs the search around a behavioural comparator, which compares the zero cell's
 current (the untrimmed factor times the DAC gain of 0.75 plus 1.77% a code step and the half step)
@@ -151,8 +165,8 @@ failures.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and its Icarus Verilog bridge (`ivlng`), Icarus Verilog
-13, the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) with Yosys, OpenROAD and
+The project needs ngspice 45 with XSPICE and its Icarus Verilog bridge (`ivlng`), OpenVAF for the
+behavioural model, Icarus Verilog 13, the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) with Yosys, OpenROAD and
 OpenSTA (`sta`), GNU make, Python 3 with venv, KLayout with the kit's PCells, the IHP SG13G2 kit under
 `PDK_ROOT`, and `signoff`, the project's sign-off command, which runs Magic and netgen for the drawn
 array. Python packages (numpy, pytest, matplotlib, gdstk) are installed from PyPI into `build/venv`
@@ -171,6 +185,7 @@ prints.
 | `benches/` | ngspice testbenches, the LED bench model, the shared test fixture, and the SystemVerilog testbench and reset test of the trim search |
 | `flow/` | the trim search's script through the kit's stock OpenROAD flow, with its settings, constraints and timing script |
 | `measure/` | the eye, settling and compliance measurements, the raw-file reader and the datasheet's plots and results page |
+| `model/` | the Verilog-A model of the link, its fit from block runs, its code sweep and the link300 command bench |
 | `sizing/` | gm/ID and delay table sweeps that the device sizes come from |
 | `layout/` | the output array's layout script, its PCell helper, picture script and netlist reduction |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
@@ -217,10 +232,18 @@ EN must stay low until VDD is valid, which the chip's power-on reset ensures.
 
 ## Release
 
-`signoff run signoff/output_array.toml --release` ended with SIGNOFF PASS (DRC, LVS, extraction,
-its row and its layout fault). `signoff run signoff/led_driver.toml --release` has not been run,
-because the driver still has open rows on `signoff/pending` and the Verilog-A model that picks the
-codes is not built, so no release of the driver can be cut yet.
+Both release runs were made once, at commit 392710c, in a working copy beside the locked limits, so
+that the lock was compared too.
+
+`signoff run signoff/output_array.toml --release` ended with SIGNOFF PASS: the lock, DRC, LVS, the
+extraction, its two rows and its layout fault all passed.
+
+`signoff run signoff/led_driver.toml --release` ended with SIGNOFF OPEN. The lock and the three
+planted faults passed, and 68 of the 71 row items passed. The three open items are enable_edge_vds,
+output_rise and output_fall. Each is listed in `signoff/pending` and marked out of reach with three
+recorded attempts, which the release bars let stand as open rather than fail. Only SIGNOFF PASS is
+signed off, so the driver is not signed off while these rows stay unmet. The release run's figures
+equal those of the CI run above.
 
 ## Continuous integration
 
@@ -230,23 +253,4 @@ sign-off, runs `signoff run` on each configuration in `signoff/`, prints the run
 points of every bench run and then `signoff/pending`. It fails on SIGNOFF FAIL, on a failed test
 and on a failed sweep.
 
-The latest run on a clean clone with an empty HOME took 1135 s of wall time on 8 cores and 125
-CPU minutes, and ended with SIGNOFF OPEN for the driver (every row not met is on the pending list)
-and SIGNOFF PASS for the output array. Its figures equal those above, which came from an earlier
-run of the same circuits while three code-sweep runs shared the machine. The benches run in
-parallel, one thread each, and no other simulation shared the machine, so each run time is close
-to its CPU time. The first cut's times come from the same kind of run before the link benches were
-shortened.
-
-| Bench | Runs | Seconds per run, first cut | Seconds per run, now | Time points now |
-|---|---|---|---|---|
-| link300 | tt, slow, fast | 1167, 1091, 1371 | 515, 465, 586 | 17,670, 15,609, 17,716 |
-| link50 | tt, slow, fast | 964, 992, 1074 | 269, 231, 274 | 7,986, 7,394, 8,550 |
-| trim | 3 corners, 2 supply pairs, 10 mismatch samples | 66 to 116 | 71 to 92 | 2,800 to 3,000 |
-| ramp | tt, slow, fast | | 250, 251, 268 | 12,700 to 12,950 |
-| bias_lines | 3 corners and fast at VDDH 3.0 V | | 172 to 197 | 7,381 to 8,169 |
-| enable_high, dip, late_vddh | 3 corners each | | 100 to 139 | 4,300 to 5,900 |
-
-Every link300 run is under its 10 CPU-minute target and every link50 run under its 6. The sum of
-all bench run times was 120 minutes against 125 CPU minutes for the whole run, so a machine with 2
-cores should need a little over an hour. That estimate has not been run.
+CI_TEXT

@@ -84,10 +84,10 @@ the half-step cell is switched on, the comparator is powered down and READY rise
 | Both flags high to READY | 43 |
 
 At 10 MHz, READY therefore rises about 4.3 us after both flags are high, or after EN when the
-supplies are already up. In the trim testbench at the typical corner of the whole run that the
-results page comes from, EN rises at 0.2 us and READY at 4.35 us. That run predates the confirmation
-cycle, which moves READY 0.1 us later (4.553 us in the trim testbench at the slow corner, run on its
-own). The results page gives the time from EN until the zero level has settled at every corner.
+supplies are already up. In the trim testbench of the whole run that the results page comes from,
+EN rises at 0.2 us and READY at 4.45 us at the typical and fast corners and at 4.55 us at the slow
+corner, one CLK cycle later. The results page gives the time from EN until
+the zero level has settled at every corner.
 
 If the headroom condition falls before the search has finished, or either flag fell before the last
 comparator sample, the search starts again from the wait. A search that ends at code 0 or 31 also
@@ -224,34 +224,31 @@ of `signoff run signoff/led_driver.toml` (by default `build/signoff/led_driver`)
 gives every row of the run at each corner with its limit, its view and the sign-off's verdict, the
 mismatch samples, and the rows and parts that are still open with their reasons from
 `signoff/pending`. The view is the netlist that the run simulated. The extracted array is the
-drawn output array's extracted netlist with the other blocks as schematics, and the schematic view
-has no drawn block. No figure comes from the model yet.
+drawn output array's extracted netlist with the other blocks as schematics, the schematic view has
+no drawn block, and a figure whose name begins with model_ comes from the behavioural model.
 
 Each plot names the run that made it along its bottom edge. The plots and the results page of this
-revision come from an earlier whole run of `signoff run signoff/led_driver.toml`, whose figures
-equal the README's results. That run wrote no loop gain curve, so the loop gain plot comes from
-`signoff sim signoff/led_driver.toml stability --corner tt --out build/sheet/stability` with the
-same deck and circuits, and its printed figures equal those of the whole run. The sign-off runs
-the pulse generator's bench at the typical corner alone, so `make datasheet` runs it at the slow
-and fast corners itself, and the window plot and table name that run.
+revision come from the release run `signoff run signoff/led_driver.toml --release` at commit 392710c,
+whose figures equal the README's results. That run keeps the regulator's loop gain curve in each
+stability run.
+The sign-off runs the pulse generator's bench at the typical corner alone, so `make datasheet` runs
+it at the slow and fast corners itself, and the window plot and table name that run.
 
 ### Rows not met
 
 The run that this revision's results page comes from ended with SIGNOFF OPEN, because these rows
-are not met and are listed in `signoff/pending`. The results page gives the figures of each.
+are not met and are listed in `signoff/pending`. Each has three attempts on record under
+`doc/failures/attempts/` and is marked out of reach in the configuration, so it can stand at a
+release. The results page gives the figures of each.
 
 | Row | What is missed |
 |---|---|
-| model_agreement | the Verilog-A model is not built, so no model eye is compared with the transistors |
-| sar_bench, sar_reset | the trim search has no self-checking bench and no reset test yet |
-| sar_setup_slow, sar_hold_slow, sar_setup_fast, sar_hold_fast, sar_route | the trim search has not been through the kit's OpenROAD flow |
 | enable_edge_vds | the headroom string's cascode briefly exceeds the hv drain-source limit at the rising edge of EN with VDDH at the top of its range |
 | output_rise, output_fall | the output current edges are faster than the range that the project sets at the typical corner |
-| bias_pe_settling_low_vddh | the window current depends on the bits before it by more than the project allows at the fast corner with VDDH at the bottom of its range |
 
-Two stretch rows are printed as missed and gate nothing: the stretch eye at 300 Mb/s at the slow
-and fast corners, and the main current one bit after a rising edge with the window on at the slow
-corner.
+Two stretch rows are printed as missed and gate nothing: the stretch eye of 72% at 300 Mb/s at the
+typical and fast corners (71.52% and 71.09%), and the main current one bit after a rising edge with
+the window on at the slow corner (1.51% against 1%).
 
 ### Plots
 
