@@ -253,4 +253,28 @@ sign-off, runs `signoff run` on each configuration in `signoff/`, prints the run
 points of every bench run and then `signoff/pending`. It fails on SIGNOFF FAIL, on a failed test
 and on a failed sweep.
 
-CI_TEXT
+The latest run on a clean clone of commit 9642a75 with an empty HOME took 1518 s of wall time on 8
+cores and 126.9 CPU minutes. It ended with SIGNOFF OPEN for the driver (the three rows not met are
+the out-of-reach rows on the pending list) and SIGNOFF PASS for the output array, and every figure
+of the driver equalled those of the release run above. The commit after it changes documents only.
+The benches run in parallel, one thread each, so each run time below is close to its CPU time.
+The link300 command runs up to two simulations at a time, and its parts are timed one by one.
+
+| Bench | Runs | Seconds per run | Time points |
+|---|---|---|---|
+| link300, whole command | tt, slow, fast | 555, 519, 600 | |
+| link300, transistor link at the picked codes | tt, slow, fast | 379, 355, 420 | 18,085, 16,375, 18,480 |
+| link300, trim, compliance, pulse_gen and model_edges decks | each corner | 27 to 67 | 4 to 15,643 |
+| link300, model sweeps (64, 64 and 15 model links) | each corner | 17 to 25 | 1.7 to 2.3 million over the sweep |
+| link50 | tt, slow, fast | 237, 212, 485 | 8,030, 7,422, 8,577 |
+| trim | 3 corners, 2 supply pairs, 10 mismatch samples | 48 to 94 | 2,844 to 3,054 |
+| ramp | tt, slow, fast | 184, 188, 226 | 12,803 to 13,016 |
+| bias_lines | 3 corners and fast at VDDH 3.0 V | 143 to 171 | 7,446 to 8,233 |
+| enable_high | tt, slow, fast | 98, 100, 254 | 5,524 to 5,955 |
+| dip, late_vddh | 3 corners each | 69 to 81 | 4,357 to 4,475 |
+| sar_flow | one run | 125 | |
+
+The parts of link300 add up to 655, 636 and 697 seconds at tt, slow and fast, under its 15 CPU-minute
+target at each corner. The sum of all bench run times was 115 minutes against 127 CPU minutes for
+the whole run, so a machine with 2 cores should need a little over an hour. That estimate has not
+been run.

@@ -194,16 +194,19 @@ the extracted output array. No parameter is carried over from another run.
 
 The model then runs the 300 Mb/s PRBS7 link at MAIN 12 for every PE code 0 to 15 and DLY code 0 to
 7, and picks the pair with the widest eye (a tie goes to the weaker PE code). It also runs the
-50 Mb/s link with SPEED low for every MAIN code 1 to 15. A receiver's noise grows with the square
-root of its bandwidth, so at 50 Mb/s the light needs an opening smaller by the square root of six
-for the same signal-to-noise ratio as at 300 Mb/s. The model picks the lowest MAIN code whose
+50 Mb/s link with SPEED low for every MAIN code 1 to 15. The pick assumes an optical receiver with
+white noise whose bandwidth follows the bit rate, so that its noise grows with the square root of
+the bit rate. At 50 Mb/s the light then needs an opening smaller by the square root of six for the
+same signal-to-noise ratio as at 300 Mb/s. The model picks the lowest MAIN code whose
 opening at 50 Mb/s reaches the 300 Mb/s opening at the picked codes divided by the square root of
 six. Note that the link50 testbench runs at the nominal MAIN 12, not at that code. The eye of every
 model run uses the same measurement as the transistor testbenches.
 
 The picks keep the window within 10% of half a bit (1.5 to 1.83 ns), as the pulse generator is
-specified, and the row picked_window_half_bit holds that at every corner. Without that bound the
-widest model eye lies at longer windows with weaker PE codes, by less than half a point. The
+specified, and the row picked_window_half_bit holds that at every corner. In the run of `.ci/run`
+at commit 682b1d9, which had no such bound, the widest model eye lay at longer windows (2.24, 2.43
+and 1.74 ns) with weaker PE codes and was 0.28, 0.07 and 0 points wider than the bounded pick at
+tt, slow and fast. The
 results page gives, for each corner, the picked codes (rows picked_pe_code, picked_dly_code and
 picked_main_code_50), the window at the picked DLY code, the model's eyes at both speeds (model_eye
 and model_eye_50), the transistors' eye at the picked codes (eye_300) and their difference

@@ -6,6 +6,11 @@ the specification. Every run on this page is link300 at main code 12 on the extr
 with the other blocks as schematics, unless it says otherwise, and you can repeat it with the
 command given.
 
+Every eye on this page was read before the correction that the design failure note "Eye measured
+against a step read at a moving edge" describes, and reads up to about one point higher than the
+eye measurement does now. The sign-off now runs the link at the codes that the behavioural model
+picks, and the datasheet's results page gives those eyes.
+
 ## What closed the eye at the fast corner
 
 The unit switch of the output array turns on and off at a gate of 0.55 to 0.7 V at every corner.

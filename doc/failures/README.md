@@ -1,5 +1,8 @@
 # Design failures
 
-Each note here records a version that did not work, why, and what fixed it. The notes on the
-output_array layout name runs on the drawn array. Every other note's runs simulated the schematic
-netlists with the kit's models. No model was used in any of them.
+Each note here records a version that did not work, why, and what fixed it, and names the runs it
+rests on. A `signoff sim` or `signoff run` without `--schematic` simulates the drawn output array's
+extracted netlist with the other blocks as schematics, and one with `--schematic` simulates the
+schematics alone. The note on the eye measurement also read runs of the behavioural model. The
+folder `attempts/` holds the three recorded attempts of each row that the configuration marks out
+of reach.
