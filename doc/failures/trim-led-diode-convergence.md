@@ -21,3 +21,9 @@ reltol = 2e-3 added. Trap integration with abstol = 1e-10 carried that deck thro
 to a zero level 0.066% from 1 mA. The same options in the trim bench then stopped four of its
 sixteen runs (fast, slow at VDD 1.32 V and VDDH 3.0 V, and two mismatch samples at tt), so the bench
 keeps gear integration and the crossing stays listed.
+
+A last attempt gave the LED's diode 1 mOhm of series resistance of its own, which moves its Newton
+limiting to an internal node. Both the crossing deck and mismatch sample 9 with the default abstol
+still stopped, at exactly the same instants (3.67364 us and 2.43923 us). The failure therefore does
+not follow the diode's own equations, although ngspice names the diode, and the cause is still not
+traced. The 1 mOhm was taken out again.
