@@ -137,7 +137,7 @@ Each sample is one fixed-seed mismatch draw at the corner and settings that the 
 
 | Item | Kind | Reason |
 |---|---|---|
-| trim_crossing_ss_bcs_cold | crossing runs not met (make crossings, outside CI) | the trim bench at ss with bcs passives, -20 C, VDD 1.32 V and VDDH 3.6 V stops with a time step too small at 3.674 us, with the LED's diode named, during the search; the bench's abstol of 100 pA, which carried every run of the sign-off through, does not help here, nor do abstol 1e-9, itl4 100 or 1 mOhm in the diode, and trap integration, which does (0.066% after trim, run by hand), stopped four of the sign-off's sixteen trim runs, as the design failure note on the trim bench's LED diode records; the other seven supply pairs of the crossing page trim within 1.04% |
+| trim_crossing_ss_bcs_cold | crossing runs not met (make crossings, outside CI) | the trim bench at ss with bcs passives, -20 C, VDD 1.32 V and VDDH 3.6 V stops with a time step too small at 3.674 us, with the LED's diode named, during the search; the bench's abstol of 100 pA, which carried every run of the sign-off through, does not help here, nor do abstol 1e-9, itl4 100, 1 mOhm in the diode or a truncation tolerance of 7, and trap integration, which does (0.066% after trim, run by hand), stopped four of the sign-off's sixteen trim runs, as the design failure note on the trim bench's LED diode records; the other seven supply pairs of the crossing page trim within 1.04% |
 
 ## Window against DLY
 

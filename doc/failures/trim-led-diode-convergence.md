@@ -27,3 +27,8 @@ limiting to an internal node. Both the crossing deck and mismatch sample 9 with 
 still stopped, at exactly the same instants (3.67364 us and 2.43923 us). The failure therefore does
 not follow the diode's own equations, although ngspice names the diode, and the cause is still not
 traced. The 1 mOhm was taken out again.
+
+The truncation tolerance of 7 that link50 sets (xtrtol) carried mismatch sample 9 through even with
+the default abstol, in 2,018 time points, but stopped the crossing deck at 0.326 us, again naming
+the diode. The failure moves with the tolerances rather than going away, so the trim bench keeps
+the default truncation tolerance and the abstol above.
