@@ -1,8 +1,10 @@
 * Link through the behavioural model
 
-* complementary data
-bdp dp 0 v={vdd} * v(dp_unit)
-bdn dn 0 v={vdd} * v(dn_unit)
+* complementary data through 200 ohm
+bdp dp_source 0 v={vdd} * v(dp_unit)
+bdn dn_source 0 v={vdd} * v(dn_unit)
+rdp dp_source dp 200
+rdn dn_source dn 200
 
 * driver and LED on its own rail
 vled led_rail 0 {vddh}

@@ -205,7 +205,7 @@ model run uses the same measurement as the transistor testbenches.
 The picks keep the window within 10% of half a bit (1.5 to 1.83 ns), as the pulse generator is
 specified, and the row picked_window_half_bit holds that at every corner. In the run of `.ci/run`
 at commit 682b1d9, which had no such bound, the widest model eye lay at longer windows (2.24, 2.43
-and 1.74 ns) with weaker PE codes and was 0.28, 0.07 and 0 points wider than the bounded pick at
+and 1.74 ns, from the schematic pulse generator) with weaker PE codes and was 0.28, 0.07 and 0 points wider than the bounded pick at
 tt, slow and fast. The
 results page gives, for each corner, the picked codes (rows picked_pe_code, picked_dly_code and
 picked_main_code_50), the window at the picked DLY code, the model's eyes at both speeds (model_eye

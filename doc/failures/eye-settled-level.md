@@ -13,7 +13,7 @@ two bits centred on the chosen one, and the same waveform reads 63.7%.
 At the best phase, the sample of a run's last bit could already hold the next edge, because the
 pre-emphasis brings the rising edge of the light forward. The step then read low and the eye high.
 The settled levels are now read at the last bit but one of each run. The link300 run at the
-typical corner at PE 9 and DLY 5 (`signoff sim signoff/led_driver.toml link300 --corner tt`, the
+typical corner at PE 9 and DLY 5, with the extracted output array, (`signoff sim signoff/led_driver.toml link300 --corner tt`, the
 first run of the model's command bench) read 72.785% with the old code and reads 72.000% from the
 same raw file with the new one. The model's eye at the same codes went from 74.189% to 73.257%.
 Every eye figure before this change, in the README's earlier results and in the notes on the eye
