@@ -256,10 +256,10 @@ and on a failed sweep.
 The latest run on a clean clone of commit 9642a75 with an empty HOME took 1518 s of wall time on 8
 cores and 126.9 CPU minutes. It ended with SIGNOFF OPEN for the driver (the three rows not met are
 the out-of-reach rows on the pending list) and SIGNOFF PASS for the output array, and every figure
-of the driver equalled those of the release run above. A later run on a clean clone of commit
-259e6e3, whose changes since are documents and the reason of one pending row, took 1683 s and
-148.8 CPU minutes with the same verdicts and figures. The table below comes from the first of
-these two runs.
+of the driver equalled those of the release run above. The last run, on a clean clone of commit
+10fb467, took 1668 s and 147.9 CPU minutes with the same verdicts and figures. Since 9642a75 the
+commits have changed documents, the reason of one pending row and the 200 ohm source of the model's
+data, which carries no current. The table below comes from the first of these two runs.
 The benches run in parallel, one thread each, so each run time below is close to its CPU time.
 The link300 command runs up to two simulations at a time, and its parts are timed one by one.
 
