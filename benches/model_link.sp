@@ -13,7 +13,7 @@ lbond out cathode 1n
 cpad out 0 1p
 
 .model driver_model led_driver_model
-+ speed={speed} window={window} i_zero={i_zero} i_main={main_code * main_unit} i_pe={pe_code * pe_unit}
++ speed={speed} window={window} fall={fall} fall_window={fall_window} i_zero={i_zero} i_main={main_code * main_unit} i_pe={pe_code * pe_unit}
 + rise_20_80={rise_20_80} fall_80_20={fall_80_20} c_out={c_out}
 + path_tau={path_tau} path_threshold={path_threshold}
 + led_is={led_is} led_n={led_n} led_eg={led_eg} led_xti={led_xti}

@@ -9,6 +9,7 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 DLY_CODES = range(8)
+FDLY_CODES = range(8)
 
 
 class FitError(ValueError):
@@ -98,26 +99,37 @@ def need(figures, block, names):
     return [figures[name] for name in names]
 
 
-def fit(compliance, pulse, edges, trim, led):
-    """Model parameters in SI units from the figures of the block runs and the LED bench model."""
+def fit_units(compliance):
+    """Main and pre-emphasis unit currents in amperes from the compliance run."""
     main_unit, pe_unit = need(compliance, "compliance", ["i_main_unit_ma", "i_pe_unit_ma"])
+    if min(main_unit, pe_unit) <= 0:
+        raise FitError(f"the compliance run gave a unit current that is not positive ({main_unit:g}, {pe_unit:g} mA)")
+    return {"main_unit": main_unit * 1e-3, "pe_unit": pe_unit * 1e-3}
+
+
+def fit(compliance, pulse, edges, trim, led, falling=False):
+    """Model parameters in SI units from the figures of the block runs and the LED bench model.
+
+    With falling set, the falling window at each FDLY code is fitted too, from the same pulse_gen run."""
+    units = fit_units(compliance)
     windows = need(pulse, "pulse_gen", [f"win_ns_{code}" for code in DLY_CODES])
+    fall_windows = need(pulse, "pulse_gen", [f"fwin_ns_{code}" for code in FDLY_CODES]) if falling else []
     rise, fall, path_rise, path_fall, c_out = need(
         edges, "model_edges", ["out_rise_ps", "out_fall_ps", "path_rise_ps", "path_fall_ps", "c_out_pf"])
     (zero,) = need(trim, "trim", ["zero_ma"])
-    if min(main_unit, pe_unit, zero) <= 0 or min(windows) <= 0 or min(rise, fall) <= 0:
+    if zero <= 0 or min(windows + fall_windows) <= 0 or min(rise, fall) <= 0:
         raise FitError("a block run gave a current, window or edge that is not positive")
     if c_out < 0:
         raise FitError(f"the output capacitance came out negative, {c_out:g} pF")
 
     # take half of each first-order edge out of the delays, since the output lag adds it back
     tau, threshold = fit_path((path_rise - rise / 2) * 1e-12, (path_fall - fall / 2) * 1e-12)
-    parameters = {
-        "i_zero": zero * 1e-3, "main_unit": main_unit * 1e-3, "pe_unit": pe_unit * 1e-3,
-        "rise_20_80": rise * 1e-12, "fall_80_20": fall * 1e-12, "c_out": c_out * 1e-12,
+    parameters = units | {
+        "i_zero": zero * 1e-3, "rise_20_80": rise * 1e-12, "fall_80_20": fall * 1e-12, "c_out": c_out * 1e-12,
         "path_tau": tau, "path_threshold": threshold,
     }
     parameters |= {f"window_{code}": width * 1e-9 for code, width in zip(DLY_CODES, windows)}
+    parameters |= {f"fall_window_{code}": width * 1e-9 for code, width in zip(FDLY_CODES, fall_windows)}
     return parameters | led
 
 

@@ -6,7 +6,7 @@
 module led_driver_model(dp, dn, out, anode, cathode, light);
     inout dp, dn, out, anode, cathode, light;
     electrical dp, dn, out, anode, cathode, light;
-    electrical received, path1, path2, path3, path4, line, drive, junction;
+    electrical received, path1, path2, path3, path4, line, fall_line, drive, junction;
 
     // receiver and data path
     parameter real rx_width = 0.05 from (0:inf);
@@ -18,6 +18,10 @@ module led_driver_model(dp, dn, out, anode, cathode, light);
     parameter real speed = 1 from [0:1];
     parameter real window = 1.6e-9 from (0:inf);
     parameter real window_reset = 50e-12 from (0:inf);
+
+    // falling window, which steers the zero level off OUT
+    parameter integer fall = 0 from [0:1];
+    parameter real fall_window = 1.6e-9 from (0:inf);
 
     // output currents and edges
     parameter real i_zero = 1e-3 from [0:inf);
@@ -43,6 +47,7 @@ module led_driver_model(dp, dn, out, anode, cathode, light);
     localparam real r_unit = 1e3;
 
     real data, fade, opened, target, tau_line, tau_out, tau_rise, tau_fall;
+    real fall_fade, fall_opened, tau_fall_line;
     real ratio, vt, is_t, i_diode;
 
     analog begin
@@ -62,8 +67,16 @@ module led_driver_model(dp, dn, out, anode, cathode, light);
         fade = data - V(line);
         opened = speed * 0.5 * (1 + tanh((fade - exp(-1)) / slice_width));
 
+        // falling window as the same high-pass of the inverted data
+        // With fall at 0 the line sits at 0 V and stores no charge, so FALL low leaves the equations
+        // and the time steps of every other node as they are.
+        tau_fall_line = window_reset + (fall_window - window_reset) * 0.5 * (1 + tanh((1 - data - V(fall_line)) / slice_width));
+        I(fall_line) <+ fall * c_unit * ddt(V(fall_line)) + c_unit * (V(fall_line) - fall * (1 - data)) / tau_fall_line;
+        fall_fade = 1 - data - V(fall_line);
+        fall_opened = fall * speed * 0.5 * (1 + tanh((fall_fade - exp(-1)) / slice_width));
+
         // output current with first-order edges, held on drive as one volt a milliamp
-        target = r_unit * (i_zero + i_main * data + i_pe * opened);
+        target = r_unit * (i_zero * (1 - fall_opened) + i_main * data + i_pe * opened);
         tau_rise = rise_20_80 / ln(4);
         tau_fall = fall_80_20 / ln(4);
         tau_out = tau_fall + (tau_rise - tau_fall) * 0.5 * (1 + tanh((target - V(drive)) / (r_unit * 1e-5)));

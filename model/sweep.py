@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import eye, prbs
-from model.fit import DLY_CODES
+from model.fit import DLY_CODES, FDLY_CODES
 
 PE_CODES = range(16)
 MAIN_CODES = range(1, 16)
@@ -14,10 +14,13 @@ NOMINAL_MAIN = 12
 
 
 class Speed:
-    """Bit time, preamble and run length of one link speed, with the data starting at start_s."""
+    """Bit time, preamble and run length of one link speed, with the data starting at start_s.
 
-    def __init__(self, bit_s, edge_s, bits, preamble, start_s=20e-9):
+    A model run steps at most max_step_s, or at its 20 ps output step where none is given."""
+
+    def __init__(self, bit_s, edge_s, bits, preamble, start_s=20e-9, max_step_s=None):
         self.bit_s, self.edge_s, self.bits, self.preamble, self.start_s = bit_s, edge_s, bits, preamble, start_s
+        self.max_step_s = max_step_s
 
     @property
     def first_bit_s(self):
@@ -29,7 +32,9 @@ class Speed:
 
 
 FAST = Speed(3.3333e-9, 0.1e-9, 151, 18)
-SLOW = Speed(20e-9, 0.5e-9, 149, 16)
+# A 100 ps step moved the 50 Mb/s model eye by at most 0.001 points against the 20 ps output step
+# and took a fifth of the points.
+SLOW = Speed(20e-9, 0.5e-9, 149, 16, max_step_s=100e-12)
 
 
 def stimulus(path, speed):
@@ -40,27 +45,56 @@ def stimulus(path, speed):
 def deck(root, parameters, corner, runs, speed, stimulus_path):
     """A deck that runs the model link once for each set of parameter changes and writes the light node."""
     lines = ["* Model code sweep", f".temp {corner['temp']}",
-             f".param vdd={corner['vdd']} vddh={corner['vddh']} speed=1 main_code={NOMINAL_MAIN} pe_code=0",
-             f".param window={parameters['window_0']:.6g}"]
-    lines += [f".param {name}={value:.6g}" for name, value in sorted(parameters.items()) if not name.startswith("window_")]
+             f".param vdd={corner['vdd']} vddh={corner['vddh']} speed=1 main_code={NOMINAL_MAIN} pe_code=0 fall=0",
+             f".param window={parameters['window_0']:.6g} fall_window={parameters['window_0']:.6g}"]
+    lines += [f".param {name}={value:.6g}" for name, value in sorted(parameters.items())
+              if not name.startswith(("window_", "fall_window_"))]
     lines += [f".include {root}/benches/model_link.sp", f".include {stimulus_path}", ".control", "set num_threads=1"]
     for name, changes, _ in runs:
         lines += [f"alterparam {key}={value:.6g}" for key, value in changes.items()]
-        lines += ["reset", f"tran 20p {speed.stop_s:.6g}", f"wrdata {name}.txt v(light)", "destroy all"]
+        step = f" 0 {speed.max_step_s:.6g}" if speed.max_step_s else ""
+        lines += ["reset", f"tran 20p {speed.stop_s:.6g}{step}", f"wrdata {name}.txt v(light)", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def fast_runs(parameters):
-    """Every pre-emphasis and delay code at 300 Mb/s, main code at its nominal value."""
-    return [(f"fast_pe{pe}_dly{dly}", {"speed": 1, "main_code": NOMINAL_MAIN, "pe_code": pe,
+    """Every pre-emphasis and delay code at 300 Mb/s with FALL low, main code at its nominal value."""
+    return [(f"fast_pe{pe}_dly{dly}", {"speed": 1, "fall": 0, "main_code": NOMINAL_MAIN, "pe_code": pe,
                                        "window": parameters[f"window_{dly}"]}, (pe, dly))
             for dly in DLY_CODES for pe in PE_CODES]
 
 
+def fall_runs(parameters, codes):
+    """300 Mb/s with FALL high at the given pre-emphasis, delay and falling-window codes."""
+    return [(f"fall_pe{pe}_dly{dly}_fdly{fdly}",
+             {"speed": 1, "fall": 1, "main_code": NOMINAL_MAIN, "pe_code": pe, "window": parameters[f"window_{dly}"],
+              "fall_window": parameters[f"fall_window_{fdly}"]}, (pe, dly, fdly))
+            for pe, dly, fdly in codes]
+
+
+def fall_stage_codes(stage, picked):
+    """Codes of one stage of the FALL high sweep.
+
+    Stage 1 sweeps FDLY at the pre-emphasis and delay codes picked with FALL low, stage 2 sweeps PE
+    and DLY at the best FDLY of stage 1, and stage 3 sweeps FDLY again at the best PE and DLY of
+    stage 2."""
+    if stage == 1:
+        pe, dly = picked
+        return [(pe, dly, fdly) for fdly in FDLY_CODES]
+    if stage == 2:
+        fdly = picked[2]
+        return [(pe, dly, fdly) for dly in DLY_CODES for pe in PE_CODES]
+    if stage == 3:
+        pe, dly = picked[:2]
+        return [(pe, dly, fdly) for fdly in FDLY_CODES]
+    raise ValueError(f"no stage {stage} in the FALL high sweep")
+
+
 def slow_runs(parameters):
     """Every main code at 50 Mb/s with the pre-emphasis off."""
-    return [(f"slow_main{main}", {"speed": 0, "main_code": main, "pe_code": 0, "window": parameters["window_0"]}, main)
+    return [(f"slow_main{main}", {"speed": 0, "fall": 0, "main_code": main, "pe_code": 0,
+                                  "window": parameters["window_0"]}, main)
             for main in MAIN_CODES]
 
 
@@ -89,6 +123,14 @@ def pick_fast(eyes, dly_codes=None):
         raise ValueError("no model eye to pick from")
     candidates = {codes: result for codes, result in eyes.items() if dly_codes and codes[1] in dly_codes} or eyes
     return max(candidates, key=lambda codes: (round(candidates[codes]["eye_pct"], 2), -codes[0], -codes[1]))
+
+
+def pick_fall(eyes):
+    """The pre-emphasis, delay and falling-window codes of the widest FALL high eye; a tie goes to the
+    weaker pre-emphasis, then to the shorter windows."""
+    if not eyes:
+        raise ValueError("no model eye to pick from")
+    return max(eyes, key=lambda codes: (round(eyes[codes]["eye_pct"], 2), -codes[0], -codes[2], -codes[1]))
 
 
 def pick_slow(eyes, fast_opening):

@@ -97,6 +97,39 @@ def test_fit_missing_figure_fails():
         fit.fit(compliance, pulse, edges, trim, {})
 
 
+def test_fit_falling_windows():
+    print("falling windows fitted from fwin_ns_0 to fwin_ns_7, apart from the rising windows")
+    compliance, pulse, edges, trim = block_figures()
+    pulse |= {f"fwin_ns_{code}": 1.2 + 0.25 * code for code in range(8)}
+    parameters = fit.fit(compliance, pulse, edges, trim, {}, falling=True)
+    assert parameters["fall_window_0"] == pytest.approx(1.2e-9)
+    assert parameters["fall_window_7"] == pytest.approx(2.95e-9)
+    assert parameters["window_0"] == pytest.approx(0.8e-9)
+    print("without falling set, the rising windows alone are fitted")
+    assert "fall_window_0" not in fit.fit(compliance, pulse, edges, trim, {})
+
+
+def test_fit_falling_windows_missing_or_garbled_fail():
+    print("a pulse_gen run without a falling window, or with one that is not positive, must fail the fit")
+    compliance, pulse, edges, trim = block_figures()
+    with pytest.raises(fit.FitError, match="fwin_ns_0"):
+        fit.fit(compliance, pulse, edges, trim, {}, falling=True)
+    pulse |= {f"fwin_ns_{code}": 1.5 for code in range(8)}
+    pulse["fwin_ns_6"] = -0.1
+    with pytest.raises(fit.FitError, match="not positive"):
+        fit.fit(compliance, pulse, edges, trim, {}, falling=True)
+
+
+def test_fit_units_alone():
+    print("unit currents from the compliance run alone, in amperes")
+    assert fit.fit_units({"i_main_unit_ma": 0.6, "i_pe_unit_ma": 0.25}) == {
+        "main_unit": pytest.approx(0.6e-3), "pe_unit": pytest.approx(0.25e-3)}
+    with pytest.raises(fit.FitError, match="i_pe_unit_ma"):
+        fit.fit_units({"i_main_unit_ma": 0.6})
+    with pytest.raises(fit.FitError, match="not positive"):
+        fit.fit_units({"i_main_unit_ma": 0.6, "i_pe_unit_ma": 0.0})
+
+
 def result(eye_pct, step=1.0):
     return {"eye_pct": eye_pct, "step": step}
 
@@ -120,6 +153,44 @@ def test_pick_fast_keeps_to_the_given_delay_codes():
     eyes = {(9, 5): result(74.0), (15, 3): result(73.0), (14, 3): result(72.5)}
     assert sweep.pick_fast(eyes, [3]) == (15, 3)
     assert sweep.pick_fast(eyes, [6]) == (9, 5)
+
+
+@pytest.mark.parametrize("order", ["best first", "best last"])
+def test_pick_fall_in_either_order(order):
+    print(f"widest FALL high eye picked with the {order}")
+    pairs = [((13, 3, 2), result(77.0)), ((11, 4, 5), result(79.5)), ((15, 3, 7), result(78.0))]
+    if order == "best last":
+        pairs = pairs[::-1]
+    assert sweep.pick_fall(dict(pairs)) == (11, 4, 5)
+
+
+def test_pick_fall_tie_takes_weaker_emphasis_then_shorter_window():
+    print("a FALL high tie goes to the weaker pre-emphasis, then to the shorter falling window")
+    assert sweep.pick_fall({(14, 3, 2): result(79.0), (12, 4, 6): result(79.0)}) == (12, 4, 6)
+    assert sweep.pick_fall({(12, 3, 6): result(79.0), (12, 3, 4): result(79.0)}) == (12, 3, 4)
+
+
+def test_fall_stage_codes():
+    print("the FALL high sweep takes FDLY at the FALL low pick, then PE and DLY, then FDLY again")
+    assert sweep.fall_stage_codes(1, (15, 3)) == [(15, 3, fdly) for fdly in range(8)]
+    second = sweep.fall_stage_codes(2, (15, 3, 5))
+    assert len(second) == 128 and {codes[2] for codes in second} == {5}
+    assert sweep.fall_stage_codes(3, (9, 6, 5)) == [(9, 6, fdly) for fdly in range(8)]
+    with pytest.raises(ValueError):
+        sweep.fall_stage_codes(4, (9, 6, 5))
+
+
+def test_fall_runs_take_the_fitted_windows():
+    print("a FALL high run takes the rising window of its DLY code and the falling window of its FDLY code")
+    parameters = {f"window_{code}": (1 + code) * 1e-9 for code in range(8)}
+    parameters |= {f"fall_window_{code}": (10 + code) * 1e-9 for code in range(8)}
+    (name, changes, key), = sweep.fall_runs(parameters, [(7, 2, 5)])
+    assert key == (7, 2, 5)
+    assert changes["fall"] == 1 and changes["pe_code"] == 7
+    assert changes["window"] == pytest.approx(3e-9)
+    assert changes["fall_window"] == pytest.approx(15e-9)
+    with pytest.raises(KeyError):
+        sweep.fall_runs({f"window_{code}": 1e-9 for code in range(8)}, [(7, 2, 5)])
 
 
 def test_half_bit_codes():
@@ -232,3 +303,78 @@ echo "one_ma = $&one_ma"
     assert figures["fall_ps"] == pytest.approx(150, rel=0.1)
     assert figures["window_ns"] == pytest.approx(1.6, rel=0.1)
     assert figures["one_ma"] == pytest.approx(8.0, rel=0.01)
+
+
+def test_model_falling_window(tmp_path, osdi):
+    print("the falling window steers the zero level off OUT for its length after falling edges alone")
+    models = {"long": "fall=1 fall_window=1.6n", "short": "fall=1 fall_window=0.8n", "off": "fall=0 fall_window=1.6n",
+              "slow": "fall=1 fall_window=1.6n speed=0"}
+    lines = ["* Model falling window",
+             "vdp dp 0 pulse(0 1.2 5n 50p 50p 10n 20n)", "vdn dn 0 pulse(1.2 0 5n 50p 50p 10n 20n)"]
+    for name, settings in models.items():
+        lines += [f"n{name} dp dn out_{name} rail_{name} cathode_{name} light_{name} model_{name}",
+                  f"v{name} out_{name} 0 1.0", f"vrail_{name} rail_{name} 0 1.0", f"vcathode_{name} cathode_{name} 0 0",
+                  f".model model_{name} led_driver_model i_zero=1m i_main=0 i_pe=0 {settings}"]
+    lines += [".control", f"pre_osdi {osdi}", "tran 2p 30n"]
+    for name in models:
+        lines += [f"let current_{name} = -i(v{name})",
+                  f"meas tran after_rise_{name} min current_{name} from=5n to=9n",
+                  f"meas tran after_fall_{name} min current_{name} from=15n to=19n",
+                  f"echo \"after_rise_{name} = $&after_rise_{name}\"",
+                  f"echo \"after_fall_{name} = $&after_fall_{name}\""]
+    for name in ("long", "short"):
+        lines += [f"meas tran down_{name} when current_{name}=0.5m fall=1",
+                  f"meas tran up_{name} when current_{name}=0.5m rise=1 from=15n",
+                  f"let window_{name} = (up_{name} - down_{name}) * 1e9",
+                  f"echo \"window_{name} = $&window_{name}\"",
+                  f"echo \"down_{name} = $&down_{name}\""]
+    lines += [".endc", ".end"]
+    figures = simulate(tmp_path, osdi, "\n".join(lines) + "\n")
+    assert figures["window_long"] == pytest.approx(1.6, rel=0.1)
+    assert figures["window_short"] == pytest.approx(0.8, rel=0.1)
+    assert 15e-9 < figures["down_long"] < 16.5e-9
+    assert figures["after_fall_long"] < 0.05e-3
+    for name in models:
+        assert figures[f"after_rise_{name}"] > 0.99e-3
+    assert figures["after_fall_off"] > 0.999e-3
+    assert figures["after_fall_slow"] > 0.999e-3
+
+
+def test_model_fall_low_is_unchanged(tmp_path, osdi):
+    print("with FALL low the link gives the same light, to rounding, whatever the falling window")
+    lines = ["* Model with FALL low",
+             "vdp dp 0 pulse(0 1.2 5n 100p 100p 3.2n 6.6667n)", "vdn dn 0 pulse(1.2 0 5n 100p 100p 3.2n 6.6667n)"]
+    for name, settings in (("plain", ""), ("off", "fall=0 fall_window=3n")):
+        lines += [f"n{name} dp dn out_{name} rail_{name} cathode_{name} light_{name} model_{name}",
+                  f"vrail_{name} rail_{name} 0 3.3", f"l{name} out_{name} cathode_{name} 1n",
+                  f"c{name} out_{name} 0 1p",
+                  f".model model_{name} led_driver_model i_zero=1m i_main=7.2m i_pe=6.5m window=1.6n {settings}"]
+    lines += [".control", f"pre_osdi {osdi}", "tran 20p 40n",
+              "let difference = abs(v(light_plain) - v(light_off))",
+              "meas tran largest max difference", "meas tran swing pp v(light_plain)",
+              "echo \"largest = $&largest\"", "echo \"swing = $&swing\"", ".endc", ".end"]
+    figures = simulate(tmp_path, osdi, "\n".join(lines) + "\n")
+    assert figures["swing"] > 0.3
+    assert figures["largest"] < 1e-9
+
+
+def test_model_fall_out_of_range_fails(tmp_path, osdi):
+    print("a FALL setting other than 0 or 1 is refused")
+    text = f"""* Model with a garbled FALL
+vdp dp 0 0
+vdn dn 0 1.2
+nmodel dp dn out rail cathode light model
+vout out 0 1.0
+vrail rail 0 1.0
+vcathode cathode 0 0
+.model model led_driver_model fall=2
+.control
+pre_osdi {osdi}
+op
+.endc
+.end
+"""
+    deck = tmp_path / "run.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert "fall is out of bounds" in done.stdout + done.stderr
