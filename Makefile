@@ -6,6 +6,7 @@ CONFIG := signoff/led_driver.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CROSSINGS := signoff/crossings/led_driver_crossings.toml
+SPACE := $(subst ,, )
 export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 
 .PHONY: all venv rtl stimulus layout pex layout_png sizing test eye crossings datasheet datasheet_plots \
@@ -39,10 +40,14 @@ sar_flow:
 	flow/sar_flow.sh
 
 # PRBS7 data of the link benches
-stimulus: build/stimulus/prbs7_300.sp build/stimulus/prbs7_50.sp
+stimulus: build/stimulus/prbs7_300.sp build/stimulus/prbs7_300_fall.sp build/stimulus/prbs7_50.sp
 
 build/stimulus/prbs7_300.sp: measure/prbs.py Makefile | $(PYTHON)
 	$(PYTHON) -m measure.prbs $@ --bit-ns 3.3333 --edge-ns 0.1 --start-ns 4700 --bits 151
+
+# The falling-edge link runs two PRBS7 periods, one with FALL low and one with FALL high.
+build/stimulus/prbs7_300_fall.sp: measure/prbs.py Makefile | $(PYTHON)
+	$(PYTHON) -m measure.prbs $@ --bit-ns 3.3333 --edge-ns 0.1 --start-ns 4700 --bits 296
 
 build/stimulus/prbs7_50.sp: measure/prbs.py Makefile | $(PYTHON)
 	$(PYTHON) -m measure.prbs $@ --bit-ns 20 --edge-ns 0.5 --start-ns 4700 --bits 149
@@ -91,15 +96,22 @@ eye: all
 # row leaves signoff sim failing, so its status is kept and the page still lists the miss.
 CROSSING_BENCHES := rx_cml pulse_gen predriver comparator trim_dac trim compliance compliance_full \
     stability startup headroom enable_low bias_lines
+# The 50 Mb/s link at the model's main code runs at the locked slow and fast corners, which CI leaves out.
 CROSSING_JOBS ?= 3
-CROSSING_BLOCKS := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --out build/crossings/blocks
-CROSSING_LINK := signoff sim $(CROSSINGS) link50 -j $(CROSSING_JOBS) --out build/crossings/link50
+CROSSING_CORNERS := $(subst $(SPACE),,slow_cold,fast_hot_low_supply,ss_bcs_hot,ss_bcs_cold,ff_wcs_cold,ff_wcs_hot, \
+    tt_high_vdd_low_vddh,ss_high_vdd_low_vddh,ff_high_vdd_low_vddh)
+CROSSING_BLOCKS := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) \
+    --out build/crossings/blocks
+CROSSING_LINK := signoff sim $(CROSSINGS) link50 --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings/link50
+CROSSING_PICK := signoff sim $(CROSSINGS) link50_pick --corner slow_cold,fast -j 1 --out build/crossings/link50_pick
 
 crossings: all
 	$(CROSSING_BLOCKS); echo "block benches ended with status $$?"
 	$(CROSSING_LINK); echo "link50 ended with status $$?"
+	$(CROSSING_PICK); echo "link50_pick ended with status $$?"
 	$(PYTHON) -m measure.crossings $(CROSSINGS) build/crossings/blocks/spec build/crossings/link50/spec \
-	    --command "$(CROSSING_BLOCKS)" --command "$(CROSSING_LINK)" \
+	    build/crossings/link50_pick/spec \
+	    --command "$(CROSSING_BLOCKS)" --command "$(CROSSING_LINK)" --command "$(CROSSING_PICK)" \
 	    --output doc/crossings.md
 
 # Datasheet plots and results page from a whole sign-off run

@@ -271,7 +271,7 @@ def plot_window(run, label, extra_runs, extra_labels, output):
 
 
 def read_sweep(path):
-    """Model eyes at 300 Mb/s by PE and DLY code from a link300 run's model_sweep.csv."""
+    """Model eyes at 300 Mb/s with FALL low by PE and DLY code from a link300 run's model_sweep.csv."""
     import csv
     path = Path(path)
     if not path.is_file():
@@ -279,7 +279,7 @@ def read_sweep(path):
     grid = np.full((16, 8), np.nan)
     with path.open(newline="") as handle:
         for line in csv.DictReader(handle):
-            if line.get("speed") == "300":
+            if line.get("speed") == "300" and line.get("fall", "0") == "0":
                 grid[int(line["pe_code"]), int(line["dly_code"])] = float(line["eye_pct"])
     if np.isnan(grid).any():
         raise PlotError(f"{path}: the 300 Mb/s sweep does not cover every PE and DLY code")

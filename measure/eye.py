@@ -108,6 +108,19 @@ def settled_current(time, current, bits, bit_s, start_s):
     return one, zero
 
 
+def mean_current(time, current, start_s, stop_s):
+    """Mean magnitude of a current from start_s to stop_s, by the trapezoid rule over the simulator's own points."""
+    time, current = np.asarray(time, dtype=float), np.abs(np.asarray(current, dtype=float))
+    if not start_s < stop_s:
+        raise EyeError("the averaging interval is empty")
+    if start_s < time[0] or stop_s > time[-1]:
+        raise EyeError("the record does not cover the averaging interval")
+    inside = (time > start_s) & (time < stop_s)
+    instants = np.concatenate(([start_s], time[inside], [stop_s]))
+    values = np.interp(instants, time, current)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(instants)) / (stop_s - start_s))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Eye of the light node from an ngspice raw file")
     parser.add_argument("raw")

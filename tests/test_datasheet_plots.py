@@ -158,6 +158,16 @@ def test_model_sweep_grid(tmp_path):
     assert grid[3, 7] == 60.0
 
 
+def test_model_sweep_skips_fall_high(tmp_path):
+    print("FALL high rows of a sweep leave the FALL low grid as it is")
+    lines = ["speed,main_code,pe_code,dly_code,fall,fdly_code,eye_pct,step_v"]
+    lines += [f"300,12,{pe},{dly},0,,{50 + pe + dly:.3f},0.72" for pe in range(16) for dly in range(8)]
+    lines += [f"300,12,{pe},3,1,{fdly},{90 + fdly:.3f},0.72" for pe in range(16) for fdly in range(8)]
+    (tmp_path / "model_sweep.csv").write_text("\n".join(lines) + "\n")
+    grid = datasheet_plots.read_sweep(tmp_path / "model_sweep.csv")
+    assert grid[13, 3] == 66.0
+
+
 def test_model_sweep_missing_code_fails(tmp_path):
     print("a model sweep without one code pair must fail")
     write_sweep(tmp_path / "model_sweep.csv", skip=(9, 5))

@@ -85,6 +85,34 @@ def test_settled_current_inverted_fails():
         eye.settled_current(time, current, bits, BIT, result["start_s"])
 
 
+def test_mean_current_known():
+    print("mean of a sink current with uneven points: 1 mA for 60 ns, then 3 mA for 40 ns")
+    time = np.array([0.0, 10e-9, 35e-9, 60e-9, 60.001e-9, 70e-9, 100e-9, 120e-9])
+    current = np.array([-1e-3, -1e-3, -1e-3, -1e-3, -3e-3, -3e-3, -3e-3, -3e-3])
+    assert eye.mean_current(time, current, 0.0, 100e-9) == pytest.approx(1.8e-3, rel=1e-4)
+    print("the same interval read between the simulator's points")
+    assert eye.mean_current(time, current, 5e-9, 65e-9) == pytest.approx((55 * 1e-3 + 5 * 3e-3) / 60, rel=1e-3)
+
+
+def test_mean_current_in_either_order_of_levels():
+    print("the mean is the same whichever level comes first")
+    time = np.linspace(0, 100e-9, 1001)
+    rising = np.where(time < 50e-9, 1e-3, 2e-3)
+    falling = rising[::-1]
+    assert eye.mean_current(time, rising, 0, 100e-9) == pytest.approx(1.5e-3, rel=1e-3)
+    assert eye.mean_current(time, falling, 0, 100e-9) == pytest.approx(1.5e-3, rel=1e-3)
+
+
+def test_mean_current_outside_record_fails():
+    print("an interval beyond the record, or an empty one, must fail")
+    time = np.linspace(0, 100e-9, 11)
+    current = np.full(11, 1e-3)
+    with pytest.raises(eye.EyeError):
+        eye.mean_current(time, current, 50e-9, 150e-9)
+    with pytest.raises(eye.EyeError):
+        eye.mean_current(time, current, 60e-9, 60e-9)
+
+
 def test_known_opening():
     print("eye of a staircase with a 0.65 opening on a unit step")
     bits = prbs.judged(0)
