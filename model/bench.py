@@ -163,8 +163,6 @@ def run_models(corner, parameters, osdi, jobs):
 
     def one(job):
         name, runs, speed = job
-        if not stimuli[speed].is_file():
-            sweep.stimulus(stimuli[speed], speed)
         text = sweep.deck(ROOT, parameters, corner.values, runs, speed, stimuli[speed])
         text = text.replace(".control\n", f".control\npre_osdi {osdi}\n", 1)
         print(f"running {len(runs)} model links ({name})", flush=True)
@@ -230,7 +228,7 @@ def print_link(result, figures, levels):
     print(f"one_level_ma = {1e3 * levels['one']:.4f}")
     print(f"zero_level_ma = {1e3 * levels['zero']:.4f}")
     print(f"idle_zero_ma = {1e3 * levels['idle']:.4f}")
-    print(f"zero_shift_pct = {100 * (levels['zero'] / levels['idle'] - 1):.3f}")
+    print(f"zero_shift_idle_pct = {100 * (levels['zero'] / levels['idle'] - 1):.3f}")
     for name in ("core_current_ma", "ready_us", "time_points"):
         if name in figures:
             print(f"{name} = {figures[name]:.6g}")

@@ -1,10 +1,8 @@
 # Link at 300 Mb/s with FALL high at the codes that the model picks
 
-from measure import eye, prbs, rawfile
 from model import bench, sweep
 
-LINK_DECK = "benches/link300_fall.sp"
-SECOND_BITS = 163
+LINK_DECK = "benches/link300.sp"
 
 
 def sweep_falling(corner, parameters, osdi):
@@ -37,25 +35,14 @@ def main(corner):
     parameters, osdi = bench.fit_model(corner, falling=True)
     (pe_code, dly_code, fdly_code), model = sweep_falling(corner, parameters, osdi)
 
-    # run the transistors at the picked codes, one period with FALL low and one with FALL high
+    # run the transistors at the picked codes with FALL high
     print(f"running the transistor link at PE {pe_code}, DLY {dly_code} and FDLY {fdly_code}", flush=True)
-    changes = f".param pe_code={pe_code} dly_code={dly_code} fdly_code={fdly_code}"
-    first_bit_s = bench.LINK_DATA_START_S + SECOND_BITS * bench.LINK_BIT_S
+    changes = f".param pe_code={pe_code} dly_code={dly_code} fall=1 fdly_code={fdly_code}"
     result, figures, levels = bench.transistor_link(
-        corner, "link", LINK_DECK, changes, bench.LINK_BIT_S, first_bit_s, SECOND_BITS, bench.LINK_DATA_START_S,
-        minutes=30)
-    low = low_period(corner.base / "link")
-    for name in ("core_current_low_ma", "core_current_increase_ma"):
-        if name not in figures:
-            raise bench.RunError(f"{corner.base / 'link'}/run.log: no {name}")
+        corner, "link", LINK_DECK, changes, bench.LINK_BIT_S, bench.LINK_FIRST_BIT_S, bench.LINK_PREAMBLE,
+        bench.LINK_DATA_START_S)
 
     bench.print_link(result, figures, levels)
-    print(f"zero_level_low_ma = {1e3 * low['zero']:.4f}")
-    print(f"zero_shift_pct = {100 * (levels['zero'] / low['zero'] - 1):.3f}")
-    print(f"zero_shift_idle_pct = {100 * (levels['zero'] / levels['idle'] - 1):.3f}")
-    print(f"eye_low_pct = {low['eye_pct']:.3f}")
-    print(f"core_current_low_ma = {figures['core_current_low_ma']:.6g}")
-    print(f"core_current_increase_ma = {figures['core_current_increase_ma']:.6g}")
     print(f"pe_code = {pe_code}")
     print(f"dly_code = {dly_code}")
     print(f"fdly_code = {fdly_code}")
@@ -64,15 +51,6 @@ def main(corner):
     print(f"model_window_ns = {1e9 * parameters[f'window_{dly_code}']:.4f}")
     print(f"model_fall_window_ns = {1e9 * parameters[f'fall_window_{fdly_code}']:.4f}")
     return 0
-
-
-def low_period(folder):
-    """Eye and settled zero level of the period with FALL low, the same bits as the judged period."""
-    vectors = rawfile.read(folder / "link.raw")
-    bits = prbs.judged(bench.LINK_PREAMBLE)
-    result = eye.measure(vectors["time"], vectors["v(light)"], bits, bench.LINK_BIT_S, bench.LINK_FIRST_BIT_S)
-    _, zero = eye.settled_current(vectors["time"], vectors["i(lbond)"], bits, bench.LINK_BIT_S, result["start_s"])
-    return {"eye_pct": result["eye_pct"], "zero": zero}
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import struct
 import numpy as np
 import pytest
 
-from measure import compliance, eye, prbs, rawfile, settle
+from measure import compliance, eye, prbs, rawfile, settle, zero_shift
 
 BIT = 1e-9
 
@@ -111,6 +111,40 @@ def test_mean_current_outside_record_fails():
         eye.mean_current(time, current, 50e-9, 150e-9)
     with pytest.raises(eye.EyeError):
         eye.mean_current(time, current, 60e-9, 60e-9)
+
+
+def two_periods(first_scale, second_scale, idle_bits=40, points_per_bit=20):
+    """Light and sink current of 296 PRBS7 bits after an idle stretch, the zero current scaled from bit 150 on."""
+    bits = prbs.prbs7(296)
+    light, current = [], []
+    previous = 0
+    for index, bit in enumerate([0] * idle_bits + list(bits)):
+        scale = second_scale if index >= idle_bits + 150 else first_scale
+        light += [LEVELS[(previous, bit)]] * points_per_bit
+        current += [-8.2e-3 if bit else -1e-3 * scale] * points_per_bit
+        previous = bit
+    light += [light[-1]] * points_per_bit
+    current += [current[-1]] * points_per_bit
+    time = np.arange(len(light)) * BIT / points_per_bit
+    return time, np.array(light), np.array(current), idle_bits * BIT
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 1.01), (1.01, 1.0)])
+def test_zero_shift_known(first, second):
+    print(f"zero level of the second period against the first: {first} then {second} mA")
+    time, light, current, start = two_periods(first, second)
+    levels = zero_shift.shifts(time, light, current, BIT, start, 18, 163, idle_s=20 * BIT)
+    assert levels["first"] == pytest.approx(first * 1e-3)
+    assert levels["second"] == pytest.approx(second * 1e-3)
+    assert levels["idle"] == pytest.approx(first * 1e-3)
+
+
+def test_zero_shift_short_record_fails():
+    print("a record that ends inside the second period must fail")
+    time, light, current, start = two_periods(1.0, 1.0)
+    keep = time < start + 250 * BIT
+    with pytest.raises(eye.EyeError):
+        zero_shift.shifts(time[keep], light[keep], current[keep], BIT, start, 18, 163, idle_s=20 * BIT)
 
 
 def test_known_opening():

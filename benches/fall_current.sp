@@ -1,14 +1,18 @@
-* Link at 300 Mb/s, FALL low then high
+* Core current and zero level at 300 Mb/s, FALL low then high
 .include $ROOT/circuits/led_driver.sp
 .include $ROOT/circuits/trim_sar.sp
 .include $ROOT/benches/led.sp
 .include $ROOT/benches/fixture.sp
-.param main_code=12 pe_code=13 dly_code=3 speed=1
+* The falling window's charge grows with its length, so the longest window, FDLY 7, is run.
+.param main_code=12 pe_code=13 dly_code=3 fdly_code=7 speed=1
 .param bit_s=3.3333n data_start_s=4.7u preamble_bits=18 second_bits=163
 * FALL rises in the middle of a run of four ones, 2.5 bits before the next falling edge, so that no
-* window is open while it switches. The second judged period starts 10.5 bits later.
+* window is open while it switches. The second period starts 10.5 bits later.
 .param fall_switch_bits=152.5
-.param truncation_tolerance=1
+* Run the trim at the truncation tolerance of 1 that ngspice sets for XSPICE decks, because 7
+* stopped it with a time step too small at the typical corner, and the data at ngspice's default of
+* 7, which moved the link's core current by 0.03% at the typical corner.
+.param trim_tolerance=1 data_tolerance=7
 
 * PRBS7 data, 296 bits of the running sequence
 .include $ROOT/build/stimulus/prbs7_300_fall.sp
@@ -19,20 +23,25 @@ bdn dn_source 0 v={vdd} * v(dn_unit)
 rdp dp_source dp 200
 rdn dn_source dn 200
 
-* judge one PRBS7 period with FALL low and one with FALL high
+* average over one PRBS7 period with FALL low and one with FALL high
 .csparam half_supply={vdd / 2} data_start={data_start_s}
 .csparam first_from={data_start_s + preamble_bits * bit_s} first_to={data_start_s + (preamble_bits + 127) * bit_s}
 .csparam second_from={data_start_s + second_bits * bit_s} second_to={data_start_s + (second_bits + 127) * bit_s}
-.csparam truncation={truncation_tolerance}
+.csparam fall_low_at={data_start_s + (second_bits - 20) * bit_s} fall_high_at={data_start_s + second_bits * bit_s}
+.csparam trim_tolerance={trim_tolerance} data_tolerance={data_tolerance} tolerance_from={data_start_s - 50n}
 .option method=gear
 .tran 100n {data_start_s + (second_bits + 133) * bit_s}
 .control
 set num_threads=1
 
-* set the truncation tolerance, as the link300 bench does
-set xtrtol = $&truncation
-save v(light) v(ready) i(vvdd) i(vvddh) i(lbond)
+* run the trim and the data at their own truncation tolerances
+set xtrtol = $&trim_tolerance
+save v(light) v(ready) v(fall) i(vvdd) i(vvddh) i(lbond)
+stop when time > $&tolerance_from
 run
+delete all
+set xtrtol = $&data_tolerance
+resume
 let time_points = length(time)
 echo "time_points = $&time_points"
 
@@ -45,6 +54,24 @@ if ready_us < 0
 end
 if ready_us > data_start
   echo "error: READY rose after the data started, so the preamble was held at the zero level"
+  quit 1
+end
+
+* check that FALL was low in the first period and high in the second
+let fall_low = -1
+let fall_high = -1
+meas tran fall_low find v(fall) at=$&fall_low_at
+meas tran fall_high find v(fall) at=$&fall_high_at
+if fall_low < -0.5
+  echo "error: no FALL level in the first period"
+  quit 1
+end
+if fall_low > half_supply
+  echo "error: FALL was high in the first period"
+  quit 1
+end
+if fall_high < half_supply
+  echo "error: FALL was low in the second period"
   quit 1
 end
 
@@ -69,7 +96,7 @@ let core_current_increase_ma = core_current_ma - core_current_low_ma
 let ready_time_us = ready_us * 1e6
 echo "ready_us = $&ready_time_us"
 echo "core_current_low_ma = $&core_current_low_ma"
-echo "core_current_ma = $&core_current_ma"
+echo "core_current_high_ma = $&core_current_ma"
 echo "core_current_increase_ma = $&core_current_increase_ma"
 write link.raw v(light) i(lbond)
 .endc
