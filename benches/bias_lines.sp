@@ -3,7 +3,7 @@
 .include $ROOT/circuits/trim_sar.sp
 .include $ROOT/benches/led.sp
 .include $ROOT/benches/fixture.sp
-.param main_code=12 pe_code=13 dly_code=3 speed=1
+.param main_code=12 pe_code=13 dly_code=3 speed=1 fall=0 fdly_code=3
 .param bit=3.3333n edge=100p
 
 * edges of the pattern

@@ -13,7 +13,9 @@ rpe3 high pe3 1k
 rpe2 high pe2 1k
 rpe1 high pe1 1k
 rpe0 high pe0 1k
-xpredriver dm win ready main0 main1 main2 main3 pe0 pe1 pe2 pe3 mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 vdd 0 predriver
+rfwin 0 fwin 1k
+xpredriver dm win fwin ready main0 main1 main2 main3 pe0 pe1 pe2 pe3 mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3
++ zo zd vdd 0 predriver
 
 * trim code 31 with the half step
 * The output path ties TRIM0 and TRIM4 low through 1 kohm. Those ties are opened in the control
@@ -22,7 +24,7 @@ rtrim0_top high trim0 1k
 rtrim4_top high trim4 1k
 
 * output stage and regulator
-xarray out mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 nbm nbp vcas vcz zg zs 0 output_array
+xarray out mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 zo zd sph nbm nbp vcas vcz zg zs vdd 0 output_array
 xamp en iamp vt zs zg vdd 0 zero_amp
 
 * output through the bond wire and pad

@@ -3,7 +3,7 @@
 .include $ROOT/circuits/trim_sar.sp
 .include $ROOT/benches/led.sp
 .include $ROOT/benches/fixture.sp
-.param main_code=15 pe_code=15 dly_code=3 speed=1
+.param main_code=15 pe_code=15 dly_code=3 speed=1 fall=0 fdly_code=3
 
 * PRBS7 data through 200 ohm
 .include $ROOT/build/stimulus/prbs7_300.sp

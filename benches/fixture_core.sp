@@ -18,6 +18,8 @@ ren en_source en 1k
 * static controls through 1 kohm
 vspeed speed_source 0 {vdd * speed}
 rspeed speed_source speed 1k
+vfall fall_source 0 {vdd * fall}
+rfall fall_source fall 1k
 vmain0 main0_source 0 {vdd * (floor(main_code / 1) - 2 * floor(main_code / 2))}
 vmain1 main1_source 0 {vdd * (floor(main_code / 2) - 2 * floor(main_code / 4))}
 vmain2 main2_source 0 {vdd * (floor(main_code / 4) - 2 * floor(main_code / 8))}
@@ -40,11 +42,17 @@ rpe3 pe3_source pe3 1k
 rdly0 dly0_source dly0 1k
 rdly1 dly1_source dly1 1k
 rdly2 dly2_source dly2 1k
+vfdly0 fdly0_source 0 {vdd * (floor(fdly_code / 1) - 2 * floor(fdly_code / 2))}
+vfdly1 fdly1_source 0 {vdd * (floor(fdly_code / 2) - 2 * floor(fdly_code / 4))}
+vfdly2 fdly2_source 0 {vdd * (floor(fdly_code / 4) - 2 * floor(fdly_code / 8))}
+rfdly0 fdly0_source fdly0 1k
+rfdly1 fdly1_source fdly1 1k
+rfdly2 fdly2_source fdly2 1k
 
 * outputs loaded by a kit buffer each, OUT current sensed behind the pad
 vout_pin out out_pin 0
-xdut vdd vss vddh pgnd out_pin dp dn en clk speed main0 main1 main2 main3 pe0 pe1 pe2 pe3
-+ dly0 dly1 dly2 iref ready limit trim0 trim1 trim2 trim3 trim4 led_driver
+xdut vdd vss vddh pgnd out_pin dp dn en clk speed fall main0 main1 main2 main3 pe0 pe1 pe2 pe3
++ dly0 dly1 dly2 fdly0 fdly1 fdly2 iref ready limit trim0 trim1 trim2 trim3 trim4 led_driver
 xload_ready ready_load ready vdd vss sg13g2_buf_1
 xload_limit limit_load limit vdd vss sg13g2_buf_1
 

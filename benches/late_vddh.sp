@@ -3,7 +3,7 @@
 .include $ROOT/circuits/trim_sar.sp
 .include $ROOT/benches/led.sp
 .include $ROOT/benches/fixture_core.sp
-.param main_code=12 pe_code=13 dly_code=3 speed=1
+.param main_code=12 pe_code=13 dly_code=3 speed=1 fall=0 fdly_code=3
 
 * VDDH and the LED on one board rail, arriving 5 us after EN
 vvddh vddh_source 0 pwl(0 0 5.2u 0 5.4u {vddh})

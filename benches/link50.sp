@@ -3,7 +3,7 @@
 .include $ROOT/circuits/trim_sar.sp
 .include $ROOT/benches/led.sp
 .include $ROOT/benches/fixture.sp
-.param main_code=12 pe_code=13 dly_code=3 speed=0
+.param main_code=12 pe_code=13 dly_code=3 speed=0 fall=0 fdly_code=3
 .param bit_s=20n data_start_s=4.7u preamble_bits=16
 * The default tolerance of 7 moved the eye at tt by 0.01 points and the core current by under 0.1%.
 .param truncation_tolerance=7

@@ -41,6 +41,12 @@ rdly0 dly0_source dly0 1k
 rdly1 dly1_source dly1 1k
 rdly2 dly2_source dly2 1k
 
+* falling mode off
+rfall 0 fall 1k
+rfdly0 high fdly0 1k
+rfdly1 high fdly1 1k
+rfdly2 0 fdly2 1k
+
 * four ones and four zeros, complementary through 200 ohm
 vdp dp_source 0 pulse(0 {vdd} {3 * bit} {edge} {edge} {4 * bit - edge} {8 * bit})
 vdn dn_source 0 pulse({vdd} 0 {3 * bit} {edge} {edge} {4 * bit - edge} {8 * bit})
@@ -50,14 +56,15 @@ rdn dn_source dn 200
 * bias, trim current and target
 xbias en irx ipg iob idac iamp icmp vdd 0 bias_gen
 xdac en idac trim0 trim1 trim2 trim3 trim4 half vt it vdd 0 0 trim_dac
-xoutbias en speed iob it zs vcas vcz nbm nbp vdd vddh 0 0 out_bias
+xoutbias en speed iob it zs vcas vcz nbm nbp sph vdd vddh 0 0 out_bias
 xload_cmp icmp icmp vdd vdd sg13_lv_pmos w=18u l=1u ng=2
 
 * data path, output stage and regulator
 xreceiver dp dn speed irx data vdd 0 rx_cml
-xpulse data dly0 dly1 dly2 speed ipg dm win vdd 0 pulse_gen
-xpredriver dm win ready main0 main1 main2 main3 pe0 pe1 pe2 pe3 mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 vdd 0 predriver
-xarray out mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 nbm nbp vcas vcz zg zs 0 output_array
+xpulse data dly0 dly1 dly2 fdly0 fdly1 fdly2 speed fall ipg dm win fwin vdd 0 pulse_gen
+xpredriver dm win fwin ready main0 main1 main2 main3 pe0 pe1 pe2 pe3 mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3
++ zo zd vdd 0 predriver
+xarray out mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 zo zd sph nbm nbp vcas vcz zg zs vdd 0 output_array
 xamp en iamp vt zs zg vdd 0 zero_amp
 
 * output held at 1.0 V through the bond wire and pad

@@ -11,6 +11,11 @@ rpg2 0 pg2 1k
 rpg1 0 pg1 1k
 rpg0 0 pg0 1k
 
+* zero cell to OUT, main reference at full speed
+rzo vdd zo 1k
+rzd 0 zd 1k
+rsph vdd sph 1k
+
 * cascode and zero-cell gates at the levels that out_bias and zero_amp give at the slow corner
 vcasin vcasin 0 1.26
 rvcas vcasin vcas 10k
@@ -31,7 +36,7 @@ inbp fp nbp 956u
 rnbp fp nbp 33k
 
 * array alone, ZS left to its own resistor
-xarray out mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 nbm nbp vcas vcz zg zs 0 output_array
+xarray out mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 zo zd sph nbm nbp vcas vcz zg zs vdd 0 output_array
 
 * output through the bond wire and pad
 vout led 0 1.0

@@ -18,7 +18,8 @@ RREADY VDD READY 1k
 RMAIN VDD MAIN 1k
 RPE VDD PE 1k
 
-XDUT DM WIN READY MAIN MAIN MAIN MAIN PE PE PE PE MG0 MG1 MG2 MG3 PG0 PG1 PG2 PG3 VDDP 0 predriver
+RFWIN 0 FWIN 1k
+XDUT DM WIN FWIN READY MAIN MAIN MAIN MAIN PE PE PE PE MG0 MG1 MG2 MG3 PG0 PG1 PG2 PG3 ZO ZD VDDP 0 predriver
 
 * unit switch gates, drain and source grounded
 

@@ -22,10 +22,14 @@ RB2 B2 DLY2 1k
 RSP SP SPEED 1k
 IPG IB 0 10u
 
-XDUT D DLY0 DLY1 DLY2 SPEED IB DM WIN VDDG 0 pulse_gen
+RFALL 0 FALL 1k
+RFD0 0 FDLY0 1k
+RFD1 0 FDLY1 1k
+RFD2 0 FDLY2 1k
+XDUT D DLY0 DLY1 DLY2 FDLY0 FDLY1 FDLY2 SPEED FALL IB DM WIN FWIN VDDG 0 pulse_gen
 
 * predriver as load, codes 12 and 13, ready
-XLOAD DM WIN VDDL 0 0 VDDL VDDL VDDL 0 VDDL VDDL MG0 MG1 MG2 MG3 PG0 PG1 PG2 PG3 VDDL 0 predriver
+XLOAD DM WIN FWIN VDDL 0 0 VDDL VDDL VDDL 0 VDDL VDDL MG0 MG1 MG2 MG3 PG0 PG1 PG2 PG3 ZO ZD VDDL 0 predriver
 
 .option reltol=1e-4 method=gear
 .save v(WIN) v(DM) i(VDDG)

@@ -3,7 +3,7 @@
 .include $ROOT/circuits/trim_sar.sp
 .include $ROOT/benches/led.sp
 .include $ROOT/benches/fixture_core.sp
-.param main_code=12 pe_code=13 dly_code=3 speed=1
+.param main_code=12 pe_code=13 dly_code=3 speed=1 fall=0 fdly_code=3
 
 * VDDH and the LED on one board rail
 * A normal start at the corner's VDDH comes first. EN then falls, VDDH drops to 1.0 V, and EN

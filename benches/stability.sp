@@ -7,13 +7,14 @@
 rready 0 ready 1k
 rdm 0 dm 1k
 rwin 0 win 1k
+rfwin 0 fwin 1k
 rcodes 0 codes 1k
-xpredriver dm win ready codes codes codes codes codes codes codes codes
-+ mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 vdd 0 predriver
+xpredriver dm win fwin ready codes codes codes codes codes codes codes codes
++ mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 zo zd vdd 0 predriver
 
 * output held at vout
 vout out 0 {vout}
-xarray out mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 nbm nbp vcas vcz zg zs 0 output_array
+xarray out mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 zo zd sph nbm nbp vcas vcz zg zs vdd 0 output_array
 xamp en iamp vt zs za vdd 0 zero_amp
 
 * break the loop at ZG for voltage and current injection

@@ -5,18 +5,19 @@
 * data held high at main code 12, so the unit cascodes load VCAS as they do at a one
 rdm high dm 1k
 rwin 0 win 1k
+rfwin 0 fwin 1k
 rready high ready 1k
 rmain3 high main3 1k
 rmain2 high main2 1k
 rmain1 0 main1 1k
 rmain0 0 main0 1k
 rpe 0 pe 1k
-xpredriver dm win ready main0 main1 main2 main3 pe pe pe pe
-+ mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 vdd 0 predriver
+xpredriver dm win fwin ready main0 main1 main2 main3 pe pe pe pe
++ mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 zo zd vdd 0 predriver
 
 * output stage, OUT at 1.0 V
 vout out 0 1.0
-xarray out mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 nbm nbp vcas vcz zg zs 0 output_array
+xarray out mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 zo zd sph nbm nbp vcas vcz zg zs vdd 0 output_array
 xamp en iamp vt zs zg vdd 0 zero_amp
 
 * drive the follower gate

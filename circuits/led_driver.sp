@@ -1,19 +1,19 @@
 * Red-LED uplink driver
-.subckt led_driver VDD VSS VDDH PGND OUT DP DN EN CLK SPEED MAIN0 MAIN1 MAIN2 MAIN3 PE0 PE1 PE2 PE3
-+ DLY0 DLY1 DLY2 IREF READY LIMIT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt led_driver VDD VSS VDDH PGND OUT DP DN EN CLK SPEED FALL MAIN0 MAIN1 MAIN2 MAIN3 PE0 PE1 PE2 PE3
++ DLY0 DLY1 DLY2 FDLY0 FDLY1 FDLY2 IREF READY LIMIT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * bias
 xbias EN irx ipg iob idac iamp icmp VDD VSS bias_gen
 
 * data path
 xreceiver DP DN SPEED irx data VDD VSS rx_cml
-xpulse data DLY0 DLY1 DLY2 SPEED ipg data_matched window VDD VSS pulse_gen
-xpredriver data_matched window READY MAIN0 MAIN1 MAIN2 MAIN3 PE0 PE1 PE2 PE3
-+ mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 VDD VSS predriver
+xpulse data DLY0 DLY1 DLY2 FDLY0 FDLY1 FDLY2 SPEED FALL ipg data_matched window fall_window VDD VSS pulse_gen
+xpredriver data_matched window fall_window READY MAIN0 MAIN1 MAIN2 MAIN3 PE0 PE1 PE2 PE3
++ mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 zo zd VDD VSS predriver
 
 * output stage
-xarray OUT mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 nbm nbp vcas vcz zg zs PGND output_array
-xoutbias EN SPEED iob it zs vcas vcz nbm nbp VDD VDDH VSS PGND out_bias
+xarray OUT mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 zo zd sph nbm nbp vcas vcz zg zs VDD PGND output_array
+xoutbias EN SPEED iob it zs vcas vcz nbm nbp sph VDD VDDH VSS PGND out_bias
 xheadroom EN OUT vddh_ok out_ok VDD VDDH VSS headroom
 
 * zero level and trim

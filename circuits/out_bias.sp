@@ -1,5 +1,5 @@
 * Output stage bias
-.subckt out_bias EN SPEED IB IT ZS VCAS VCZ NBM NBP VDD VDDH VSS PGND
+.subckt out_bias EN SPEED IB IT ZS VCAS VCZ NBM NBP SPH VDD VDDH VSS PGND
 * Junction areas and perimeters are left at 0, so the kit computes them from w and ng.
 
 * buffer control inputs
@@ -11,6 +11,8 @@ XISP SPB SPEED VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter
 XISN SPB SPEED VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
 XIS2P SPI SPB VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter
 XIS2N SPI SPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
+XISHP SPH SPB VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter, main reference switch
+XISHN SPH SPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter, main reference switch
 
 * hold IB and detect its current
 XPB IB IB VDD VDD sg13_lv_pmos w=10u l=1u ng=5 $ 10 uA, gm/ID 10, l 1u

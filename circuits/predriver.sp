@@ -1,5 +1,6 @@
 * Switch gate predriver
-.subckt predriver DM WIN READY MAIN0 MAIN1 MAIN2 MAIN3 PE0 PE1 PE2 PE3 MG0 MG1 MG2 MG3 PG0 PG1 PG2 PG3 VDD VSS
+.subckt predriver DM WIN FWIN READY MAIN0 MAIN1 MAIN2 MAIN3 PE0 PE1 PE2 PE3 MG0 MG1 MG2 MG3 PG0 PG1 PG2 PG3
++ ZO ZD VDD VSS
 * Junction areas and perimeters are left at zero, so the kit computes them from w and ng.
 * The last stage of each group is weak on purpose. It limits the output current edges, because
 * edges much faster than 100 ps ring the pad, the bond wire and the LED junction near 5 GHz and
@@ -73,6 +74,16 @@ XGP3 WIN ENP3 NP3 VDD VSS predriver_nand2 wn=1.5u wp=1.5u ; gates the data with 
 XAP3 NP3 AP3 VDD VSS predriver_inv wn=1.5u wp=2.5u ; sized with the others so that the groups switch within 30 ps at tt
 XBP3 AP3 BP3 VDD VSS predriver_inv wn=2.4u wp=4.8u ; sized with the others so that the groups switch within 30 ps at tt
 XCP3 BP3 PG3 VDD VSS predriver_slew wn=4.84u ngn=12 wp=9.8u ngp=6 ; 8 unit switch gates, about 530 fF
+
+* zero cell steering
+* ZO stays high until READY, so the search sees the zero cell on OUT. Both last stages pull up
+* strongly and down weakly, so the two switches overlap at a swap and the zero cell's drain never
+* floats.
+XGZ FWIN READY NZ VDD VSS predriver_nand2 wn=0.6u wp=0.6u ; gates the falling window with READY
+XAZ NZ AZ VDD VSS predriver_inv wn=0.5u wp=1u ; fans out to both switch drivers
+XBZ AZ BZ VDD VSS predriver_inv wn=0.7u wp=1.4u ; one stage more for ZD
+XCZO AZ ZO VDD VSS predriver_slew wn=0.74u ngn=2 wp=3u ngp=2 ; switch gate near 0.15 pF, strong pull-up
+XCZD BZ ZD VDD VSS predriver_slew wn=0.74u ngn=2 wp=3u ngp=2 ; switch gate near 0.15 pF, strong pull-up
 
 .ends predriver
 

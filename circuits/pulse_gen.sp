@@ -1,5 +1,5 @@
 * Pre-emphasis window generator
-.subckt pulse_gen D DLY0 DLY1 DLY2 SPEED IB DM WIN VDD VSS
+.subckt pulse_gen D DLY0 DLY1 DLY2 FDLY0 FDLY1 FDLY2 SPEED FALL IB DM WIN FWIN VDD VSS
 * Junction areas and perimeters are left at zero, so the kit computes them from w and ng.
 
 * input inverters
@@ -19,6 +19,26 @@ XE1N DLYI1 DLYB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static, minimum
 XE1P DLYI1 DLYB1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; static, twice the nmos
 XE2N DLYI2 DLYB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static, minimum
 XE2P DLYI2 DLYB2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; static, twice the nmos
+XFB0N FDLYB0 FDLY0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static input, minimum
+XFB0P FDLYB0 FDLY0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; static input, twice the nmos
+XFB1N FDLYB1 FDLY1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static input, minimum
+XFB1P FDLYB1 FDLY1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; static input, twice the nmos
+XFB2N FDLYB2 FDLY2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static input, minimum
+XFB2P FDLYB2 FDLY2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; static input, twice the nmos
+XFI0N FDLYI0 FDLYB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static, minimum
+XFI0P FDLYI0 FDLYB0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; static, twice the nmos
+XFI1N FDLYI1 FDLYB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static, minimum
+XFI1P FDLYI1 FDLYB1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; static, twice the nmos
+XFI2N FDLYI2 FDLYB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static, minimum
+XFI2P FDLYI2 FDLYB2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; static, twice the nmos
+
+* falling mode enable, FALL and full speed
+XFEA FENB FALL FEX VSS sg13_lv_nmos w=0.3u l=0.13u ; static, two in series
+XFEB FEX SPEEDI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static, two in series
+XFEP FENB FALL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; static, parallel pull-up
+XFEQ FENB SPEEDI VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; static, parallel pull-up
+XFIN FEN FENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static, minimum
+XFIP FEN FENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; static, twice the nmos
 
 * bias from IB, cut at low speed
 * At low speed the clamp carries the 10 uA of the bias sink and the starving gates are off.
@@ -117,5 +137,81 @@ XMQ MX VDD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; off, matches the load of XWQ
 XMR MX VDD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; off, matches the load of XWR
 XMN DM MX VSS VSS sg13_lv_nmos w=1u l=0.13u ; matches XWN
 XMO DM MX VDD VDD sg13_lv_pmos w=2u l=0.13u ; matches XWO
+
+* falling line
+* The line delays only the rising edges of its input, so it takes the inverted data and its
+* window follows each falling edge of D. It repeats the rising line's stages on the same bias,
+* so that both windows track over the corners.
+XDBN DB D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; data inverter, FO4-table unit
+XDBP DB D VDD VDD sg13_lv_pmos w=1u l=0.13u ; data inverter, FO4-table unit
+
+* falling line input, held high unless enabled
+XFNA F1 DB FA VSS sg13_lv_nmos w=0.6u l=0.13u ; as XINA
+XFNB FA FEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; as XINB
+XFNP F1 DB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; as XINP
+XFNQ F1 FEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; as XINQ
+
+* falling line stages, as the rising line
+XF1S FT1 IB VDD VDD sg13_lv_pmos w=6u l=0.5u m=3 ; three diode copies, 30 uA
+XF1P FO1 F1 FT1 VDD sg13_lv_pmos w=1u l=0.13u ; switch, table stage
+XF1N FO1 F1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; fast fall, table stage
+XF2P FO2 FO1 VDD VDD sg13_lv_pmos w=1u l=0.13u ; fast rise, table stage
+XF2N FO2 FO1 FT2 VSS sg13_lv_nmos w=0.5u l=0.13u ; switch, table stage
+XF2S FT2 NB VSS VSS sg13_lv_nmos w=2u l=0.5u m=3 ; three diode copies, 30 uA
+XF3S FT3 IB VDD VDD sg13_lv_pmos w=6u l=0.5u m=3 ; three diode copies, 30 uA
+XF3P FO3 FO2 FT3 VDD sg13_lv_pmos w=1u l=0.13u ; switch, table stage
+XF3N FO3 FO2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; fast fall, table stage
+
+* falling line caps, as the rising line, switched by FDLY
+XK1X FO1 VSS cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, fixed
+XK1Y FO1 VSS cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, fixed
+XK1A FO1 K1A cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY0
+XK1B FO1 K1B cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY1
+XK1C FO1 K1B cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY1
+XK1D FO1 K1D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY2
+XK1E FO1 K1D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY2
+XK1F FO1 K1D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY2
+XK1G FO1 K1D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY2
+XV1A K1A FDLYI0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; one unit cap
+XV1B K1B FDLYI1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; two unit caps
+XV1D K1D FDLYI2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ; four unit caps
+XK2X FO2 VSS cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, fixed
+XK2Y FO2 VSS cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, fixed
+XK2A FO2 K2A cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY0
+XK2B FO2 K2B cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY1
+XK2C FO2 K2B cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY1
+XK2D FO2 K2D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY2
+XK2E FO2 K2D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY2
+XK2F FO2 K2D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY2
+XK2G FO2 K2D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY2
+XV2A K2A FDLYB0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; one unit cap, twice the nmos switch
+XV2B K2B FDLYB1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; two unit caps
+XV2D K2D FDLYB2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ; four unit caps
+XK3X FO3 VSS cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, fixed
+XK3Y FO3 VSS cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, fixed
+XK3A FO3 K3A cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY0
+XK3B FO3 K3B cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY1
+XK3C FO3 K3B cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY1
+XK3D FO3 K3D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY2
+XK3E FO3 K3D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY2
+XK3F FO3 K3D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY2
+XK3G FO3 K3D cap_cmim w=1.8u l=1.8u ; 5.1 fF unit, switched by FDLY2
+XV3A K3A FDLYI0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; one unit cap
+XV3B K3B FDLYI1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; two unit caps
+XV3D K3D FDLYI2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ; four unit caps
+
+* restore the falling line's delayed edge
+XFRN FDDB FO3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; FO4-table unit
+XFRP FDDB FO3 VDD VDD sg13_lv_pmos w=1u l=0.13u ; FO4-table unit
+
+* falling window gate
+XFWA FX DB FY VSS sg13_lv_nmos w=1u l=0.13u ; as XWA, inverted data on top
+XFWB FY FDDB FZ VSS sg13_lv_nmos w=1u l=0.13u ; as XWB
+XFWC FZ FEN VSS VSS sg13_lv_nmos w=1u l=0.13u ; as XWC
+XFWP FX DB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; parallel pull-up
+XFWQ FX FDDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; parallel pull-up
+XFWR FX FEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; parallel pull-up
+XFWN FWIN FX VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; drives one predriver NAND input
+XFWO FWIN FX VDD VDD sg13_lv_pmos w=1u l=0.13u ; twice the nmos
 
 .ends pulse_gen
