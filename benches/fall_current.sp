@@ -4,15 +4,15 @@
 .include $ROOT/benches/led.sp
 .include $ROOT/benches/fixture.sp
 * The falling window's charge grows with its length, so the longest window, FDLY 7, is run.
-.param main_code=12 pe_code=13 dly_code=3 fdly_code=7 speed=1
+.param main_code=12 pe_code=13 dly_code=3 speed=1 fall=0 fdly_code=7
 .param bit_s=3.3333n data_start_s=4.7u preamble_bits=18 second_bits=163
 * FALL rises in the middle of a run of four ones, 2.5 bits before the next falling edge, so that no
 * window is open while it switches. The second period starts 10.5 bits later.
 .param fall_switch_bits=152.5
-* Run the trim at the truncation tolerance of 1 that ngspice sets for XSPICE decks, because 7
-* stopped it with a time step too small at the typical corner, and the data at ngspice's default of
-* 7, which moved the link's core current by 0.03% at the typical corner.
-.param trim_tolerance=1 data_tolerance=7
+* The run keeps the truncation tolerance of 1 that ngspice sets for XSPICE decks. The default of 7
+* stopped the trim at the typical corner, and 7 from the end of the trim on stopped at the start of
+* the data.
+.param truncation_tolerance=1
 
 * PRBS7 data, 296 bits of the running sequence
 .include $ROOT/build/stimulus/prbs7_300_fall.sp
@@ -28,20 +28,20 @@ rdn dn_source dn 200
 .csparam first_from={data_start_s + preamble_bits * bit_s} first_to={data_start_s + (preamble_bits + 127) * bit_s}
 .csparam second_from={data_start_s + second_bits * bit_s} second_to={data_start_s + (second_bits + 127) * bit_s}
 .csparam fall_low_at={data_start_s + (second_bits - 20) * bit_s} fall_high_at={data_start_s + second_bits * bit_s}
-.csparam trim_tolerance={trim_tolerance} data_tolerance={data_tolerance} tolerance_from={data_start_s - 50n}
+.csparam fall_switch_at={data_start_s + fall_switch_bits * bit_s} fall_switch_end={data_start_s + fall_switch_bits * bit_s + 1n}
+.csparam supply={vdd} truncation={truncation_tolerance}
 .option method=gear
 .tran 100n {data_start_s + (second_bits + 133) * bit_s}
 .control
 set num_threads=1
 
-* run the trim and the data at their own truncation tolerances
-set xtrtol = $&trim_tolerance
+* raise FALL with a 1 ns edge between the periods
+alter @vfall[pwl] = [ 0 0 $&fall_switch_at 0 $&fall_switch_end $&supply ]
+
+* set the truncation tolerance, as the link300 bench does
+set xtrtol = $&truncation
 save v(light) v(ready) v(fall) i(vvdd) i(vvddh) i(lbond)
-stop when time > $&tolerance_from
 run
-delete all
-set xtrtol = $&data_tolerance
-resume
 let time_points = length(time)
 echo "time_points = $&time_points"
 
