@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import fit, sweep
+from model import bench, fit, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -191,6 +191,21 @@ def test_fall_runs_take_the_fitted_windows():
     assert changes["fall_window"] == pytest.approx(15e-9)
     with pytest.raises(KeyError):
         sweep.fall_runs({f"window_{code}": 1e-9 for code in range(8)}, [(7, 2, 5)])
+
+
+def test_driver_ports_hold_the_falling_pins():
+    print("the driver's port list, read from its subcircuit, holds FALL beside SPEED and FDLY after DLY")
+    ports = bench.driver_ports()
+    assert ports[ports.index("SPEED") + 1] == "FALL"
+    assert ports[ports.index("DLY2") + 1:ports.index("DLY2") + 4] == ["FDLY0", "FDLY1", "FDLY2"]
+
+
+def test_halves_share_the_runs():
+    print("a list of model runs is split into two decks that hold every run once")
+    runs = [(f"run{index}", {}, index) for index in range(7)]
+    (first, a, _), (second, b, _) = bench.halves("fall", runs, sweep.FAST)
+    assert (first, second) == ("fall_a", "fall_b")
+    assert a + b == runs and len(a) == 4
 
 
 def test_half_bit_codes():

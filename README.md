@@ -101,12 +101,34 @@ failure note "Eye measured against a step read at a moving edge").
 ## Behavioural model
 
 `model/led_driver.va` models the whole link for OpenVAF, with tanh switching, the pre-emphasis as a
-high-pass of the data with the window's time constant, and the LED's junction and light node. The
-link300 bench (`model/link300.py`, a command bench) runs at each corner the trim, compliance,
-pulse_gen and model_edges decks on the transistors, fits the model from them, sweeps the model's
-eye over every PE and DLY code at 300 Mb/s and every MAIN code at 50 Mb/s, picks the codes, and
-runs the transistor link at the picked 300 Mb/s codes. The datasheet gives the equations, where each
-parameter comes from and how the codes are picked.
+high-pass of the data with the window's time constant, the falling window as the same high-pass of
+the inverted data, which takes the zero level off OUT while FALL is high, and the LED's junction
+and light node. With FALL low the model gives the same waveforms as before the falling window was
+added. Four command benches use it, and each fits the model itself, because benches share no
+results.
+
+| Bench | Corners in CI | Fit | Sweep and pick | Transistor run |
+|---|---|---|---|---|
+| link300 (`model/link300.py`) | tt, slow, fast | trim, compliance, pulse_gen and model_edges decks | every PE and DLY code at 300 Mb/s, every MAIN code at 50 Mb/s | the 300 Mb/s link at the FALL low picks |
+| link300_fall (`model/link300_fall.py`) | tt, slow, fast | the same decks, with the falling windows | PE and DLY with FALL low, then FDLY, PE and DLY, then FDLY with FALL high | the 300 Mb/s link at the FALL high picks |
+| link50_pick (`model/link50.py`) | tt (slow and fast under `make crossings`) | the same decks | PE and DLY at the half-bit DLY codes, every MAIN code at 50 Mb/s | the 50 Mb/s link at the picked MAIN code |
+| model_units (`model/units.py`) | tt | the compliance deck | none | none, the units are read back from the model's output current |
+
+The FALL high link prints the eye, the bits wrong, the core current, the picked codes and the model's
+eye and error. `benches/fall_current.sp` runs the core-current increase of FALL high over FALL low
+and the zero level with FALL high against FALL low, in two PRBS7 periods of the same bits in one run
+at FDLY 7, the longest falling window. Until the falling-edge circuits are on the branch, its rows are
+listed in `signoff/pending`. The datasheet gives the equations, where each parameter comes from and
+how the codes are picked.
+
+`signoff sim signoff/led_driver.toml link300 --corner tt` at commit 0295b0c, after the split, gave the
+same figures as the CI run of b2df848: eye 71.520% at PE 15 and DLY 3, model eye 72.979%, model
+error 1.459 pp, core current 3.1826 mA, MAIN 4 picked for 50 Mb/s, and a model eye at 50 Mb/s of
+99.959% against 99.960% before the 50 Mb/s model runs took a 100 ps step. The zero level in the
+longest run of zeros lay 0.403% above the level just before the data. `signoff sim
+signoff/led_driver.toml model_units --corner tt` gave model units of 0.6000 mA and 0.4976 mA, and
+0.2598 mA for the pre-emphasis unit on a copy with the fault `tests/faults/out_bias_pe_copy_half.patch`
+applied.
 
 ## Drawn output array
 
@@ -281,3 +303,31 @@ The parts of link300 add up to 655, 636 and 697 seconds at tt, slow and fast, un
 target at each corner. The sum of all bench run times was 115 minutes against 127 CPU minutes for
 the whole run, so a machine with 2 cores should need a little over an hour. That estimate has not
 been run.
+
+A third clean-clone run of commit b2df848 on this machine, while other simulations shared it, took
+3908 s and 259.3 CPU minutes and ended with SIGNOFF FAIL, because the transistor link of link300 at
+the fast corner ran over its 20-minute limit and enable_high at the fast corner over its 30 minutes.
+Every run took about twice its time in the table above. The CPU total that `.ci/run` prints follows
+the load of the machine as much as the benches.
+
+### Cost with the falling-edge benches
+
+The benches since b2df848 change the total as follows. Each figure is an estimate at the rates of
+the first run above, from the points and times of the runs named in the design failure notes "Cost
+of a time point in the link decks" and "Model eye against the model's time step". `.ci/run` has not
+been run with them.
+
+| Bench | Runs | CPU seconds a run | Change of the CI total |
+|---|---|---|---|
+| pe_copy_half fault, before on link300, now on model_units | 3 corners | 268 before, about 30 now | -12 minutes |
+| model_units | tt | about 30 | +0.5 minutes |
+| link300, 50 Mb/s model runs at a 100 ps step | tt, slow, fast | about 640, 620, 680 | -1 minute |
+| link300_fall, fit, staged sweep and one link | tt, slow, fast | about 720 | +36 minutes |
+| fall_current, two periods in one run | tt, slow, fast | about 710 to 790 | +37 minutes |
+| link50_pick, fit, sweep and link50 at the picked code | tt | about 460 | +8 minutes |
+
+With the falling-edge benches the total comes to about 195 CPU minutes, against the 100 minutes
+that a 2-core machine needs, and link300, link300_fall and fall_current each take more than 10 CPU
+minutes a corner. A time point of the link decks costs 4.6 Newton iterations over 503 PSP devices,
+and neither the solver, the tolerances of Newton's convergence nor the operating-point method gave a
+cheaper point that kept the figures, as the note on the cost of a time point records.

@@ -168,25 +168,35 @@ wire and pad as the transistor testbenches.
 | Data | d = (1 + tanh((v(4) - path_threshold) / slice_width)) / 2 |
 | Window | tau dl/dt = d - l, with tau = window while d > l and window_reset while d < l |
 | Window open | w = speed (1 + tanh((d - l - 1/e) / slice_width)) / 2 |
-| Output current | tau_out di/dt = i_zero + i_main d + i_pe w - i, tau_out = rise_20_80 / ln 4 rising, fall_80_20 / ln 4 falling |
+| Falling window | tau df/dt = fall (1 - d) - f, with tau = fall_window while 1 - d > f and window_reset while 1 - d < f |
+| Falling window open | u = fall speed (1 + tanh((1 - d - f - 1/e) / slice_width)) / 2 |
+| Output current | tau_out di/dt = i_zero (1 - u) + i_main d + i_pe w - i, tau_out = rise_20_80 / ln 4 rising, fall_80_20 / ln 4 falling |
 | Output node | the current i and c_out from OUT to ground |
 | LED | diode current is(T) (exp(V(junction, cathode) / (n VT)) - 1), r_series from the anode, c_junction across the diode |
 | Light | c_light dV(light)/dt = diode current - V(light) / r_light |
 
 The difference d - l is a high-pass of the data with the window's time constant. It jumps to one
 at each rising edge and decays as exp(-t / window), so the window stays open for one window after
-each rising edge, and a falling edge resets it within window_reset (50 ps). The diode follows the
+each rising edge, and a falling edge resets it within window_reset (50 ps). The falling window is
+the same high-pass of the inverted data with its own length fall_window, and while it is open the
+zero current leaves OUT, as the steering pair takes it to the dump. With fall at 0 the falling
+line stays at 0 V and stores no charge, so the model gives the same light, time step for time step,
+as before the falling window was added: the 300 Mb/s and 50 Mb/s runs of the CI run's tt fit gave
+identical waveforms with both versions. The diode follows the
 kit simulator's temperature law, is(T) = is exp((T/Tnom - 1) eg / (n VT)) (T/Tnom)^(xti/n), with
 Tnom = 27 C.
 
-The link300 testbench fits the model at each corner from that corner's own transistor runs, with
-the extracted output array. No parameter is carried over from another run.
+The link300, link300_fall and link50_pick testbenches each fit the model at their corner from
+that corner's own transistor runs, with the extracted output array, because testbenches share no
+results. No parameter is carried over from another run. The model_units testbench fits only the
+unit currents, from the compliance run, and reads them back from the model's own output current.
 
 | Parameter | Taken from |
 |---|---|
 | i_zero | the trim testbench, zero level after the search |
 | i_main, i_pe | the compliance testbench, unit currents at MAIN 12 and PE 13 with OUT at 1.0 V, times the code |
 | window at each DLY code | the pulse_gen testbench, width of WIN at codes 0 to 7 |
+| fall_window at each FDLY code | the same run, width of FWIN at codes 0 to 7 (fwin_ns_0 to fwin_ns_7), in link300_fall only |
 | rise_20_80, fall_80_20 | a testbench of the data path and output stage (`benches/model_edges.sp`), 20 to 80% edges of the output current at MAIN 12 and PE 0 with OUT held at 1.0 V |
 | path_tau, path_threshold | the same testbench, delay from the DP and DN crossing to half the output step for rising and falling data, less half of each edge |
 | c_out | the same testbench, the output's capacitance at 100 MHz less the 1 pF pad |
@@ -199,8 +209,28 @@ white noise whose bandwidth follows the bit rate, so that its noise grows with t
 the bit rate. At 50 Mb/s the light then needs an opening smaller by the square root of six for the
 same signal-to-noise ratio as at 300 Mb/s. The model picks the lowest MAIN code whose
 opening at 50 Mb/s reaches the 300 Mb/s opening at the picked codes divided by the square root of
-six. Note that the link50 testbench runs at the nominal MAIN 12, not at that code. The eye of every
-model run uses the same measurement as the transistor testbenches.
+six. The link50 testbench runs at the nominal MAIN 12, and the link50_pick testbench runs the
+transistors at the picked MAIN code at tt in CI and at the slow and fast corners under `make
+crossings`. It prints the eye, the model's error at that code and the mean LED current over the
+judged period. It sweeps only the DLY codes within 10% of half a bit at 300 Mb/s, which gives the
+same 300 Mb/s pick as link300. The 300 Mb/s model runs take a point every 20 ps and the 50 Mb/s
+runs at most every 100 ps (design failure note "Model eye against the model's time step"). The eye
+of every model run uses the same measurement as the transistor testbenches.
+
+With FALL high, the link300_fall testbench sweeps the codes in three stages. It first picks PE and
+DLY with FALL low, among the DLY codes within 10% of half a bit, then runs every FDLY code at that
+pair, every PE and DLY code at the best FDLY, and every FDLY code again at the best PE and DLY. The
+pick is the widest eye of all those runs, a tie going to the weaker PE code and then to the shorter
+falling window. The transistors then run at the picked codes with FALL high. DLY is not held to half
+a bit with FALL high, because the falling window shifts the best rising window.
+
+The core-current increase of FALL high over FALL low and the zero level with FALL high come from
+`benches/fall_current.sp`, which runs two PRBS7 periods of the same bits in one run, the first with
+FALL low and the second with FALL high, at PE 13, DLY 3 and the longest falling window, FDLY 7. FALL
+switches in the middle of a run of four ones, where no window is open. The zero level is compared
+with the same bits with FALL low and not with the idle level before the data, because with FALL low
+the zero level in the longest run of zeros already lies 0.40% above the idle level at tt, in the
+link300 run recorded in the design failure note "Cost of a time point in the link decks".
 
 The picks keep the window within 10% of half a bit (1.5 to 1.83 ns), as the pulse generator is
 specified, and the row picked_window_half_bit holds that at every corner. In the run of `.ci/run`
@@ -211,9 +241,10 @@ results page gives, for each corner, the picked codes (rows picked_pe_code, pick
 picked_main_code_50), the window at the picked DLY code, the model's eyes at both speeds (model_eye
 and model_eye_50), the transistors' eye at the picked codes (eye_300) and their difference
 (model_agreement at tt, model_error_corners at every corner). Rows model_main_unit and model_pe_unit
-hold the fitted unit currents to the specification's 0.6 mA and 0.5 mA at tt. The planted fault
-that draws the pre-emphasis reference copy with half its fingers moves model_pe_unit out of its
-band.
+hold the unit currents of the model fitted from the compliance run to the specification's 0.6 mA
+and 0.5 mA at tt. The planted fault that draws the pre-emphasis reference copy with half its
+fingers moves model_pe_unit out of its band, to 0.260 mA in `signoff sim signoff/led_driver.toml
+model_units --corner tt` on a copy with the fault applied.
 
 ![Model eye against PE and DLY](datasheet/model_sweep.png)
 
