@@ -1,10 +1,9 @@
-* Core current and zero level at 300 Mb/s, FALL low then high
+* Link at 300 Mb/s, FALL low then high
 .include $ROOT/circuits/led_driver.sp
 .include $ROOT/circuits/trim_sar.sp
 .include $ROOT/benches/led.sp
 .include $ROOT/benches/fixture.sp
-* The falling window's charge grows with its length, so the longest window, FDLY 7, is run.
-.param main_code=12 pe_code=13 dly_code=3 speed=1 fall=0 fdly_code=7
+.param main_code=12 pe_code=13 dly_code=3 speed=1 fall=0 fdly_code=3
 .param bit_s=3.3333n data_start_s=4.7u preamble_bits=18 second_bits=163
 * FALL rises in the middle of a run of four ones, 2.5 bits before the next falling edge, so that no
 * window is open while it switches. The second period starts 10.5 bits later.
@@ -23,7 +22,7 @@ bdn dn_source 0 v={vdd} * v(dn_unit)
 rdp dp_source dp 200
 rdn dn_source dn 200
 
-* average over one PRBS7 period with FALL low and one with FALL high
+* judge one PRBS7 period with FALL low and the same bits with FALL high
 .csparam half_supply={vdd / 2} data_start={data_start_s}
 .csparam first_from={data_start_s + preamble_bits * bit_s} first_to={data_start_s + (preamble_bits + 127) * bit_s}
 .csparam second_from={data_start_s + second_bits * bit_s} second_to={data_start_s + (second_bits + 127) * bit_s}
@@ -96,7 +95,7 @@ let core_current_increase_ma = core_current_ma - core_current_low_ma
 let ready_time_us = ready_us * 1e6
 echo "ready_us = $&ready_time_us"
 echo "core_current_low_ma = $&core_current_low_ma"
-echo "core_current_high_ma = $&core_current_ma"
+echo "core_current_ma = $&core_current_ma"
 echo "core_current_increase_ma = $&core_current_increase_ma"
 write link.raw v(light) i(lbond)
 .endc

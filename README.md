@@ -110,15 +110,14 @@ results.
 | Bench | Corners in CI | Fit | Sweep and pick | Transistor run |
 |---|---|---|---|---|
 | link300 (`model/link300.py`) | tt, slow, fast | trim, compliance, pulse_gen and model_edges decks | every PE and DLY code at 300 Mb/s, every MAIN code at 50 Mb/s | the 300 Mb/s link at the FALL low picks |
-| link300_fall (`model/link300_fall.py`) | tt, slow, fast | the same decks, with the falling windows | PE and DLY with FALL low, then FDLY, PE and DLY, then FDLY with FALL high | the 300 Mb/s link at the FALL high picks |
+| link300_fall (`model/link300_fall.py`) | tt, slow, fast | the same decks, with the falling windows | PE and DLY with FALL low, then FDLY, PE and DLY, then FDLY with FALL high | one PRBS7 period with FALL low and the same bits with FALL high, at the FALL high picks |
 | link50_pick (`model/link50.py`) | tt (slow and fast under `make crossings`) | the same decks | PE and DLY at the half-bit DLY codes, every MAIN code at 50 Mb/s | the 50 Mb/s link at the picked MAIN code |
 | model_units (`model/units.py`) | tt | the compliance deck | none | none, the units are read back from the model's output current |
 
 The FALL high link prints the eye, the bits wrong, the core current, the picked codes and the model's
-eye and error. `benches/fall_current.sp` runs the core-current increase of FALL high over FALL low
-and the zero level with FALL high against FALL low, in two PRBS7 periods of the same bits in one run
-at FDLY 7, the longest falling window. Until the falling-edge circuits are on the branch, its rows are
-listed in `signoff/pending`. The datasheet gives the equations, where each parameter comes from and
+eye and error, all from the FALL high period, and the core-current increase and the zero level with
+FALL high against the FALL low period of the same run. Until the falling-edge circuits are finished,
+its rows are listed in `signoff/pending`. The datasheet gives the equations, where each parameter comes from and
 how the codes are picked.
 
 `signoff sim signoff/led_driver.toml link300 --corner tt` at commit 0295b0c, after the split, gave the
@@ -322,12 +321,11 @@ been run with them.
 | pe_copy_half fault, before on link300, now on model_units | 3 corners | 268 before, about 30 now | -12 minutes |
 | model_units | tt | about 30 | +0.5 minutes |
 | link300, 50 Mb/s model runs at a 100 ps step | tt, slow, fast | about 640, 620, 680 | -1 minute |
-| link300_fall, fit, staged sweep and one link | tt, slow, fast | about 720 | +36 minutes |
-| fall_current, two periods in one run | tt, slow, fast | about 710 to 790 | +37 minutes |
+| link300_fall, fit, staged sweep and a run of two periods | tt, slow, fast | about 980 to 1100 | +52 minutes |
 | link50_pick, fit, sweep and link50 at the picked code | tt | about 460 | +8 minutes |
 
-With the falling-edge benches the total comes to about 195 CPU minutes, against the 100 minutes
-that a 2-core machine needs, and link300, link300_fall and fall_current each take more than 10 CPU
-minutes a corner. A time point of the link decks costs 4.6 Newton iterations over 503 PSP devices,
+With the falling-edge benches the total comes to about 175 CPU minutes, against the 100 minutes
+that a 2-core machine needs, and link300 and link300_fall take more than 10 CPU minutes at some or
+all corners. A time point of the link decks costs 4.6 Newton iterations over 503 PSP devices,
 and neither the solver, the tolerances of Newton's convergence nor the operating-point method gave a
 cheaper point that kept the figures, as the note on the cost of a time point records.

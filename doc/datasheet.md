@@ -221,15 +221,16 @@ With FALL high, the link300_fall testbench sweeps the codes in three stages. It 
 DLY with FALL low, among the DLY codes within 10% of half a bit, then runs every FDLY code at that
 pair, every PE and DLY code at the best FDLY, and every FDLY code again at the best PE and DLY. The
 pick is the widest eye of all those runs, a tie going to the weaker PE code and then to the shorter
-falling window. The transistors then run at the picked codes with FALL high. DLY is not held to half
-a bit with FALL high, because the falling window shifts the best rising window.
+falling window. With FALL high the DLY code is not held to half a bit, so the pick may take a longer
+rising window.
 
-The core-current increase of FALL high over FALL low and the zero level with FALL high come from
-`benches/fall_current.sp`, which runs two PRBS7 periods of the same bits in one run, the first with
-FALL low and the second with FALL high, at PE 13, DLY 3 and the longest falling window, FDLY 7. FALL
-switches in the middle of a run of four ones, where no window is open. The zero level is compared
-with the same bits with FALL low and not with the idle level before the data, because with FALL low
-the zero level in the longest run of zeros already lies 0.40% above the idle level at tt, in the
+The transistors then run one PRBS7 period with FALL low and the same bits with FALL high, at the
+picked codes, in one run (`benches/link300_fall.sp`). FALL rises in the middle of a run of four ones,
+where no window is open, and the second period starts 10.5 bits later. The eye, the bits wrong and
+the core current come from the FALL high period. The core-current increase is the difference of the
+two periods, and the zero level with FALL high is compared with the same bits with FALL low and not
+with the idle level before the data, because with FALL low the zero level in the longest run of
+zeros already lies 0.40% above the idle level at tt, in the
 link300 run recorded in the design failure note "Cost of a time point in the link decks".
 
 The picks keep the window within 10% of half a bit (1.5 to 1.83 ns), as the pulse generator is
