@@ -129,6 +129,13 @@ signoff/led_driver.toml model_units --corner tt` gave model units of 0.6000 mA a
 0.2598 mA for the pre-emphasis unit on a copy with the fault `tests/faults/out_bias_pe_copy_half.patch`
 applied.
 
+After the merge of the falling-edge pins, the drawn array's extracted netlist still has the old port
+list, so the driver's benches run only with `--schematic` until the array is drawn again.
+`signoff sim signoff/led_driver.toml link50_pick --corner tt --schematic` at commit b6e5f31 picked
+MAIN 4 at 50 Mb/s and gave a transistor eye of 99.928% with no bit wrong, a model eye of 99.960%
+(0.032 pp apart), a mean LED current of 2.214 mA over the judged period and a core current of
+1.436 mA. Its 300 Mb/s pick on the schematic array was PE 13 and DLY 3.
+
 ## Drawn output array
 
 The output array is the drawn core. `make layout` draws it common-centroid with a ring of dummy
