@@ -136,6 +136,22 @@ MAIN 4 at 50 Mb/s and gave a transistor eye of 99.928% with no bit wrong, a mode
 (0.032 pp apart), a mean LED current of 2.214 mA over the judged period and a core current of
 1.436 mA. Its 300 Mb/s pick on the schematic array was PE 13 and DLY 3.
 
+The two-period run of link300_fall was run at fixed codes, PE 13, DLY 3 and FDLY 7, as the bench
+`fall_current` of commit b6e5f31 (`signoff sim signoff/led_driver.toml fall_current --corner tt
+--schematic`, the levels read afterwards from its raw file by `measure/zero_shift.py`). These are the
+first transistor figures with FALL high, on the schematic array with its steering pair.
+
+| Figure | FALL low period | FALL high period |
+|---|---|---|
+| Eye at 300 Mb/s | 72.010% | 79.870% |
+| Bits wrong | 0 | 0 |
+| Core current | 3.1672 mA | 3.4432 mA, 0.276 mA more |
+| Zero level in the longest run of zeros | 1.00371 mA | 1.00512 mA, 0.140% more |
+
+The zero level just before the data was 0.99956 mA, so against that idle level the FALL high zero
+level lay 0.557% higher, beyond the 0.5% of the falling-edge budget, while against the same bits
+with FALL low it lay 0.140% higher. The run took 37,225 time points.
+
 ## Drawn output array
 
 The output array is the drawn core. `make layout` draws it common-centroid with a ring of dummy

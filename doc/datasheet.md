@@ -231,7 +231,9 @@ the core current come from the FALL high period. The core-current increase is th
 two periods, and the zero level with FALL high is compared with the same bits with FALL low and not
 with the idle level before the data, because with FALL low the zero level in the longest run of
 zeros already lies 0.40% above the idle level at tt, in the
-link300 run recorded in the design failure note "Cost of a time point in the link decks".
+link300 run recorded in the design failure note "Cost of a time point in the link decks". In the
+first run with FALL high (the README's Behavioural model section), the FALL high zero level lay
+0.140% above the FALL low one and 0.557% above the idle level.
 
 The picks keep the window within 10% of half a bit (1.5 to 1.83 ns), as the pulse generator is
 specified, and the row picked_window_half_bit holds that at every corner. In the run of `.ci/run`
