@@ -1,6 +1,11 @@
 * Output compliance at full codes
 .include $ROOT/benches/output_path.sp
 
+* loads of the data path's bias sinks
+xload_rx irx irx vdd vdd sg13_lv_pmos w=18u l=1u ng=2
+xload_pg ipg ipg vdd vdd sg13_lv_pmos w=18u l=1u ng=2
+xload_pf ipf ipf vdd vdd sg13_lv_pmos w=18u l=1u ng=2
+
 * data held high, window held open, main and pre-emphasis codes 15
 rdm high dm 1k
 rwin high win 1k

@@ -54,14 +54,14 @@ rdp dp_source dp 200
 rdn dn_source dn 200
 
 * bias, trim current and target
-xbias en irx ipg iob idac iamp icmp vdd 0 bias_gen
+xbias en irx ipg ipf iob idac iamp icmp vdd 0 bias_gen
 xdac en idac trim0 trim1 trim2 trim3 trim4 half vt it vdd 0 0 trim_dac
 xoutbias en speed iob it zs vcas vcz nbm nbp sph vdd vddh 0 0 out_bias
 xload_cmp icmp icmp vdd vdd sg13_lv_pmos w=18u l=1u ng=2
 
 * data path, output stage and regulator
 xreceiver dp dn speed irx data vdd 0 rx_cml
-xpulse data dly0 dly1 dly2 fdly0 fdly1 fdly2 speed fall ipg dm win fwin vdd 0 pulse_gen
+xpulse data dly0 dly1 dly2 fdly0 fdly1 fdly2 speed fall ipg ipf dm win fwin vdd 0 pulse_gen
 xpredriver dm win fwin ready main0 main1 main2 main3 pe0 pe1 pe2 pe3 mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3
 + zo zd vdd 0 predriver
 xarray out mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 zo zd sph nbm nbp vcas vcz zg zs vdd 0 output_array

@@ -16,11 +16,9 @@ rtrim0 0 trim0 1k
 rtrim4 0 trim4 1k
 
 * bias, trim current and target
-xbias en irx ipg iob idac iamp icmp vdd 0 bias_gen
+xbias en irx ipg ipf iob idac iamp icmp vdd 0 bias_gen
 xdac en idac trim0 trim1 trim2 trim3 trim4 half vt it vdd 0 0 trim_dac
 xoutbias en speed iob it zs vcas vcz nbm nbp sph vdd vddh 0 0 out_bias
 
-* loads of the unused bias sinks
-xload_rx irx irx vdd vdd sg13_lv_pmos w=18u l=1u ng=2
-xload_pg ipg ipg vdd vdd sg13_lv_pmos w=18u l=1u ng=2
+* load of the comparator's bias sink
 xload_cmp icmp icmp vdd vdd sg13_lv_pmos w=18u l=1u ng=2

@@ -20,7 +20,7 @@ XDUT DP DN SPEED IB D VDDR 0 rx_cml
 
 * pulse generator as load, code 4
 IPG IBG 0 10u
-XLOAD D 0 0 VDDG 0 0 0 SPEED 0 IBG DM WIN FWIN VDDG 0 pulse_gen
+XLOAD D 0 0 VDDG 0 0 0 SPEED 0 IBG 0 DM WIN FWIN VDDG 0 pulse_gen
 
 .option reltol=1e-4 method=gear
 .save v(DP) v(D) i(VDDR)

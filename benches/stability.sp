@@ -3,6 +3,11 @@
 
 .include $ROOT/benches/output_path.sp
 
+* loads of the data path's bias sinks
+xload_rx irx irx vdd vdd sg13_lv_pmos w=18u l=1u ng=2
+xload_pg ipg ipg vdd vdd sg13_lv_pmos w=18u l=1u ng=2
+xload_pf ipf ipf vdd vdd sg13_lv_pmos w=18u l=1u ng=2
+
 * every unit off through the predriver, READY low
 rready 0 ready 1k
 rdm 0 dm 1k

@@ -5,7 +5,7 @@ VDD VDD 0 PWL(0 0 0.1u 0 1.1u {vdd})
 VEN ENSRC 0 PWL(0 0 2u 0 2.001u {vdd})
 REN ENSRC EN 1k
 
-XBIAS EN IRX IPG IOB IDAC IAMP ICMP VDD 0 bias_gen
+XBIAS EN IRX IPG IPF IOB IDAC IAMP ICMP VDD 0 bias_gen
 
 * block bias loads, one sensed
 .subckt bias_load IB VDD
@@ -18,6 +18,7 @@ XL3 IOB VDD bias_load
 XL4 LDAC VDD bias_load
 XL5 IAMP VDD bias_load
 XL6 ICMP VDD bias_load
+XL7 IPF VDD bias_load
 
 .option reltol=1e-4 method=gear
 .save i(VSENSE) i(VDD)
@@ -34,7 +35,7 @@ let startup_us = (t95 - 2u) * 1e6
 let settle_05_us = (t05 - 2u) * 1e6
 let i_bias_ua = ifinal * 1e6
 let i_vdd_ua = -ivdd * 1e6
-let i_own_ua = i_vdd_ua - 6 * i_bias_ua
+let i_own_ua = i_vdd_ua - 7 * i_bias_ua
 echo "startup_us = $&startup_us"
 echo "settle_05_us = $&settle_05_us"
 echo "i_bias_ua = $&i_bias_ua"

@@ -2,6 +2,11 @@
 
 .include $ROOT/benches/output_path.sp
 
+* loads of the data path's bias sinks
+xload_rx irx irx vdd vdd sg13_lv_pmos w=18u l=1u ng=2
+xload_pg ipg ipg vdd vdd sg13_lv_pmos w=18u l=1u ng=2
+xload_pf ipf ipf vdd vdd sg13_lv_pmos w=18u l=1u ng=2
+
 * data held high at main code 12, so the unit cascodes load VCAS as they do at a one
 rdm high dm 1k
 rwin 0 win 1k

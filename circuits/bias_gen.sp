@@ -1,5 +1,5 @@
 * Constant-gm bias generator
-.subckt bias_gen EN IRX IPG IOB IDAC IAMP ICMP VDD VSS
+.subckt bias_gen EN IRX IPG IPF IOB IDAC IAMP ICMP VDD VSS
 * Junction areas and perimeters are left at zero, so the kit computes them from w and ng.
 
 * enable inverters
@@ -61,6 +61,8 @@ XS5 S5 VR VSS VSS sg13_lv_nmos w=2u l=2u $ as XS1
 XC5 IAMP VC S5 VSS sg13_lv_nmos w=4u l=0.5u $ as XC1
 XS6 S6 VR VSS VSS sg13_lv_nmos w=2u l=2u $ as XS1
 XC6 ICMP VC S6 VSS sg13_lv_nmos w=4u l=0.5u $ as XC1
+XS7 S7 VR VSS VSS sg13_lv_nmos w=2u l=2u $ as XS1
+XC7 IPF VC S7 VSS sg13_lv_nmos w=4u l=0.5u $ as XC1
 
 * start-up
 * The sense device is a quarter of XN1 and outruns the 0.3 uA pull-up once the core runs,

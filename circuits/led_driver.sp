@@ -3,11 +3,11 @@
 + DLY0 DLY1 DLY2 FDLY0 FDLY1 FDLY2 IREF READY LIMIT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * bias
-xbias EN irx ipg iob idac iamp icmp VDD VSS bias_gen
+xbias EN irx ipg ipf iob idac iamp icmp VDD VSS bias_gen
 
 * data path
 xreceiver DP DN SPEED irx data VDD VSS rx_cml
-xpulse data DLY0 DLY1 DLY2 FDLY0 FDLY1 FDLY2 SPEED FALL ipg data_matched window fall_window VDD VSS pulse_gen
+xpulse data DLY0 DLY1 DLY2 FDLY0 FDLY1 FDLY2 SPEED FALL ipg ipf data_matched window fall_window VDD VSS pulse_gen
 xpredriver data_matched window fall_window READY MAIN0 MAIN1 MAIN2 MAIN3 PE0 PE1 PE2 PE3
 + mg0 mg1 mg2 mg3 pg0 pg1 pg2 pg3 zo zd VDD VSS predriver
 

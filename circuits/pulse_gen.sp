@@ -1,5 +1,5 @@
 * Pre-emphasis window generator
-.subckt pulse_gen D DLY0 DLY1 DLY2 FDLY0 FDLY1 FDLY2 SPEED FALL IB DM WIN FWIN VDD VSS
+.subckt pulse_gen D DLY0 DLY1 DLY2 FDLY0 FDLY1 FDLY2 SPEED FALL IB IBF DM WIN FWIN VDD VSS
 * Junction areas and perimeters are left at zero, so the kit computes them from w and ng.
 
 * input inverters
@@ -140,8 +140,21 @@ XMO DM MX VDD VDD sg13_lv_pmos w=2u l=0.13u ; matches XWO
 
 * falling line
 * The line delays only the rising edges of its input, so it takes the inverted data and its
-* window follows each falling edge of D. It repeats the rising line's stages on the same bias,
-* so that both windows track over the corners.
+* window follows each falling edge of D. It repeats the rising line's stages at the same current
+* density, so that both windows track over the corners.
+
+* falling line bias from its own sink, cut unless enabled
+* Each line has its own diodes and its own 10 uA sink, because on shared diodes each stage's kick
+* reached the other line and the doubled gate load slowed the rising line with FALL low.
+XFBS FIB FEN IBF VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; series switch, about 60 mV at 10 uA, well inside the sink's compliance
+XFBP IBF FENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; holds the sink's drain at VSS unless enabled
+XFBD FIB FIB VDD VDD sg13_lv_pmos w=6u l=0.5u ; as XBD
+XFBO FIB FEN VDD VDD sg13_lv_pmos w=1u l=0.13u ; as XBO, clamp to VDD unless enabled
+XFBM FNB FIB VDD VDD sg13_lv_pmos w=6u l=0.5u ; as XBM
+XFBN FNB FNB VSS VSS sg13_lv_nmos w=2u l=0.5u ; as XBN
+XFBF FNB FENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; as XBF, holds FNB at VSS unless enabled
+
+* data inverter
 XDBN DB D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; data inverter, FO4-table unit
 XDBP DB D VDD VDD sg13_lv_pmos w=1u l=0.13u ; data inverter, FO4-table unit
 
@@ -152,13 +165,13 @@ XFNP F1 DB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; as XINP
 XFNQ F1 FEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; as XINQ
 
 * falling line stages, as the rising line
-XF1S FT1 IB VDD VDD sg13_lv_pmos w=6u l=0.5u m=3 ; three diode copies, 30 uA
+XF1S FT1 FIB VDD VDD sg13_lv_pmos w=6u l=0.5u m=3 ; three diode copies, 30 uA
 XF1P FO1 F1 FT1 VDD sg13_lv_pmos w=1u l=0.13u ; switch, table stage
 XF1N FO1 F1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; fast fall, table stage
 XF2P FO2 FO1 VDD VDD sg13_lv_pmos w=1u l=0.13u ; fast rise, table stage
 XF2N FO2 FO1 FT2 VSS sg13_lv_nmos w=0.5u l=0.13u ; switch, table stage
-XF2S FT2 NB VSS VSS sg13_lv_nmos w=2u l=0.5u m=3 ; three diode copies, 30 uA
-XF3S FT3 IB VDD VDD sg13_lv_pmos w=6u l=0.5u m=3 ; three diode copies, 30 uA
+XF2S FT2 FNB VSS VSS sg13_lv_nmos w=2u l=0.5u m=3 ; three diode copies, 30 uA
+XF3S FT3 FIB VDD VDD sg13_lv_pmos w=6u l=0.5u m=3 ; three diode copies, 30 uA
 XF3P FO3 FO2 FT3 VDD sg13_lv_pmos w=1u l=0.13u ; switch, table stage
 XF3N FO3 FO2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; fast fall, table stage
 
