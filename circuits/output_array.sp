@@ -66,14 +66,14 @@ XRPS RPS NBP PGND PGND sg13_lv_nmos w=96u l=0.5u ng=32 $ 2 unit sources, gm 11 m
 * zero cell
 * The resistor unit is rsil w=2u l=56.4u b=0, 200 ohm at 27 C and rated for 1 mA.
 XZCO OUT VCZ ZXO PGND sg13_hv_nmos w=160u l=0.45u ng=16 $ VDS 0.24 V at 1 mA and 0.6 V out, slow
-XZSO ZXO ZO ZM PGND sg13_lv_nmos w=96u l=0.13u ng=32 $ steers to OUT, about 25 ohm at slow, under 30 mV at 1 mA
+XZSO ZXO ZO ZM PGND sg13_lv_nmos w=144u l=0.13u ng=48 $ steers to OUT, under 30 ohm at ss with wcs rsil from -20 to 85 C
 XZN ZM ZG ZS PGND sg13_lv_nmos w=200u l=0.5u ng=20 $ gm/ID 13 at 1 mA keeps ZG near 0.67 V, slow
 XZR ZS PGND PGND rsil w=2u l=56.4u b=0 $ 200 ohm, 0.5 mA/um of width
 
 * zero cell dump
 * Inside a falling window the zero current is steered to VDD, so the cell and its regulator keep
 * their operating point. The dump cascode matches the OUT cascode, so ZM stays put at a swap.
-XZSD ZXD ZD ZM PGND sg13_lv_nmos w=96u l=0.13u ng=32 $ steers to the dump, as XZSO
+XZSD ZXD ZD ZM PGND sg13_lv_nmos w=144u l=0.13u ng=48 $ steers to the dump, as XZSO
 XZCD VDD VCZ ZXD PGND sg13_hv_nmos w=160u l=0.45u ng=16 $ as XZCO, drain at VDD
 
 .ends output_array

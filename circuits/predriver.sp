@@ -76,14 +76,25 @@ XBP3 AP3 BP3 VDD VSS predriver_inv wn=2.4u wp=4.8u ; sized with the others so th
 XCP3 BP3 PG3 VDD VSS predriver_slew wn=4.84u ngn=12 wp=9.8u ngp=6 ; 8 unit switch gates, about 530 fF
 
 * zero cell steering
-* ZO stays high until READY, so the search sees the zero cell on OUT. Both last stages pull up
-* strongly and down weakly, so the two switches overlap at a swap and the zero cell's drain never
-* floats.
+* ZO stays high until READY, so the search sees the zero cell on OUT. The request passes through a
+* copy of group 0's slew stage with a light load, which falls ahead of the main switch gates by
+* about the delay of the three steering stages behind it.
 XGZ FWIN READY NZ VDD VSS predriver_nand2 wn=0.6u wp=0.6u ; gates the falling window with READY
-XAZ NZ AZ VDD VSS predriver_inv wn=0.5u wp=1u ; fans out to both switch drivers
-XBZ AZ BZ VDD VSS predriver_inv wn=0.7u wp=1.4u ; one stage more for ZD
-XCZO AZ ZO VDD VSS predriver_slew wn=0.74u ngn=2 wp=3u ngp=2 ; switch gate near 0.15 pF, strong pull-up
-XCZD BZ ZD VDD VSS predriver_slew wn=0.74u ngn=2 wp=3u ngp=2 ; switch gate near 0.15 pF, strong pull-up
+XCZ NZ CZ VDD VSS predriver_inv wn=0.7u wp=1.4u ; as XBM0
+XRZ CZ RZ VDD VSS predriver_slew wn=0.74u ngn=2 wp=1.5u ngp=1 ; as XCM0
+XLZ VSS RZ VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; sets the lead, from runs of the zero_steer bench at the three corners
+XSZ RZ SZ VDD VSS predriver_inv wn=0.6u wp=2.4u ; turns near 0.7 V, where the unit switches start to turn off
+XTZ SZ TZ VDD VSS predriver_inv wn=4u wp=8u ng=2 ; drives the ZD gate's NAND
+XUZ TZ UZ VDD VSS predriver_inv wn=2u wp=4u ; drives the ZO gate's NAND
+
+* make before break
+* Each switch gate is a NAND of the request and the other gate, so it leaves its on level only
+* after the other gate has crossed the NAND's threshold, and the zero cell's drain always has a
+* path. The idle cascode's source floats about 0.55 V above its level in use, and its charge carries
+* the zero cell for about 0.2 ns once the idle switch closes. The zero current therefore leaves OUT
+* as ZD rises, and a longer overlap would let it return before ZO falls, so the overlap is one stage.
+XND TZ ZO ZD VDD VSS predriver_nand2 wn=16u wp=16u ng=8 ; switch gate near 0.4 pF, edges near 80 ps
+XNO UZ ZD ZO VDD VSS predriver_nand2 wn=16u wp=16u ng=8 ; as XND
 
 .ends predriver
 
@@ -103,11 +114,11 @@ XN Y B VSS VSS sg13_lv_nmos w={wn} l=1u ng={ngn} ; weak pull-down, fingers near 
 XP Y B VDD VDD sg13_lv_pmos w={wp} l=0.5u ng={ngp} ; weak pull-up, fingers near 1.6 um
 .ends predriver_slew
 
-.subckt predriver_nand2 A B Y VDD VSS wn=0.6u wp=0.6u
-XNA Y A X VSS sg13_lv_nmos w={wn} l=0.13u ng=1 ; data input on top, two in series
-XNB X B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 ; static enable, two in series
-XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 ; parallel pull-up
-XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 ; parallel pull-up
+.subckt predriver_nand2 A B Y VDD VSS wn=0.6u wp=0.6u ng=1
+XNA Y A X VSS sg13_lv_nmos w={wn} l=0.13u ng={ng} ; data input on top, two in series
+XNB X B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ng} ; static enable, two in series
+XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ng} ; parallel pull-up
+XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ng} ; parallel pull-up
 .ends predriver_nand2
 
 .subckt predriver_nor2 A B Y VDD VSS wn=0.3u wp=0.6u
