@@ -9,7 +9,7 @@ low-power speed runs without pre-emphasis. At enable, a successive-approximation
 zero level against a 10 uA reference and then powers its comparator down.
 
 ```
- DP,DN -> rx_cml --D--> pulse_gen --DM,WIN--> predriver --MG[3:0],PG[3:0]--> output_array --> OUT -> LED -> 3.3 V
+ DP,DN -> rx_cml --D--> pulse_gen --DM,WIN,FWIN--> predriver --MG[3:0],PG[3:0],ZO,ZD--> output_array --> OUT -> LED -> 3.3 V
                                                                               ^ VCAS,VCZ,NBM,NBP   ZS | ^ ZG
  bias_gen -> 10 uA sinks          out_bias <-- IT (trim current copy) --------+                       |  |
  trim_sar -TRIM[4:0],HALF-> trim_dac --VT--> zero_amp --ZG---------------------------------------------+--+
@@ -108,6 +108,73 @@ eye over every PE and DLY code at 300 Mb/s and every MAIN code at 50 Mb/s, picks
 runs the transistor link at the picked 300 Mb/s codes. The datasheet gives the equations, where each
 parameter comes from and how the codes are picked.
 
+## Falling-edge mode
+
+With FALL and SPEED high, after READY, the driver takes the zero level off OUT for a falling window
+after each falling edge of the data, so the LED current falls toward zero and the light decays
+toward dark at the LED's own rate. A second delay line in pulse_gen repeats the rising line's three
+starved stages and capacitor units on a 10 uA sink of its own, takes the inverted data and gives
+FWIN, whose length FDLY[2:0] sets as DLY[2:0] sets WIN's. Inside FWIN the predriver moves the zero
+cell's drain from its switch to OUT to its switch to a dump on VDD, so the cell keeps its current
+and zero_amp keeps its loop closed. With FALL low the falling line and its sink are off, FWIN stays
+low and the zero cell stays on OUT, as the specification has it. Every row of the specification and
+every other row of the project runs with FALL low.
+
+| Device | Kind | Size | Connects |
+|---|---|---|---|
+| XZSO | sg13_lv_nmos | w 144 um, l 0.13 um, 48 fingers | zero cell drain ZM to ZXO, gate ZO |
+| XZSD | sg13_lv_nmos | w 144 um, l 0.13 um, 48 fingers | ZM to ZXD, gate ZD |
+| XZCO | sg13_hv_nmos | w 160 um, l 0.45 um, 16 fingers | ZXO to OUT, gate VCZ |
+| XZCD | sg13_hv_nmos | w 160 um, l 0.45 um, 16 fingers | ZXD to VDD, gate VCZ |
+
+Each switch gate is a NAND of the request and the other gate, so a swap makes before it breaks.
+The request passes through a copy of the unit switch drivers' slew stage, so the zero current leaves
+OUT while the main units turn off. VCZ is where it was before the switches came in, because raising
+it lifted the switch's source with it and its resistance rose.
+
+The figures below come from `signoff sim signoff/led_driver.toml BENCH --corner CORNER --schematic
+--samples 0 -j 1` with BENCH pulse_gen, zero_steer or compliance, on the schematics, because the
+drawn output array has no steering pair yet. The zero_steer bench holds OUT at 1.0 V through the
+bond wire and pad, runs FDLY code 5 and reads falling edges after eight ones, a single one and a
+burst. It was also run once at the slow corner with OUT at 0.6 V, which gave 0.23% for ZS one bit
+after a window.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Falling window at FDLY 0 | at most 1.67 ns | 0.843 ns | 1.286 ns | 0.624 ns | met |
+| Falling window at FDLY 7 | at least 1.67 ns | 2.844 ns | 4.082 ns | 2.236 ns | met |
+| Falling window at FDLY 3 against the window at DLY 3 | printed | 0.01% | 0.26% | -0.34% | printed |
+| Falling window at FDLY 0 and 7, 10 mismatch samples at tt | at most and at least 1.67 ns | 0.780 to 0.872 ns, 2.586 to 2.961 ns | | | met |
+| FWIN with FALL low, and with SPEED low | at most 0.1 V | 1.9, 2.2 mV | 1.4, 1.5 mV | 2.5, 2.6 mV | met |
+| ZS one bit after a falling window | within 1% | 0.12% | 0.05% | 0.08% | met |
+| Zero current leaving OUT against the main units' fall | -100 to 100 ps | -15 ps | 68 ps | -80 ps | met |
+| Overlap of the switch gates | at least 0 | 85 ps | 134 ps | 63 ps | met |
+| Zero current left on OUT in the window | at most 2% | -0.16% | 0.01% | 0.50% | met |
+| Dump current in the window | at least 95% | 98.6% | 98.9% | 98.4% | met |
+| Largest ZS excursion through a window | printed | 37.5% | 40.9% | 35.2% | printed |
+| Switch to OUT, and to the dump, -20 C | at most 30 ohm | 10.3, 10.5 ohm | 17.5, 17.7 ohm | | met at slow |
+| The same at 85 C | at most 30 ohm | | 26.0, 26.3 ohm | | met |
+
+The mismatch samples come from `signoff sim signoff/led_driver.toml pulse_gen --samples 10
+--schematic -j 2`. Over those samples the falling window at FDLY 3 lies 10.1% below to 4.2% above
+the window at DLY 3, because each line has its own sink and diodes (the bench feeds the falling line
+from a kit mirror of its own), so a part needs its own FDLY code as it needs its own DLY code. The
+window at DLY 3 is 1.646 ns at tt again, with FALL low and high. Note that the longest falling
+window at the fast corner is 2.24 ns, about 0.67 bit. The rows that need the whole link with FALL
+high (eye, model error, core current, settled zero level) are not run here.
+
+The planted fault `tests/faults/predriver_steer_on_win.patch` feeds the steering gate with WIN in
+place of FWIN. Applied by hand to a copy of the project, it gave 619 ohm for the dump switch at the
+slow corner, so the row zero_switch_dump fails.
+
+| Bench | Runs | Seconds per run | Time points |
+|---|---|---|---|
+| zero_steer | tt, slow, fast | 192, 195, 207 | 10,474, 10,444, 10,523 |
+| pulse_gen, with the FDLY sweep | tt, slow, fast | 226, 205, 232 | not printed |
+
+These run times were taken on the developers' machine with two simulations at a time and other
+work beside them.
+
 ## Drawn output array
 
 The output array is the drawn core. `make layout` draws it common-centroid with a ring of dummy
@@ -196,11 +263,11 @@ prints.
 
 | Block | Function |
 |---|---|
-| bias_gen | weak-inversion constant-gm reference with an rsil resistor and start-up, six 10 uA sinks |
+| bias_gen | weak-inversion constant-gm reference with an rsil resistor and start-up, seven 10 uA sinks |
 | rx_cml | NMOS-input CML receiver with rppd loads and a CMOS converter, tail cut to a quarter at 50 Mb/s |
-| pulse_gen | three current-starved stages tuned by DLY[2:0], window WIN = D and not(delayed D), matched path DM |
-| predriver | MG[i] = DM and MAIN[i] and READY, PG[i] = WIN and PE[i] and READY, buffers scaled to each group |
-| output_array | 15 main and 15 pre-emphasis cascoded units, the zero cell with its 200 ohm rsil resistor, the two mirror references |
+| pulse_gen | three current-starved stages tuned by DLY[2:0], window WIN = D and not(delayed D), matched path DM, and a second line on its own sink tuned by FDLY[2:0] for the falling window FWIN = not D and not(delayed not D) |
+| predriver | MG[i] = DM and MAIN[i] and READY, PG[i] = WIN and PE[i] and READY, buffers scaled to each group, and the zero cell's steering gates ZD = FWIN and READY, ZO = not ZD, make before break |
+| output_array | 15 main and 15 pre-emphasis cascoded units, the zero cell with its 200 ohm rsil resistor and its steering pair to OUT and to a dump on VDD, the two mirror references |
 | out_bias | VCAS through a follower, VCZ, and the cascoded mirrors of the trim current copy into the unit references |
 | headroom | VDDH_OK and OUT_OK, resistor-ratio conditions with hysteresis that show the zero cell can regulate |
 | trim_dac | 5-bit current DAC with a half-step cell into a 20 kohm rsil resistor, and the copy IT |
@@ -223,6 +290,8 @@ prints.
 | MAIN[3:0] | input | main code, 0.6 mA a step, nominal 12 |
 | PE[3:0] | input | pre-emphasis code, 0.5 mA a step, nominal 13 |
 | DLY[2:0] | input | window delay code, 0 is the shortest window |
+| FALL | input | 1 with SPEED 1 opens a falling window after each falling edge of the data, 0 is the specification's behaviour |
+| FDLY[2:0] | input | falling window delay code, 0 is the shortest window |
 | IREF | input | 10 uA reference current, needed from EN until READY; the trim code is then held through any supply event |
 | READY | output | trim done, data path released |
 | LIMIT | output | the search ended at code 0 or 31 |

@@ -27,6 +27,8 @@ and the plots below. This page gives how you connect and operate the driver.
 | MAIN[3:0] | input | main code |
 | PE[3:0] | input | pre-emphasis code |
 | DLY[2:0] | input | window delay code |
+| FALL | input | 1 takes the zero level off OUT for a falling window after each falling edge at 300 Mb/s, 0 keeps the specification's behaviour |
+| FDLY[2:0] | input | falling window delay code |
 | IREF | input | reference current for the trim |
 | READY | output | trim done and data path released |
 | LIMIT | output | the search ended at code 0 or 31 |
