@@ -40,14 +40,14 @@ sar_flow:
 	flow/sar_flow.sh
 
 # PRBS7 data of the link benches
-stimulus: build/stimulus/prbs7_300.sp build/stimulus/prbs7_300_fall.sp build/stimulus/prbs7_50.sp
+stimulus: build/stimulus/prbs7_300.sp build/stimulus/prbs7_300_path.sp build/stimulus/prbs7_50.sp
 
 build/stimulus/prbs7_300.sp: measure/prbs.py Makefile | $(PYTHON)
 	$(PYTHON) -m measure.prbs $@ --bit-ns 3.3333 --edge-ns 0.1 --start-ns 4700 --bits 151
 
-# The falling-edge link runs two PRBS7 periods, one with FALL low and one with FALL high.
-build/stimulus/prbs7_300_fall.sp: measure/prbs.py Makefile | $(PYTHON)
-	$(PYTHON) -m measure.prbs $@ --bit-ns 3.3333 --edge-ns 0.1 --start-ns 4700 --bits 296
+# The output path's current bench runs two PRBS7 periods from 20 ns, one with FALL low and one with FALL high.
+build/stimulus/prbs7_300_path.sp: measure/prbs.py Makefile | $(PYTHON)
+	$(PYTHON) -m measure.prbs $@ --bit-ns 3.3333 --edge-ns 0.1 --start-ns 20 --bits 296
 
 build/stimulus/prbs7_50.sp: measure/prbs.py Makefile | $(PYTHON)
 	$(PYTHON) -m measure.prbs $@ --bit-ns 20 --edge-ns 0.5 --start-ns 4700 --bits 149

@@ -111,12 +111,12 @@ def run_ngspice(folder, text, minutes):
     return output
 
 
-def run_block(name, corner):
-    """One block deck at this corner, and the figures it printed."""
+def run_block(name, corner, changes=""):
+    """One block deck at this corner with its changed parameters, and the figures it printed."""
     folder = corner.base / "blocks" / name
     folder.mkdir(parents=True, exist_ok=True)
     print(f"running the {name} block", flush=True)
-    output = run_ngspice(folder, compose(BLOCKS[name], folder, corner.header, corner.netlist), 10)
+    output = run_ngspice(folder, compose(BLOCKS[name], folder, corner.header, corner.netlist, changes), 10)
     figures = fit.read_figures(output)
     if name == "trim":
         done = subprocess.run([sys.executable, "-m", "measure.settle", str(folder / "trim.raw"), *TRIM_SETTLE],
@@ -129,10 +129,11 @@ def run_block(name, corner):
     return name, figures
 
 
-def run_blocks(corner, names):
+def run_blocks(corner, names, changes=None):
     """The named block decks, two at a time, and their figures by block."""
+    changes = changes or {}
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        runs = [pool.submit(run_block, name, corner) for name in names]
+        runs = [pool.submit(run_block, name, corner, changes.get(name, "")) for name in names]
         return dict(run.result() for run in runs)
 
 
@@ -149,7 +150,9 @@ def compile_model(folder):
 
 def fit_model(corner, falling=False):
     """Block runs at this corner, the model fitted from them and compiled, and its parameters."""
-    figures = run_blocks(corner, BLOCKS)
+    # skip the falling line's sweep where the model keeps FALL low
+    changes = {} if falling else {"pulse_gen": ".param fall_sweep=0"}
+    figures = run_blocks(corner, BLOCKS, changes)
     parameters = fit.fit(figures["compliance"], figures["pulse_gen"], figures["model_edges"], figures["trim"],
                          fit.led_parameters(ROOT / "benches/led.sp"), falling=falling)
     (corner.base / "model_parameters.sp").write_text(fit.param_lines(parameters))
@@ -197,7 +200,7 @@ def write_sweep(path, fast=None, slow=None, falling=None):
             writer.writerow([50, main, 0, "", 0, "", f"{result['eye_pct']:.3f}", f"{result['step']:.5g}"])
 
 
-def transistor_link(corner, name, deck, changes, bit_s, first_bit_s, preamble, data_start_s, minutes=20):
+def transistor_link(corner, name, deck, changes, bit_s, first_bit_s, preamble, data_start_s, minutes=30):
     """The whole driver at the given codes, its eye from the light node, its printed figures and its
     output current: settled one and zero levels, the zero level just before the data start and the
     mean over the judged period."""

@@ -1,10 +1,8 @@
 # Link at 300 Mb/s with FALL high at the codes that the model picks
 
-from measure import rawfile, zero_shift
 from model import bench, sweep
 
-LINK_DECK = "benches/link300_fall.sp"
-SECOND_BITS = 163
+LINK_DECK = "benches/link300.sp"
 
 
 def sweep_falling(corner, parameters, osdi):
@@ -37,24 +35,14 @@ def main(corner):
     parameters, osdi = bench.fit_model(corner, falling=True)
     (pe_code, dly_code, fdly_code), model = sweep_falling(corner, parameters, osdi)
 
-    # run the transistors at the picked codes, one period with FALL low and the same bits with FALL high
+    # run the transistors at the picked codes with FALL high
     print(f"running the transistor link at PE {pe_code}, DLY {dly_code} and FDLY {fdly_code}", flush=True)
-    changes = f".param pe_code={pe_code} dly_code={dly_code} fdly_code={fdly_code}"
+    changes = f".param pe_code={pe_code} dly_code={dly_code} fall=1 fdly_code={fdly_code}"
     result, figures, levels = bench.transistor_link(
-        corner, "link", LINK_DECK, changes, bench.LINK_BIT_S, second_bit_s(), SECOND_BITS,
-        bench.LINK_DATA_START_S, minutes=40)
-    for name in ("core_current_low_ma", "core_current_increase_ma"):
-        if name not in figures:
-            raise bench.RunError(f"{corner.base / 'link'}/run.log: no {name}")
-    vectors = rawfile.read(corner.base / "link" / "link.raw")
-    zero = zero_shift.shifts(vectors["time"], vectors["v(light)"], vectors["i(lbond)"], bench.LINK_BIT_S,
-                             bench.LINK_DATA_START_S, bench.LINK_PREAMBLE, SECOND_BITS)
+        corner, "link", LINK_DECK, changes, bench.LINK_BIT_S, bench.LINK_FIRST_BIT_S, bench.LINK_PREAMBLE,
+        bench.LINK_DATA_START_S)
 
     bench.print_link(result, figures, levels)
-    print(f"zero_level_low_ma = {1e3 * zero['first']:.5f}")
-    print(f"zero_shift_pct = {100 * (zero['second'] / zero['first'] - 1):.4f}")
-    print(f"core_current_low_ma = {figures['core_current_low_ma']:.6g}")
-    print(f"core_current_increase_ma = {figures['core_current_increase_ma']:.6g}")
     print(f"pe_code = {pe_code}")
     print(f"dly_code = {dly_code}")
     print(f"fdly_code = {fdly_code}")
@@ -63,11 +51,6 @@ def main(corner):
     print(f"model_window_ns = {1e9 * parameters[f'window_{dly_code}']:.4f}")
     print(f"model_fall_window_ns = {1e9 * parameters[f'fall_window_{fdly_code}']:.4f}")
     return 0
-
-
-def second_bit_s():
-    """Start of the judged period with FALL high."""
-    return bench.LINK_DATA_START_S + SECOND_BITS * bench.LINK_BIT_S
 
 
 if __name__ == "__main__":
