@@ -54,11 +54,18 @@ XP00 OUT PG0 NBP VCAS PGND output_array_unit
 * mirror references
 * The main reference is one and a half units and the pre-emphasis one two units, so each diode
 * holds its mirror line near 100 ohm and the line settles within a bit after the unit switches
-* kick it. The series device takes its gate from VCAS, the only always-on level in the array,
-* and is off with the references when VCAS is held at 0 V.
-XRMC NBM VCAS RMX PGND sg13_hv_nmos w=180u l=0.45u ng=18 $ 1.5 unit cascodes, 880 uA
-XRMW RMX VCAS RMS PGND sg13_lv_nmos w=36u l=0.13u ng=12 $ 1.5 unit switches
-XRMS RMS NBM PGND PGND sg13_lv_nmos w=72u l=0.5u ng=24 $ 1.5 unit sources, gm 10 mS at 880 uA
+* kick it. The main reference's series devices have their gates at VDD or SPH, as the units'
+* switches have at VDD, and the pre-emphasis one takes its gate from VCAS. Every part is off
+* with the references when VCAS is held at 0 V.
+* At 50 Mb/s SPH turns off one unit of the main reference while out_bias cuts its current to a
+* third, so the half unit left runs at the same density and the units keep 0.6 mA. A bit is six
+* times longer there, and the line's time constant grows only three times.
+XRMC NBM VCAS RMX PGND sg13_hv_nmos w=60u l=0.45u ng=6 $ half unit cascodes, always on, 290 uA
+XRMW RMX VDD RMS PGND sg13_lv_nmos w=12u l=0.13u ng=4 $ half unit switches, gate at VDD as the units'
+XRMS RMS NBM PGND PGND sg13_lv_nmos w=24u l=0.5u ng=8 $ half unit sources, gm/ID 11 as the units
+XRFC NBM VCAS RFX PGND sg13_hv_nmos w=120u l=0.45u ng=12 $ one unit cascodes, full speed only, 580 uA
+XRFW RFX SPH RFS PGND sg13_lv_nmos w=24u l=0.13u ng=8 $ one unit switches, SPH at VDD at full speed
+XRFS RFS NBM PGND PGND sg13_lv_nmos w=48u l=0.5u ng=16 $ one unit sources, gm 10 mS with XRMS at 870 uA
 XRPC NBP VCAS RPX PGND sg13_hv_nmos w=240u l=0.45u ng=24 $ 2 unit cascodes, 970 uA
 XRPW RPX VCAS RPS PGND sg13_lv_nmos w=48u l=0.13u ng=16 $ 2 unit switches
 XRPS RPS NBP PGND PGND sg13_lv_nmos w=96u l=0.5u ng=32 $ 2 unit sources, gm 11 mS at 970 uA
