@@ -43,7 +43,7 @@ XNV VBC VBC VSS VSS sg13_lv_nmos w=0.5u l=4u $ 2 uA puts NT near 0.23 V at tt, X
 * 5 uA/um so that IT stays 0.16 V above NT at the fast corner. At 1.7 uA/um it kept only 66 mV
 * there, XNTC fell into triode and the 50 uA copy came out 1.5% high.
 XNTC IT VBC NT VSS sg13_lv_nmos w=12u l=0.5u $ gm/ID 20 cascode, 0.8 uA/um
-XNT NT IT VSS VSS sg13_lv_nmos w=2u l=1u ng=2 $ 5 uA/um, l 1u, gm/ID 12
+XNT NT IT VSS VSS sg13_lv_nmos w=2u l=1u ng=2 $ 5 uA/um, l 1u, gm/ID 10
 XNTO IT ENBI VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulldown, off state only
 
 * source the mirror references
@@ -113,7 +113,7 @@ XGN VGN VGN VR PGND sg13_hv_nmos w=2u l=0.45u $ follower replica, 5 uA/um
 XCD VR VR CX PGND sg13_hv_nmos w=2u l=0.45u $ unit cascode density, 5 uA/um
 XCR CX CL PGND rppd w=0.5u l=55u b=0 $ about 29 kohm, with XCRL 0.38 V at 10 uA
 XCRL CL PGND PGND rppd w=0.5u l=16u b=0 $ about 8.5 kohm, 85 mV at 10 uA, shorted at 50 Mb/s
-XCRS CL SPB PGND PGND sg13_lv_nmos w=4u l=0.13u $ about 0.3 kohm at VDD 1.08 V, 4% of XCRL
+XCRS CL SPB PGND PGND sg13_lv_nmos w=4u l=0.13u $ about 0.19 kohm at the slow corner, 2% of XCRL
 XDGN VGN PGND cap_cmim w=26u l=26u $ 1 pF, holds the follower gate through a kick
 XGNO VGN ENBI VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulldown, hv because VGN comes from VDDH
 XCO VR ENBI VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulldown, hv because VR comes from VDDH
