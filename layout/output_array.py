@@ -9,11 +9,34 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "gds"
 PCELLS = BUILD / "pcells"
+SCHEMATIC = ROOT / "circuits" / "output_array.sp"
+
+
+def schematic_size(name):
+    """Width in um, length and finger count of one device of the array's schematic."""
+    for line in SCHEMATIC.read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0] == name:
+            values = dict(field.split("=", 1) for field in fields if "=" in field)
+            return float(values["w"].rstrip("u")), values["l"], int(values["ng"])
+    sys.exit(f"{SCHEMATIC}: no device {name}")
+
+
+def piece(name, count):
+    """PCell parameters of one of count equal pieces of a schematic device."""
+    width, length, fingers = schematic_size(name)
+    if fingers % count:
+        sys.exit(f"{name} has {fingers} fingers, which do not split into {count} equal pieces")
+    return {"w": f"{width / count:g}u", "l": length, "ng": str(fingers // count)}
+
 
 # Kit PCells of the array, each drawn once
-# The main reference (XRM*) is drawn as two parts of three quarters of a unit, the pre-emphasis
-# reference (XRP*) as four half units and the zero cell (XZC, XZN) as two halves, so that each sits
-# point-symmetric about the centre. Their inner nodes are joined, so LVS sees the schematic's stacks.
+# The main reference is drawn as two parts, each a quarter unit that is always on (XRM*) beside a
+# half unit that SPH switches (XRF*); the pre-emphasis reference (XRP*) as four half units. Each
+# zero half holds a quarter of XZN under each of its two columns, with half of the OUT switch and
+# cascode (XZSO, XZCO) over one and half of the dump pair (XZSD, XZCD) over the other. The zero
+# cell and its steering pair take their sizes from the schematic, so a change of finger count
+# there needs no edit here.
 DEVICES = {
     "unit_cascode": ("nmosHV", {"w": "120u", "l": "0.45u", "ng": "12"}),
     "unit_switch": ("nmos", {"w": "24u", "l": "0.13u", "ng": "8"}),
@@ -21,11 +44,15 @@ DEVICES = {
     "half_cascode": ("nmosHV", {"w": "60u", "l": "0.45u", "ng": "6"}),
     "half_switch": ("nmos", {"w": "12u", "l": "0.13u", "ng": "4"}),
     "half_source": ("nmos", {"w": "24u", "l": "0.5u", "ng": "8"}),
-    "main_cascode": ("nmosHV", {"w": "90u", "l": "0.45u", "ng": "9"}),
-    "main_switch": ("nmos", {"w": "18u", "l": "0.13u", "ng": "6"}),
-    "main_source": ("nmos", {"w": "36u", "l": "0.5u", "ng": "12"}),
-    "zero_cascode": ("nmosHV", {"w": "80u", "l": "0.45u", "ng": "8"}),
-    "zero_source": ("nmos", {"w": "100u", "l": "0.5u", "ng": "10"}),
+    "quarter_cascode": ("nmosHV", {"w": "30u", "l": "0.45u", "ng": "3"}),
+    "quarter_switch": ("nmos", {"w": "6u", "l": "0.13u", "ng": "2"}),
+    "quarter_source": ("nmos", {"w": "12u", "l": "0.5u", "ng": "4"}),
+    "out_source": ("nmos", piece("XZN", 4)),
+    "out_switch": ("nmos", piece("XZSO", 2)),
+    "out_cascode": ("nmosHV", piece("XZCO", 2)),
+    "dump_source": ("nmos", piece("XZN", 4)),
+    "dump_switch": ("nmos", piece("XZSD", 2)),
+    "dump_cascode": ("nmosHV", piece("XZCD", 2)),
     "resistor": ("rsil", {"w": "2u", "l": "56.4u"}),
 }
 
@@ -40,13 +67,17 @@ TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 
 # Slot grid: 9 by 4 active slots inside a ring of dummy slots
+# Column 0 is widened by GAP for the zero cell's steering pair. Outside the centre it holds five
+# half slots, the split LSB units at its ends and dummies between them.
 SLOT_WIDTH = 15.6
 SLOT_HEIGHT = 30.0
+GAP = 1.5 * SLOT_WIDTH
 COLUMNS = range(-5, 6)
 ROWS = (-2.5, -1.5, -0.5, 0.5, 1.5, 2.5)
 ACTIVE_ROWS = (-1.5, -0.5, 0.5, 1.5)
 ORIGIN_X = 20.0
 ORIGIN_Y = 14.0
+MIDDLE = ORIGIN_X + 5.5 * SLOT_WIDTH + GAP / 2
 
 # Group of each active slot, columns -4 to 4; C is the centre and H the slot of the split LSB units
 FLOORPLAN = {
@@ -59,6 +90,7 @@ SLOTS = {(column, row): name for row, line in FLOORPLAN.items() for column, name
 GROUPS = {slot: name for slot, name in SLOTS.items() if name not in ("C", "H")}
 CENTRE = {slot for slot, name in SLOTS.items() if name == "C"}
 HALVES = {(0, 1.5): ("M0", "P0"), (0, -1.5): ("P0", "M0")}
+HALF_SLOTS = round((SLOT_WIDTH + GAP) / (SLOT_WIDTH / 2))
 GATE_TRACK = {"M3": "MG3", "M2": "MG2", "M1": "MG1", "M0": "MG0", "P3": "PG3", "P2": "PG2", "P1": "PG1", "P0": "PG0"}
 
 # Horizontal Metal3 tracks of each active row (centre heights above the slot bottom); the PGND
@@ -79,37 +111,51 @@ CASCODE_Y = 17.4
 OUT_BAND = (26.3, 28.5)
 PGND_BAND = (0.0, 1.4)
 
-# Vertical Metal4 straps inside each slot
+# Vertical Metal4 straps inside each slot, and those of column 0 from the middle
 OUT_STRAP = (2.0, 5.0)
 PGND_STRAP = (10.6, 13.6)
-LSB_LINES = {("M0", "X"): 5.6, ("M0", "S"): 6.6, ("P0", "X"): 7.6, ("P0", "S"): 8.6}
+MIDDLE_STRAPS = {"OUT": -19.4, "PGND": 16.4}
+STRAP_WIDTH = 3.0
+LSB_LINES = {("M0", "X"): -2.2, ("M0", "S"): -1.2, ("P0", "X"): -0.2, ("P0", "S"): 0.8}
 LSB_PADS = {("M0", "X"): 16.4, ("P0", "X"): 15.79, ("M0", "S"): 12.64, ("P0", "S"): 13.29}
 
-# Centre parts, each with its middle in um from the array's middle line: RM a main reference part,
-# RP a pre-emphasis reference half unit, Z a zero cell half; the resistor column sits between them
-CENTRE_PARTS = [
-    ("RP", 0.5, -19.5), ("RM", 0.5, -10.05), ("Z", 0.5, 9.9), ("RP", 0.5, 19.5),
-    ("RP", -0.5, -19.5), ("Z", -0.5, -9.9), ("RM", -0.5, 10.05), ("RP", -0.5, 19.5),
-]
-PART_WIDTH = {"RP": 7.8, "RM": 11.4}
-PART_PREFIX = {"RP": "half_", "RM": "main_"}
-PART_MIRROR = {"RP": "NBP", "RM": "NBM"}
+# Centre parts of the upper centre row, by the middle of each in um from the array's middle line;
+# the lower row holds each at the opposite offset. RP is a pre-emphasis reference half unit,
+# RM and RF the always-on and the switched parts of the main reference, ZB and ZA the dump and
+# OUT columns of a zero half. The resistor column sits between them.
+RP_OFFSETS = (-31.2, 31.2)
+RM_OFFSETS = {"RF": (-23.4, SLOT_WIDTH / 2), "RM": (-17.3, 4.4)}
+ZERO_LEFT = 5.3
 RESISTOR_LEFTS = (-4.0, -1.0, 2.0)
 
 # The upper centre row's tap strip stops this far either side of the middle, so that its pSD stands
 # 0.31 um clear of the EXTBlock that the rsil PCell draws around its body
 BAND_GAP = 4.55
 
-# Joins of the parts' inner nodes: a Metal3 line in each centre row at the given height and one
-# Metal4 column (left edge, 0.4 um wide) between the rows, clear of the OUT, PGND and LSB straps
-JOIN_Y = {("RM", "S"): 12.64, ("RP", "S"): 13.29, ("Z", "D"): 14.5, ("RP", "X"): 15.79, ("RM", "X"): 16.4}
-JOIN_X = {("RM", "S"): -9.45, ("RM", "X"): -8.65, ("RP", "S"): -22.95, ("RP", "X"): -22.15, ("Z", "D"): 8.25}
+# Joins of the parts' inner nodes between the centre rows: a Metal3 line in each row at the node's
+# own height and one Metal4 column (centre offset, 0.4 um wide) between the rows. The S risers
+# are taken down and the X risers up to reach these heights, clear of the tracks and of VCAS.
+JOIN_Y = {"RPS": 3.35, "RMS": 3.95, "RFS": 4.55, "ZM": 5.15,
+          "RPX": 18.0, "RMX": 18.6, "RFX": 19.2, "ZXO": 19.8, "ZXD": 20.4}
+JOIN_X = {"RPS": -29.2, "RPX": -28.4, "RMS": -13.4, "RMX": -12.6, "RFS": -11.8, "RFX": -11.0,
+          "ZM": 3.0, "ZXO": 3.8, "ZXD": 4.6}
 
 # Reference current feeds: a 1 um Metal5 line from the port at the left edge, 0.7 um above a
-# PGND band, and a 0.8 um Metal4 stub down to each part's drain strap (stub left edges by side)
+# PGND band, and a 0.8 um Metal4 stub down to each part's drain strap (stub centres by side)
 FEED_Y = {"NBM": 0.7, "NBP": 30.7}
-FEED_STUB = {("NBM", -1): -7.35, ("NBM", 1): 6.55, ("NBP", -1): -17.95, ("NBP", 1): 17.15}
+FEED_STUB = {("NBM", -1): -25.9, ("NBM", 1): 25.9, ("NBP", -1): -34.5, ("NBP", 1): 34.5}
 ZS_LINE = (1.7, 2.3)
+
+# Static and steering controls on Metal5 lines of their own in each centre row (heights above
+# the row's bottom), each dropping on a Metal4 line to its gate straps; VDD also feeds the dump
+# drains through a Metal4 pad. Each drop is given by its first via on the gate strap and its Metal4
+# line, in um from the middle, placed clear of the straps, the joins and the risers.
+CONTROL_Y = {"ZO": 21.0, "ZD": 22.0, "SPH": 23.0, "VDD": 27.0}
+CONTROL_WIDTH = {"ZO": 0.5, "ZD": 0.5, "SPH": 0.5, "VDD": 1.0}
+CONTROL_DROPS = {(0.5, "SPH"): (-21.45, -20.55), (0.5, "VDD"): (-16.8, -15.9), (0.5, "ZD"): (7.1, 8.0),
+                 (0.5, "ZO"): (19.55, 20.45), (-0.5, "SPH"): (24.1, 25.0), (-0.5, "VDD"): (15.6, 14.7),
+                 (-0.5, "ZD"): (-7.4, -6.5), (-0.5, "ZO"): (-19.0, -19.9)}
+VDD_PADS = {0.5: (11.0, 12.2), -0.5: (-9.8, -8.6)}
 
 GRID = 0.005
 
@@ -153,12 +199,15 @@ class Drawing:
                 y = start_y + j * pitch
                 self.rect(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
-    def stack(self, bottom, top, x, y):
-        """Vias from metal bottom up to metal top, stepped sideways so that no two are stacked."""
+    def stack(self, bottom, top, x, y, direction=1):
+        """Vias from metal bottom up to metal top, stepped sideways so that no two are stacked;
+        returns the x of the last via."""
+        pitch = 0.45 * direction
         for step, level in enumerate(range(bottom, top)):
-            self.via(level, x + 0.45 * step, y)
+            self.via(level, x + pitch * step, y)
             if step:
-                self.rect(METAL[level], x + 0.45 * (step - 1) - 0.19, y - 0.2, x + 0.45 * step + 0.19, y + 0.2)
+                self.rect(METAL[level], x + pitch * (step - 1) - 0.19 * direction, y - 0.2, x + pitch * step + 0.19 * direction, y + 0.2)
+        return x + pitch * (top - bottom - 1)
 
     def label(self, level, name, x0, y0, x1, y1):
         self.rect(PIN[level], x0, y0, x1, y1)
@@ -267,7 +316,7 @@ def draw_pgnd_band(drawing, x0, x1, y):
         drawing.rect(VIA[2], x + 0.385, y + 0.605, x + 0.575, y + 0.795)
 
 
-def place_stack(drawing, devices, x, y, width, prefix):
+def place_stack(drawing, devices, x, y, width, prefix, tie=True):
     """Source, switch and cascode of one stack centred in a slot, with the source strips tied to the tap strip."""
     source_width = devices[prefix + "source"].active[2]
     source = Placed(drawing, devices[prefix + "source"], x + (width - source_width) / 2, y + SOURCE_Y)
@@ -277,8 +326,9 @@ def place_stack(drawing, devices, x, y, width, prefix):
     cascode = Placed(drawing, devices[prefix + "cascode"], x + (width - cascode_width) / 2, y + CASCODE_Y)
 
     # Tie the source strips down to the tap strip
-    for centre in source.centres("S"):
-        drawing.rect(METAL[1], centre - 0.08, y + 1.1, centre + 0.08, source.bottom + 0.1)
+    if tie:
+        for centre in source.centres("S"):
+            drawing.rect(METAL[1], centre - 0.08, y + 1.1, centre + 0.08, source.bottom + 0.1)
     return source, switch, cascode
 
 
@@ -306,9 +356,9 @@ def raise_bias(drawing, source_gate, x, y, row, reach, net):
     reach[(row, net)] = max(reach.get((row, net), 0), x)
 
 
-def tie_cascode_gate(drawing, cascode, cascode_gate, row, reach):
-    """Cascode gate strap up to the VCAS line at two points."""
-    for fraction in (0.12, 0.78):
+def tie_cascode_gate(drawing, cascode, cascode_gate, row, reach, fractions=(0.12, 0.78)):
+    """Cascode gate strap up to the VCAS line at the given fractions of its width."""
+    for fraction in fractions:
         drawing.stack(1, 3, cascode.left + fraction * (cascode.right - cascode.left), cascode_gate)
     reach[(row, "VCAS")] = max(reach.get((row, "VCAS"), 0), cascode.right)
 
@@ -361,9 +411,9 @@ def draw_unit(drawing, devices, x, y, width, prefix, row, reach, group=None):
 
 
 def draw_reference_part(drawing, devices, x, y, width, prefix, row, reach, mirror, tie):
-    """One part of a mirror reference: a unit-like stack with both upper gates on VCAS, the source
-    gate on its mirror track and the drains on a strap for the current feed. Only the tied part joins
-    its drains to its gate, so the feed current never flows in the mirror tracks."""
+    """One part of the pre-emphasis reference: a unit-like stack with both upper gates on VCAS, the
+    source gate on its mirror track and the drains on a strap for the current feed. Only the tied
+    part joins its drains to its gate, so the feed current never flows in the mirror tracks."""
     source, switch, cascode = place_stack(drawing, devices, x, y, width, prefix)
 
     # Hold the switch and cascode gates on VCAS through a Metal1 bar at the left
@@ -380,263 +430,238 @@ def draw_reference_part(drawing, devices, x, y, width, prefix, row, reach, mirro
     drain_y = cascode.top - 0.45
     drains = cascode.strap("D", drain_y)
     if tie:
-        riser = source.right - 0.77
-        drawing.rect(METAL[2], drains[1] - 0.1, drain_y - 0.18, riser + 0.38, drain_y + 0.18)
-        drawing.rect(METAL[2], riser, source_gate - 0.2, riser + 0.38, drain_y + 0.18)
-        drawing.via(1, riser + 0.19, source_gate)
+        tie_drains(drawing, source, source_gate, drains, drain_y)
     inner = [centre for centre in cascode.centres("S") if drains[0] < centre < drains[1]]
-    return {"S": node_s + 0.18, "X": node_x + 0.18, "drain_y": drain_y, "vias": inner}
+    return {"S": (node_s + 0.18, source.top - 0.68), "X": (node_x + 0.18, cascode.bottom + 0.48),
+            "drain_y": drain_y, "drains": drains, "vias": inner}
 
 
-def draw_zero_half(drawing, devices, middle, y, row, reach):
-    """Half of the zero cell as a stack: lv source (ZG) at the bottom, hv cascode (VCZ) at the top."""
-    source_device, cascode_device = devices["zero_source"], devices["zero_cascode"]
-    source = Placed(drawing, source_device, middle - source_device.active[2] / 2, y + SOURCE_Y)
-    cascode = Placed(drawing, cascode_device, middle - cascode_device.active[2] / 2, y + CASCODE_Y)
-    left_strip, right_strip = source.centres("S")[0], source.centres("S")[-1]
+def tie_drains(drawing, source, source_gate, drains, drain_y):
+    """Run a part's drain strap down its right side to its source gate."""
+    riser = source.right - 0.77
+    drawing.rect(METAL[2], drains[1] - 0.1, drain_y - 0.18, riser + 0.38, drain_y + 0.18)
+    drawing.rect(METAL[2], riser, source_gate - 0.2, riser + 0.38, drain_y + 0.18)
+    drawing.via(1, riser + 0.19, source_gate)
 
-    # Strap ZS, ZD and OUT for 0.5 mA
+
+def draw_main_part(drawing, devices, x, y, width, prefix, row, reach, tie):
+    """One stack of the main reference: cascode on VCAS, source gate on NBM, drains on a strap for
+    the feed and the switch gate left for its control line. Returns its nodes and switch."""
+    source, switch, cascode = place_stack(drawing, devices, x, y, width, prefix)
     source_gate = source.gate("top")
-    cascode_gate = cascode.gate("bottom", extend_left=cascode.left - left_strip + 0.2)
+    switch.gate("bottom")
+    cascode_gate = cascode.gate("bottom")
+
+    # Tie the cascode gate to VCAS clear of the X riser on a narrow cascode
+    fractions = (0.12, 0.78) if prefix == "half_" else (0.07,)
+    tie_cascode_gate(drawing, cascode, cascode_gate, row, reach, fractions)
+    node_s, node_x = join_stack(drawing, source, switch, cascode)
+    raise_bias(drawing, source_gate, source.left + (0.9 if prefix == "half_" else 0.4), y, row, reach, "NBM")
+
+    # Strap the drains, and on the tied part run them down to the source gate
+    drain_y = cascode.top - 0.45
+    drains = cascode.strap("D", drain_y)
+    if tie:
+        tie_drains(drawing, source, source_gate, drains, drain_y)
+    inner = [centre for centre in cascode.centres("S") if drains[0] < centre < drains[1]]
+    return {"S": (node_s + 0.18, source.top - 0.68), "X": (node_x + 0.18, cascode.bottom + 0.48),
+            "drain_y": drain_y, "drains": drains, "vias": inner, "switch": switch}
+
+
+def zero_column_width(devices, kind):
+    """Width of a zero half's column: its widest device and room for the risers beside it."""
+    return max(devices[kind + part].active[2] for part in ("source", "switch", "cascode")) + 0.94
+
+
+def draw_zero_column(drawing, devices, x, y, width, kind, row, reach):
+    """One column of a zero half: a quarter of XZN (ZG, source at ZS) under half of a steering
+    switch and its hv cascode on VCZ. Returns its nodes and devices."""
+    source, switch, cascode = place_stack(drawing, devices, x, y, width, kind, tie=False)
+    source_gate = source.gate("top")
+    switch.gate("bottom")
+    cascode_gate = cascode.gate("bottom")
+
+    # Strap ZS for a quarter of the cell's current and join the stack
     zs = source.strap("S", source.bottom + 0.3, height=0.6)
-    source.strap("D", source.top - 0.5, height=0.6)
-    cascode.strap("S", cascode.bottom + 0.3, height=0.6)
-    drains = cascode.strap("D", cascode.top - 0.45, height=0.6)
-    drawing.rect(METAL[2], middle - 0.6, source.top - 0.8, middle + 0.6, cascode.bottom + 0.6)
+    node_m, node_x = join_stack(drawing, source, switch, cascode)
     for centre in cascode.centres("S")[1:-1]:
         drawing.rect(VIA[2], centre - 0.095, cascode.top - 0.545, centre + 0.095, cascode.top - 0.355)
 
-    # Drop the cascode gate to VCZ over the left strip and raise ZG over the right one
-    tracks = TRACK_Y[row]
-    drawing.via(1, left_strip, cascode_gate)
-    drawing.rect(METAL[2], left_strip - 0.19, y + tracks["VCZ"] - 0.2, left_strip + 0.19, cascode_gate)
-    drawing.via(2, left_strip, y + tracks["VCZ"], top_pad=False)
-    drawing.via(1, right_strip, source_gate)
-    drawing.rect(METAL[2], right_strip - 0.19, y + tracks["ZG"] - 0.2, right_strip + 0.19, source_gate)
-    drawing.via(2, right_strip, y + tracks["ZG"], top_pad=False)
-    reach[(row, "VCZ")] = max(reach.get((row, "VCZ"), 0), left_strip)
-    reach[(row, "ZG")] = max(reach.get((row, "ZG"), 0), right_strip)
-    return {"D": middle, "zs": zs, "drains": drains, "out_y": cascode.top - 0.45}
+    # Drop the source gate to ZG beside the drain strap
+    gate_x = source.left + 0.3
+    drawing.via(1, gate_x, source_gate)
+    track = y + TRACK_Y[row]["ZG"]
+    drawing.rect(METAL[2], gate_x - 0.19, track - 0.2, gate_x + 0.19, source_gate)
+    drawing.via(2, gate_x, track, top_pad=False)
+    reach[(row, "ZG")] = max(reach.get((row, "ZG"), 0), gate_x)
+
+    # Strap the drains for half of the cell's current
+    drain_y = cascode.top - 0.45
+    drains = cascode.strap("D", drain_y, height=0.6)
+    return {"M": (node_m + 0.18, source.top - 0.68), "X": (node_x + 0.18, cascode.bottom + 0.48),
+            "zs": zs, "drains": drains, "drain_y": drain_y, "switch": switch, "cascode": cascode,
+            "cascode_gate": cascode_gate}
 
 
-def centroids():
-    """Centroid of each group's units and of each centre element's parts, in um from the array centre."""
-    points = {}
-    for (column, row), group in GROUPS.items():
-        points.setdefault(group, []).append((column, row))
-    for (column, row), groups in HALVES.items():
-        for side, group in enumerate(groups):
-            points.setdefault(group, []).append((column - 0.25 + 0.5 * side, row))
-    for kind, row, offset in CENTRE_PARTS:
-        points.setdefault(kind, []).append((offset / SLOT_WIDTH, row))
-    return {group: (SLOT_WIDTH * sum(x for x, _ in units) / len(units), SLOT_HEIGHT * sum(y for _, y in units) / len(units),
-                    len(units)) for group, units in sorted(points.items())}
+def draw_zero_half(drawing, devices, middle, y, row, reach, pad):
+    """Zero half: the dump column beside the resistor and the OUT column outside it, mirrored in
+    the lower row. VCZ reaches both cascodes at the OUT column's outer side."""
+    side = 1 if row > 0 else -1
+    width_dump = zero_column_width(devices, "dump_")
+    width_out = zero_column_width(devices, "out_")
+    near = middle + side * ZERO_LEFT
+    far = near + side * (width_dump + width_out)
+    dump_left = near if side > 0 else near - width_dump
+    out_left = dump_left + width_dump if side > 0 else far
+    dump = draw_zero_column(drawing, devices, dump_left, y, width_dump, "dump_", row, reach)
+    out = draw_zero_column(drawing, devices, out_left, y, width_out, "out_", row, reach)
+
+    # Join the cascode gates and drop them to VCZ outside the OUT column's switch
+    switch = out["switch"]
+    riser = switch.right + 0.42 if side > 0 else switch.left - 0.42
+    gate = out["cascode_gate"]
+    ends = [riser, dump["cascode"].left, dump["cascode"].right, out["cascode"].left, out["cascode"].right]
+    drawing.rect(METAL[1], min(ends) - 0.15, gate - 0.13, max(ends) + 0.15, gate + 0.13)
+    drawing.via(1, riser, gate)
+    track = y + TRACK_Y[row]["VCZ"]
+    drawing.rect(METAL[2], riser - 0.19, track - 0.2, riser + 0.19, gate)
+    drawing.via(2, riser, track, top_pad=False)
+    reach[(row, "VCZ")] = max(reach.get((row, "VCZ"), 0), riser)
+
+    # Run the OUT column's drains to the OUT strap it crosses
+    strap = next(x for x, kind in strap_positions() if kind == "OUT" and out_left <= x + STRAP_WIDTH / 2 <= out_left + width_out)
+    band = (out["drain_y"] - 0.65, out["drain_y"] + 1.55)
+    drawing.rect(METAL[3], min(out["drains"][0], strap), band[0], max(out["drains"][1], strap + STRAP_WIDTH), band[1])
+    drawing.via_array(3, strap, band[0], strap + STRAP_WIDTH, band[1])
+
+    # Feed the dump drains from the VDD line over them
+    low = dump["drain_y"] - 1.65
+    drawing.rect(METAL[3], dump["drains"][0], low, dump["drains"][1], dump["drain_y"] + 0.5)
+    drawing.rect(METAL[4], pad[0], low, pad[1], y + CONTROL_Y["VDD"] + 0.5)
+    drawing.via_array(3, pad[0], low, pad[1], low + 0.9)
+    drawing.via_array(4, pad[0], y + CONTROL_Y["VDD"] - 0.5, pad[1], y + CONTROL_Y["VDD"] + 0.5)
+
+    zs = (min(dump["zs"][0], out["zs"][0]), max(dump["zs"][1], out["zs"][1]))
+    drawing.rect(METAL[2], zs[0], y + 1.7, zs[1], y + 2.3)
+    return {"zs": zs, "ZM": [dump["M"], out["M"]], "ZXO": [out["X"]], "ZXD": [dump["X"]],
+            "ZO": out["switch"], "ZD": dump["switch"]}
 
 
-def build():
-    BUILD.mkdir(parents=True, exist_ok=True)
-
-    # Report each group's centroid
-    for group, (x, y, count) in centroids().items():
-        print(f"group {group}: {count} placements, centroid at ({x:+.2f}, {y:+.2f}) um from the array centre")
-
-    # Make the PCells and the top cell
-    devices = {key: Device(key) for key in DEVICES}
-    drawing = Drawing("output_array")
-    print("placing units")
-
-    def slot(column, row):
-        return ORIGIN_X + (column + 5) * SLOT_WIDTH, ORIGIN_Y + (row + 2.5) * SLOT_HEIGHT
-
-    left_edge = ORIGIN_X
-    right_edge = ORIGIN_X + len(COLUMNS) * SLOT_WIDTH
-    top_edge = ORIGIN_Y + len(ROWS) * SLOT_HEIGHT
-
-    # Place units, dummies and split LSB halves
-    lsb_nodes = {}
-    reach = {}
-    for row in ROWS:
-        for column in COLUMNS:
-            if (column, row) in CENTRE:
-                continue
-            x, y = slot(column, row)
-            if (column, row) in HALVES:
-                for side, group in enumerate(HALVES[(column, row)]):
-                    nodes = draw_unit(drawing, devices, x + side * SLOT_WIDTH / 2, y, SLOT_WIDTH / 2, "half_", row, reach, group)
-                    lsb_nodes.setdefault(group, []).append(nodes)
-            else:
-                draw_unit(drawing, devices, x, y, SLOT_WIDTH, "unit_", row, reach, GROUPS.get((column, row)))
-
-    # Draw the tap strip and bands of each row
-    print("drawing bands and straps")
-    centre_left, _ = slot(-1, -0.5)
-    centre_right = centre_left + 3 * SLOT_WIDTH
-    middle = centre_left + 1.5 * SLOT_WIDTH
-    bands = {}
-    for row in ROWS:
-        _, y = slot(0, row)
-        bands[row] = [(left_edge + 0.1, right_edge - 0.1)]
-        if row == 0.5:
-            bands[row] = [(left_edge + 0.1, middle - BAND_GAP), (middle + BAND_GAP, right_edge - 0.1)]
-        for x0, x1 in bands[row]:
-            draw_pgnd_band(drawing, x0, x1, y)
-        if row in ACTIVE_ROWS:
-            spans = [(left_edge, right_edge)]
-            if row in (-0.5, 0.5):
-                spans = [(left_edge, centre_left - 0.3), (centre_right + 0.3, right_edge)]
-            for x0, x1 in spans:
-                drawing.rect(METAL[3], x0 + 0.1, y + OUT_BAND[0], x1 - 0.1, y + OUT_BAND[1])
-
-    # Run OUT and PGND up Metal4 straps to Metal5 trunks
-    # The full 18.2 mA at the kit's 2 mA/um for Metal2 to Metal5 needs 9.1 um, so each trunk is
-    # 10 um of Metal5. A 3 um strap carries one column, at most about 2.4 mA.
-    out_trunk = (top_edge + 2.0, top_edge + 12.0)
-    pgnd_trunk = (ORIGIN_Y - 12.0, ORIGIN_Y - 2.0)
-    for column in COLUMNS:
-        x, _ = slot(column, 0)
-        _, lowest = slot(0, ACTIVE_ROWS[0])
-        drawing.rect(METAL[4], x + OUT_STRAP[0], lowest + OUT_BAND[0], x + OUT_STRAP[1], out_trunk[1])
-        drawing.via_array(4, x + OUT_STRAP[0], out_trunk[0], x + OUT_STRAP[1], out_trunk[1])
-        _, highest = slot(0, ROWS[-1])
-        drawing.rect(METAL[4], x + PGND_STRAP[0], pgnd_trunk[0], x + PGND_STRAP[1], highest + PGND_BAND[1])
-        drawing.via_array(4, x + PGND_STRAP[0], pgnd_trunk[0], x + PGND_STRAP[1], pgnd_trunk[1])
-        for row in ROWS:
-            _, y = slot(column, row)
-            centre = (column, row) in CENTRE
-            if row in ACTIVE_ROWS and not centre:
-                drawing.via_array(3, x + OUT_STRAP[0], y + OUT_BAND[0], x + OUT_STRAP[1], y + OUT_BAND[1])
-            for x0, x1 in bands[row]:
-                low, high = max(x0, x + PGND_STRAP[0]), min(x1, x + PGND_STRAP[1])
-                if high - low > 0.5:
-                    drawing.via_array(3, low, y + PGND_BAND[0], high, y + PGND_BAND[1])
-    drawing.rect(METAL[5], left_edge, out_trunk[0], right_edge, out_trunk[1])
-    drawing.rect(METAL[5], left_edge, pgnd_trunk[0], right_edge, pgnd_trunk[1])
-    drawing.label(5, "OUT", left_edge, out_trunk[0], left_edge + 10.0, out_trunk[1])
-    drawing.label(5, "PGND", left_edge, pgnd_trunk[0], left_edge + 10.0, pgnd_trunk[1])
-
-    # Join the split LSB halves across the centre on Metal4
-    x, _ = slot(0, 0)
-    for (group, node), offset in LSB_LINES.items():
-        line = x + offset
-        ends = []
-        for nodes in lsb_nodes[group]:
-            node_x = nodes[node]
-            height = nodes["y"] + LSB_PADS[(group, node)]
-            drawing.rect(METAL[3], min(node_x, line) - 0.05, height - 0.19, max(node_x + 0.36, line + 0.4) + 0.05, height + 0.19)
-            drawing.rect(VIA[2], node_x + 0.085, height - 0.095, node_x + 0.275, height + 0.095)
-            drawing.rect(VIA[3], line + 0.105, height - 0.095, line + 0.295, height + 0.095)
-            ends.append(height)
-        drawing.rect(METAL[4], line, min(ends) - 0.25, line + 0.4, max(ends) + 0.25)
-
-    # Fill the centre
-    print("drawing the centre")
-    feeds = draw_centre(drawing, devices, middle, slot(0, -0.5)[1], reach)
-
-    # Run each track from its connector to the last unit that uses it, and the PGND shields
-    print("drawing tracks")
-    connector_x = {name: left_edge - 1.0 - CONNECTOR_PITCH * (len(CONNECTORS) - index) for index, name in enumerate(CONNECTORS)}
-    connector_span = {}
-    for (row, name), last in sorted(reach.items()):
-        _, y = slot(0, row)
-        height = y + (VCAS_Y if name == "VCAS" else TRACK_Y[row][name])
-        half = 0.15 if name == "VCAS" else 0.12
-        drawing.rect(METAL[3], connector_x[name] - 0.1, height - half, last + 0.4, height + half)
-        drawing.rect(VIA[2], connector_x[name] + 0.055, height - 0.095, connector_x[name] + 0.245, height + 0.095)
-        low, high = connector_span.get(name, (height, height))
-        connector_span[name] = (min(low, height), max(high, height))
-    for row in ACTIVE_ROWS:
-        _, y = slot(0, row)
-        height = y + TRACK_Y[row]["PGND"]
-        drawing.rect(METAL[3], left_edge + 0.1, height - 0.2, right_edge - 0.1, height + 0.2)
-        for column in COLUMNS:
-            x, _ = slot(column, row)
-            drawing.via_array(3, x + PGND_STRAP[0], height - 0.2, x + PGND_STRAP[1], height + 0.2)
-
-    # Join the rows with connectors, labelled at their lower ends
-    for name, x in connector_x.items():
-        low, high = connector_span[name]
-        drawing.rect(METAL[2], x, low - 0.25, x + 0.3, high + 0.25)
-        if name not in feeds:
-            drawing.label(2, name, x, low - 0.25, x + 0.3, min(low + 0.75, high + 0.25))
-
-    # Bring each reference current in on its own Metal5 feed, labelled at the left edge
-    # The mirror tracks meet the feed only at one reference part's drain, so no DC flows in them and
-    # every unit gate sits at the reference's own gate voltage.
-    feed_left = min(connector_x.values())
-    for name, right in feeds.items():
-        height = slot(0, 0.5)[1] + FEED_Y[name]
-        drawing.rect(METAL[5], feed_left, height - 0.5, right, height + 0.5)
-        drawing.label(5, name, feed_left, height - 0.5, feed_left + 2.0, height + 0.5)
-
-    # Write the GDS
-    library = gdstk.Library("output_array", unit=1e-6, precision=1e-9)
-    library.add(drawing.cell, *drawing.cell.dependencies(True))
-    path = BUILD / "output_array.gds"
-    library.write_gds(str(path))
-    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
-    print(f"wrote {path}: {x1 - x0:.1f} um by {y1 - y0:.1f} um")
+def drop_control(drawing, switch, via_x, metal4_x, line_y):
+    """Metal4 drop from a control line to a switch's gate strap, with the strap extended to the
+    first via where that lies beside the switch."""
+    gate = switch.bottom - 0.35
+    drawing.rect(METAL[1], min(switch.left, via_x - 0.15), gate - 0.13, max(switch.right, via_x + 0.15), gate + 0.13)
+    direction = 1 if metal4_x > via_x else -1
+    last = drawing.stack(1, 4, via_x, gate, direction)
+    if abs(last - metal4_x) > 1e-6:
+        sys.exit(f"control drop at {metal4_x:.2f} does not meet its stack at {last:.2f}")
+    drawing.rect(METAL[4], metal4_x - 0.19, gate - 0.2, metal4_x + 0.19, line_y + 0.25)
+    drawing.via(4, metal4_x, line_y)
 
 
-def draw_centre(drawing, devices, middle, y, reach):
-    """Reference parts, zero cell halves and the resistor with its dummies in the 3 by 2 slot centre;
-    y is the bottom of the lower centre row. Returns the right end of each reference feed."""
-    bottoms = {0.5: y + SLOT_HEIGHT, -0.5: y}
-
-    # Place the parts
-    parts = []
-    tied = set()
-    for kind, row, offset in CENTRE_PARTS:
-        if kind == "Z":
-            part = draw_zero_half(drawing, devices, middle + offset, bottoms[row], row, reach)
-        else:
-            left = middle + offset - PART_WIDTH[kind] / 2
-            part = draw_reference_part(drawing, devices, left, bottoms[row], PART_WIDTH[kind], PART_PREFIX[kind],
-                                       row, reach, PART_MIRROR[kind], tie=kind not in tied)
-            tied.add(kind)
-        parts.append((kind, row, offset, part))
-
-    # Join the inner nodes of each reference and of the zero cell
-    for (kind, node), height in JOIN_Y.items():
-        column = middle + JOIN_X[(kind, node)] + 0.2
+def join_rows(drawing, middle, bottoms, nodes):
+    """Join each inner node of the centre parts between the rows: risers taken to the node's
+    height, a Metal3 line along each row and a Metal4 column between the rows."""
+    for name, height in JOIN_Y.items():
+        column = middle + JOIN_X[name]
         ends = []
         for row, bottom in bottoms.items():
-            risers = [part[node] for part_kind, part_row, _, part in parts if part_kind == kind and part_row == row]
             line = bottom + height
-            drawing.rect(METAL[3], min(risers + [column]) - 0.25, line - 0.19, max(risers + [column]) + 0.25, line + 0.19)
-            for x in risers:
+            risers = nodes[(row, name)]
+            for x, start in risers:
+                drawing.rect(METAL[2], x - 0.18, min(line - 0.2, start), x + 0.18, max(line + 0.2, start))
                 drawing.rect(VIA[2], x - 0.095, line - 0.095, x + 0.095, line + 0.095)
+            xs = [x for x, _ in risers] + [column]
+            drawing.rect(METAL[3], min(xs) - 0.25, line - 0.19, max(xs) + 0.25, line + 0.19)
             drawing.rect(VIA[3], column - 0.095, line - 0.095, column + 0.095, line + 0.095)
             ends.append(line)
         drawing.rect(METAL[4], column - 0.2, min(ends) - 0.19, column + 0.2, max(ends) + 0.19)
 
-    # Feed each reference part's drains from a Metal4 stub
+
+def draw_feed_stub(drawing, part, stub, feed):
+    """Metal4 stub from a reference part's drain strap to its Metal5 feed."""
+    drain = part["drain_y"]
+    vias = sorted((x for x in part["vias"] if abs(x - stub - 0.4) > 0.6), key=lambda x: abs(x - stub - 0.4))[:2]
+    drawing.rect(METAL[3], min(vias + [stub]) - 0.25, drain - 0.5, max(vias + [stub + 0.8]) + 0.25, drain + 0.5)
+    for x in vias:
+        drawing.rect(VIA[2], x - 0.095, drain - 0.095, x + 0.095, drain + 0.095)
+    drawing.via_array(3, stub, drain - 0.5, stub + 0.8, drain + 0.5)
+    low, high = sorted((drain, feed))
+    drawing.rect(METAL[4], stub, low - 0.5, stub + 0.8, high + 0.5)
+    drawing.via_array(4, stub, feed - 0.5, stub + 0.8, feed + 0.5)
+
+
+def draw_centre(drawing, devices, middle, y, reach):
+    """Reference parts, zero halves and the resistor with its dummies in the widened centre; y is
+    the bottom of the lower centre row. Returns the right end of each reference feed and the
+    control drops."""
+    bottoms = {0.5: y + SLOT_HEIGHT, -0.5: y}
+    nodes = {}
+    controls = {}
+
+    def add(row, name, riser):
+        nodes.setdefault((row, name), []).append(riser)
+
+    # Place the pre-emphasis reference halves, the first one tied
     feeds = {}
-    for kind, row, offset, part in parts:
-        if kind == "Z":
-            continue
-        mirror = PART_MIRROR[kind]
-        stub = middle + FEED_STUB[(mirror, 1 if offset > 0 else -1)]
-        feed = y + SLOT_HEIGHT + FEED_Y[mirror]
-        drain = part["drain_y"]
-        vias = sorted((x for x in part["vias"] if abs(x - stub - 0.4) > 0.6), key=lambda x: abs(x - stub - 0.4))[:2]
+    rp_parts = []
+    for row in (0.5, -0.5):
+        for offset in RP_OFFSETS:
+            part = draw_reference_part(drawing, devices, middle + offset - SLOT_WIDTH / 4, bottoms[row], SLOT_WIDTH / 2,
+                                       "half_", row, reach, "NBP", tie=not rp_parts)
+            rp_parts.append((row, offset, part))
+            add(row, "RPS", part["S"])
+            add(row, "RPX", part["X"])
+
+    # Place the main reference, each part an always-on quarter unit beside a switched half unit
+    for row in (0.5, -0.5):
+        side = 1 if row > 0 else -1
+        parts = {}
+        for name, (offset, width) in RM_OFFSETS.items():
+            centre = middle + side * offset
+            prefix = "half_" if name == "RF" else "quarter_"
+            parts[name] = draw_main_part(drawing, devices, centre - width / 2, bottoms[row], width, prefix, row, reach,
+                                         tie=(row > 0 and name == "RF"))
+            add(row, name + "S", parts[name]["S"])
+            add(row, name + "X", parts[name]["X"])
+        low, high = sorted((parts["RF"]["drains"][1], parts["RM"]["drains"][0])) if side > 0 else \
+            sorted((parts["RM"]["drains"][1], parts["RF"]["drains"][0]))
+        drain_y = parts["RF"]["drain_y"]
+        drawing.rect(METAL[2], low - 0.1, drain_y - 0.18, high + 0.1, drain_y + 0.18)
+        stub = middle + FEED_STUB[("NBM", -side)] - 0.4
+        draw_feed_stub(drawing, parts["RF"], stub, y + SLOT_HEIGHT + FEED_Y["NBM"])
+        feeds["NBM"] = max(feeds.get("NBM", 0), stub + 0.8)
+        controls[(row, "SPH")] = (parts["RF"]["switch"], middle + CONTROL_DROPS[(row, "SPH")][0], middle + CONTROL_DROPS[(row, "SPH")][1])
+        controls[(row, "VDD")] = (parts["RM"]["switch"], middle + CONTROL_DROPS[(row, "VDD")][0], middle + CONTROL_DROPS[(row, "VDD")][1])
+
+    # Feed each pre-emphasis half from a stub on its side
+    for side in (-1, 1):
+        stub = middle + FEED_STUB[("NBP", side)] - 0.4
+        lower = next(part for row, offset, part in rp_parts if row < 0 and offset * side > 0)
+        upper = next(part for row, offset, part in rp_parts if row > 0 and offset * side > 0)
+        draw_feed_stub(drawing, lower, stub, y + SLOT_HEIGHT + FEED_Y["NBP"])
+        drain = upper["drain_y"]
+        vias = sorted((x for x in upper["vias"] if abs(x - stub - 0.4) > 0.6), key=lambda x: abs(x - stub - 0.4))[:2]
         drawing.rect(METAL[3], min(vias + [stub]) - 0.25, drain - 0.5, max(vias + [stub + 0.8]) + 0.25, drain + 0.5)
         for x in vias:
             drawing.rect(VIA[2], x - 0.095, drain - 0.095, x + 0.095, drain + 0.095)
         drawing.via_array(3, stub, drain - 0.5, stub + 0.8, drain + 0.5)
-        low, high = sorted((drain, feed))
-        drawing.rect(METAL[4], stub, low - 0.5, stub + 0.8, high + 0.5)
-        drawing.via_array(4, stub, feed - 0.5, stub + 0.8, feed + 0.5)
-        feeds[mirror] = max(feeds.get(mirror, 0), stub + 0.8)
+        feeds["NBP"] = max(feeds.get("NBP", 0), stub + 0.8)
 
-    # Take each zero half's drains to the OUT strap of its column
-    for kind, row, offset, part in parts:
-        if kind != "Z":
-            continue
-        column = round((offset + SLOT_WIDTH / 2 - (OUT_STRAP[0] + OUT_STRAP[1]) / 2) / SLOT_WIDTH)
-        strap = middle - SLOT_WIDTH / 2 + OUT_STRAP[0] + SLOT_WIDTH * column
-        band = (part["out_y"] - 0.65, part["out_y"] + 1.55)
-        drawing.rect(METAL[3], min(part["drains"][0], strap), band[0], max(part["drains"][1], strap + 3.0), band[1])
-        drawing.via_array(3, strap, band[0], strap + 3.0, band[1])
+    # Place the zero halves with their steering pairs
+    zero = {}
+    for row in (0.5, -0.5):
+        pad = [middle + x for x in VDD_PADS[row]]
+        zero[row] = draw_zero_half(drawing, devices, middle, bottoms[row], row, reach, pad)
+        for name in ("ZM", "ZXO", "ZXD"):
+            for riser in zero[row][name]:
+                add(row, name, riser)
+        for name in ("ZO", "ZD"):
+            controls[(row, name)] = (zero[row][name], middle + CONTROL_DROPS[(row, name)][0], middle + CONTROL_DROPS[(row, name)][1])
+
+    # Join the inner nodes between the rows
+    join_rows(drawing, middle, bottoms, nodes)
 
     # Place the resistor between two dummies; the dummies and the resistor's top end go to PGND
     resistors = [Placed(drawing, devices["resistor"], middle + left, y + 2.1) for left in RESISTOR_LEFTS]
@@ -655,7 +680,7 @@ def draw_centre(drawing, devices, middle, y, reach):
 
     # Run ZS from both zero halves to the resistor's bottom end, the upper one down a Metal4 line
     terminal = y + 2.1 + (resistors[1].device.terminals[0][1] + resistors[1].device.terminals[0][3]) / 2
-    upper, lower = [part for kind, _, _, part in parts if kind == "Z"]
+    upper, lower = zero[0.5], zero[-0.5]
     drawing.rect(METAL[2], lower["zs"][0], y + 1.7, middle + 3.7, y + 2.3)
     drawing.rect(METAL[2], middle + 2.6, y + SLOT_HEIGHT + 1.7, upper["zs"][1], y + SLOT_HEIGHT + 2.3)
     for offset in (-0.42, 0.0, 0.42):
@@ -671,7 +696,211 @@ def draw_centre(drawing, devices, middle, y, reach):
     drawing.rect(METAL[2], middle - 0.18, y + 1.7, middle + 0.18, track + 0.2)
     drawing.via(2, middle, track, top_pad=False)
     reach[(-0.5, "ZS")] = middle
-    return feeds
+
+    # Drop each control line to its gates
+    for (row, name), (switch, via_x, metal4_x) in controls.items():
+        drop_control(drawing, switch, via_x, metal4_x, bottoms[row] + CONTROL_Y[name])
+    return feeds, {key: value[2] for key, value in controls.items()}
+def column_left(column):
+    """Left edge of a slot column; column 0 spans its own slot and the gap."""
+    x = ORIGIN_X + (column + 5) * SLOT_WIDTH
+    return x + GAP if column > 0 else x
+
+
+def strap_positions():
+    """Left edges of the vertical OUT and PGND straps, with their nets."""
+    straps = []
+    for column in COLUMNS:
+        if column == 0:
+            straps += [(MIDDLE + MIDDLE_STRAPS["OUT"], "OUT"), (MIDDLE + MIDDLE_STRAPS["PGND"], "PGND")]
+        else:
+            x = column_left(column)
+            straps += [(x + OUT_STRAP[0], "OUT"), (x + PGND_STRAP[0], "PGND")]
+    return straps
+
+
+def centroids():
+    """Centroid of each group's units and of each centre element's parts, in um from the array centre."""
+    points = {}
+    for (column, row), group in GROUPS.items():
+        points.setdefault(group, []).append((column_left(column) + SLOT_WIDTH / 2 - MIDDLE, row))
+    for (column, row), groups in HALVES.items():
+        first = column_left(0) + SLOT_WIDTH / 4 - MIDDLE
+        last = column_left(0) + SLOT_WIDTH + GAP - SLOT_WIDTH / 4 - MIDDLE
+        points.setdefault(groups[0], []).append((first, row))
+        points.setdefault(groups[1], []).append((last, row))
+    for row in (0.5, -0.5):
+        side = 1 if row > 0 else -1
+        for offset in RP_OFFSETS:
+            points.setdefault("RP", []).append((offset, row))
+        for name, (offset, _) in RM_OFFSETS.items():
+            points.setdefault(name, []).append((side * offset, row))
+    return {group: (sum(x for x, _ in units) / len(units), SLOT_HEIGHT * sum(y for _, y in units) / len(units), len(units))
+            for group, units in sorted(points.items())}
+
+
+def build():
+    BUILD.mkdir(parents=True, exist_ok=True)
+
+    # Report each group's centroid
+    for group, (x, y, count) in centroids().items():
+        print(f"group {group}: {count} placements, centroid at ({x:+.2f}, {y:+.2f}) um from the array centre")
+
+    # Make the PCells and the top cell
+    devices = {key: Device(key) for key in DEVICES}
+    drawing = Drawing("output_array")
+    print("placing units")
+
+    def slot(column, row):
+        return column_left(column), ORIGIN_Y + (row + 2.5) * SLOT_HEIGHT
+
+    left_edge = ORIGIN_X
+    right_edge = column_left(COLUMNS[-1]) + SLOT_WIDTH
+    top_edge = ORIGIN_Y + len(ROWS) * SLOT_HEIGHT
+
+    # Place units, dummies and split LSB halves; column 0 holds half slots outside the centre
+    lsb_nodes = {}
+    reach = {}
+    for row in ROWS:
+        for column in COLUMNS:
+            if (column, row) in CENTRE:
+                continue
+            x, y = slot(column, row)
+            if column == 0:
+                groups = HALVES.get((column, row), (None, None))
+                for index in range(HALF_SLOTS):
+                    group = groups[0] if index == 0 else groups[1] if index == HALF_SLOTS - 1 else None
+                    nodes = draw_unit(drawing, devices, x + index * SLOT_WIDTH / 2, y, SLOT_WIDTH / 2, "half_", row, reach, group)
+                    if group:
+                        lsb_nodes.setdefault(group, []).append(nodes)
+            else:
+                draw_unit(drawing, devices, x, y, SLOT_WIDTH, "unit_", row, reach, GROUPS.get((column, row)))
+
+    # Draw the tap strip and bands of each row
+    print("drawing bands and straps")
+    centre_left = slot(-1, -0.5)[0]
+    centre_right = slot(1, -0.5)[0] + SLOT_WIDTH
+    bands = {}
+    for row in ROWS:
+        _, y = slot(0, row)
+        bands[row] = [(left_edge + 0.1, right_edge - 0.1)]
+        if row == 0.5:
+            bands[row] = [(left_edge + 0.1, MIDDLE - BAND_GAP), (MIDDLE + BAND_GAP, right_edge - 0.1)]
+        for x0, x1 in bands[row]:
+            draw_pgnd_band(drawing, x0, x1, y)
+    out_bands = {}
+    for row in ACTIVE_ROWS:
+        _, y = slot(0, row)
+        out_bands[row] = [(left_edge, right_edge)]
+        if row in (-0.5, 0.5):
+            out_bands[row] = [(left_edge, centre_left - 0.3), (centre_right + 0.3, right_edge)]
+        for x0, x1 in out_bands[row]:
+            drawing.rect(METAL[3], x0 + 0.1, y + OUT_BAND[0], x1 - 0.1, y + OUT_BAND[1])
+
+    # Run OUT and PGND up Metal4 straps to Metal5 trunks
+    # The full 18.2 mA at the kit's 2 mA/um for Metal2 to Metal5 needs 9.1 um, so each trunk is
+    # 10 um of Metal5. A 3 um strap carries one column, at most about 2.4 mA.
+    out_trunk = (top_edge + 2.0, top_edge + 12.0)
+    pgnd_trunk = (ORIGIN_Y - 12.0, ORIGIN_Y - 2.0)
+    _, lowest = slot(0, ACTIVE_ROWS[0])
+    _, highest = slot(0, ROWS[-1])
+    for x, kind in strap_positions():
+        if kind == "OUT":
+            drawing.rect(METAL[4], x, lowest + OUT_BAND[0], x + STRAP_WIDTH, out_trunk[1])
+            drawing.via_array(4, x, out_trunk[0], x + STRAP_WIDTH, out_trunk[1])
+            for row, spans in out_bands.items():
+                _, y = slot(0, row)
+                if any(x0 <= x and x + STRAP_WIDTH <= x1 for x0, x1 in spans):
+                    drawing.via_array(3, x, y + OUT_BAND[0], x + STRAP_WIDTH, y + OUT_BAND[1])
+        else:
+            drawing.rect(METAL[4], x, pgnd_trunk[0], x + STRAP_WIDTH, highest + PGND_BAND[1])
+            drawing.via_array(4, x, pgnd_trunk[0], x + STRAP_WIDTH, pgnd_trunk[1])
+            for row in ROWS:
+                _, y = slot(0, row)
+                for x0, x1 in bands[row]:
+                    low, high = max(x0, x), min(x1, x + STRAP_WIDTH)
+                    if high - low > 0.5:
+                        drawing.via_array(3, low, y + PGND_BAND[0], high, y + PGND_BAND[1])
+    drawing.rect(METAL[5], left_edge, out_trunk[0], right_edge, out_trunk[1])
+    drawing.rect(METAL[5], left_edge, pgnd_trunk[0], right_edge, pgnd_trunk[1])
+    drawing.label(5, "OUT", left_edge, out_trunk[0], left_edge + 10.0, out_trunk[1])
+    drawing.label(5, "PGND", left_edge, pgnd_trunk[0], left_edge + 10.0, pgnd_trunk[1])
+
+    # Join the split LSB halves across the centre on Metal4
+    for (group, node), offset in LSB_LINES.items():
+        line = MIDDLE + offset
+        ends = []
+        for nodes in lsb_nodes[group]:
+            node_x = nodes[node]
+            height = nodes["y"] + LSB_PADS[(group, node)]
+            drawing.rect(METAL[3], min(node_x, line) - 0.05, height - 0.19, max(node_x + 0.36, line + 0.4) + 0.05, height + 0.19)
+            drawing.rect(VIA[2], node_x + 0.085, height - 0.095, node_x + 0.275, height + 0.095)
+            drawing.rect(VIA[3], line + 0.105, height - 0.095, line + 0.295, height + 0.095)
+            ends.append(height)
+        drawing.rect(METAL[4], line, min(ends) - 0.25, line + 0.4, max(ends) + 0.25)
+
+    # Fill the centre
+    print("drawing the centre")
+    lower_centre = slot(0, -0.5)[1]
+    feeds, drops = draw_centre(drawing, devices, MIDDLE, lower_centre, reach)
+
+    # Run each track from its connector to the last unit that uses it, and the PGND shields
+    print("drawing tracks")
+    connector_x = {name: left_edge - 1.0 - CONNECTOR_PITCH * (len(CONNECTORS) - index) for index, name in enumerate(CONNECTORS)}
+    connector_span = {}
+    for (row, name), last in sorted(reach.items()):
+        _, y = slot(0, row)
+        height = y + (VCAS_Y if name == "VCAS" else TRACK_Y[row][name])
+        half = 0.15 if name == "VCAS" else 0.12
+        drawing.rect(METAL[3], connector_x[name] - 0.1, height - half, last + 0.4, height + half)
+        drawing.rect(VIA[2], connector_x[name] + 0.055, height - 0.095, connector_x[name] + 0.245, height + 0.095)
+        low, high = connector_span.get(name, (height, height))
+        connector_span[name] = (min(low, height), max(high, height))
+    for row in ACTIVE_ROWS:
+        _, y = slot(0, row)
+        height = y + TRACK_Y[row]["PGND"]
+        drawing.rect(METAL[3], left_edge + 0.1, height - 0.2, right_edge - 0.1, height + 0.2)
+        for x, kind in strap_positions():
+            if kind == "PGND":
+                drawing.via_array(3, x, height - 0.2, x + STRAP_WIDTH, height + 0.2)
+
+    # Join the rows with connectors, labelled at their lower ends
+    for name, x in connector_x.items():
+        low, high = connector_span[name]
+        drawing.rect(METAL[2], x, low - 0.25, x + 0.3, high + 0.25)
+        if name not in feeds:
+            drawing.label(2, name, x, low - 0.25, x + 0.3, min(low + 0.75, high + 0.25))
+
+    # Bring each reference current in on its own Metal5 feed, labelled at the left edge
+    # The mirror tracks meet the feed only at one reference part's drain, so no DC flows in them and
+    # every unit gate sits at the reference's own gate voltage.
+    feed_left = min(connector_x.values())
+    for name, right in feeds.items():
+        height = slot(0, 0.5)[1] + FEED_Y[name]
+        drawing.rect(METAL[5], feed_left, height - 0.5, right, height + 0.5)
+        drawing.label(5, name, feed_left, height - 0.5, feed_left + 2.0, height + 0.5)
+
+    # Run each control on a Metal5 line along both centre rows, joined at the left edge on Metal4
+    for index, name in enumerate(CONTROL_Y):
+        x = feed_left + 0.6 + CONNECTOR_PITCH * index
+        half = CONTROL_WIDTH[name] / 2
+        heights = []
+        for row in (0.5, -0.5):
+            height = slot(0, row)[1] + CONTROL_Y[name]
+            right = max(MIDDLE + VDD_PADS[row][1] if name == "VDD" else 0, drops[(row, name)] + 0.25)
+            drawing.rect(METAL[5], x - 0.4, height - half, right, height + half)
+            drawing.via_array(4, x - 0.4, height - half, x + 0.4, height + half)
+            heights.append(height)
+        drawing.rect(METAL[4], x - 0.4, min(heights) - half, x + 0.4, max(heights) + half)
+        drawing.label(5, name, x - 0.4, heights[0] - half, x + 1.6, heights[0] + half)
+
+    # Write the GDS
+    library = gdstk.Library("output_array", unit=1e-6, precision=1e-9)
+    library.add(drawing.cell, *drawing.cell.dependencies(True))
+    path = BUILD / "output_array.gds"
+    library.write_gds(str(path))
+    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
+    print(f"wrote {path}: {x1 - x0:.1f} um by {y1 - y0:.1f} um")
 
 
 if __name__ == "__main__":
