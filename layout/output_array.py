@@ -148,9 +148,10 @@ ZS_LINE = (1.7, 2.3)
 
 # Static and steering controls on Metal5 lines of their own in each centre row (heights above
 # the row's bottom), each dropping on a Metal4 line to its gate straps; VDD also feeds the dump
-# drains through a Metal4 pad. Each drop is given by its first via on the gate strap and its Metal4
-# line, in um from the middle, placed clear of the straps, the joins and the risers.
-CONTROL_Y = {"ZO": 21.0, "ZD": 22.0, "SPH": 23.0, "VDD": 27.0}
+# drains through a Metal4 pad. SPH runs between ZO and ZD, so the static line separates the
+# steering pair's complementary gates. Each drop is given by its first via on the gate strap and
+# its Metal4 line, in um from the middle, placed clear of the straps, the joins and the risers.
+CONTROL_Y = {"ZO": 21.0, "SPH": 22.0, "ZD": 23.0, "VDD": 27.0}
 CONTROL_WIDTH = {"ZO": 0.5, "ZD": 0.5, "SPH": 0.5, "VDD": 1.0}
 CONTROL_DROPS = {(0.5, "SPH"): (-21.45, -20.55), (0.5, "VDD"): (-16.8, -15.9), (0.5, "ZD"): (7.1, 8.0),
                  (0.5, "ZO"): (19.55, 20.45), (-0.5, "SPH"): (24.1, 25.0), (-0.5, "VDD"): (15.6, 14.7),
@@ -719,7 +720,7 @@ def strap_positions():
     return straps
 
 
-def centroids():
+def centroids(devices):
     """Centroid of each group's units and of each centre element's parts, in um from the array centre."""
     points = {}
     for (column, row), group in GROUPS.items():
@@ -735,6 +736,10 @@ def centroids():
             points.setdefault("RP", []).append((offset, row))
         for name, (offset, _) in RM_OFFSETS.items():
             points.setdefault(name, []).append((side * offset, row))
+        dump = zero_column_width(devices, "dump_")
+        out = zero_column_width(devices, "out_")
+        points.setdefault("ZB", []).append((side * (ZERO_LEFT + dump / 2), row))
+        points.setdefault("ZA", []).append((side * (ZERO_LEFT + dump + out / 2), row))
     return {group: (sum(x for x, _ in units) / len(units), SLOT_HEIGHT * sum(y for _, y in units) / len(units), len(units))
             for group, units in sorted(points.items())}
 
@@ -742,12 +747,12 @@ def centroids():
 def build():
     BUILD.mkdir(parents=True, exist_ok=True)
 
-    # Report each group's centroid
-    for group, (x, y, count) in centroids().items():
+    # Make the PCells and report each group's centroid
+    devices = {key: Device(key) for key in DEVICES}
+    for group, (x, y, count) in centroids(devices).items():
         print(f"group {group}: {count} placements, centroid at ({x:+.2f}, {y:+.2f}) um from the array centre")
 
-    # Make the PCells and the top cell
-    devices = {key: Device(key) for key in DEVICES}
+    # Draw the top cell
     drawing = Drawing("output_array")
     print("placing units")
 

@@ -66,3 +66,13 @@ def test_missing_netlist_fails(tmp_path, capsys):
     assert reduce_netlist.main() == 1
     assert not (tmp_path / "out.spice").exists()
     assert "no such file" in capsys.readouterr().err
+
+
+def test_steering_branches_stay_apart():
+    print("the OUT and dump halves of the steering pair merge within each branch, never across")
+    text, counts = reduce_netlist.reduce((CASE.parent / "extracted_steering.spice").read_text().splitlines())
+    branches = sorted((tuple(sorted((fields[1], fields[3]))), fields[2]) for fields in devices(text))
+    assert branches == [(("OUT", "ZXO"), "VCZ"), (("VDD", "ZXD"), "VCZ"), (("ZM", "ZXD"), "ZD"), (("ZM", "ZXO"), "ZO")]
+    for fields in devices(text):
+        assert parameter(fields, "ng") == 2
+    assert counts == {"dropped": 0, "fingers": 8, "devices": 4}

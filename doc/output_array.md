@@ -3,98 +3,120 @@
 `make layout` draws the output array into `build/gds/output_array.gds`. The script
 `layout/output_array.py` makes each of the kit's PCells (SG13_dev nmos, nmosHV and rsil) once
 through KLayout, reads them back with gdstk, and places and wires them for this array alone. The
-array is 189.5 um by 204.0 um (38,658 um2, from `signoff run signoff/output_array.toml`). Its
+array is 212.9 um by 204.0 um (43,432 um2, from `signoff run signoff/output_array.toml`). Its
 picture is `doc/output_array_layout.png`, written by `make layout_png`.
 
-The units sit in slots of 15.6 um by 30 um, nine columns by four rows, inside a ring of 30 dummy
+## Floorplan
+
+The units sit in slots of 15.6 um by 30 um, nine columns by four rows, inside a ring of dummy
 units tied to PGND. Main and pre-emphasis groups alternate so that every binary group has its
-centroid at the centre of the array, which the script prints as it runs. Each LSB unit is drawn as
-two half units at opposite corners of the centre, joined on Metal4.
+centroid at the centre of the array, which the script prints as it runs. Column 0 is 1.5 slots
+wider than the others to make room for the zero cell's steering pair. Outside the centre it holds
+five half slots: the two halves of each LSB unit at its ends, joined on Metal4 across the array,
+and half dummies between them.
 
 | Row | Columns -4 to 4 |
 |---|---|
-| 1.5 | P3 M3 P2 M1 (M0, P0 halves) P1 P2 M3 P3 |
+| 1.5 | P3 M3 P2 M1 (M0 half, three half dummies, P0 half) P1 P2 M3 P3 |
 | 0.5 | M3 P3 M2 (centre) M2 P3 M3 |
 | -0.5 | M3 P3 M2 (centre) M2 P3 M3 |
-| -1.5 | P3 M3 P2 P1 (P0, M0 halves) M1 P2 M3 P3 |
+| -1.5 | P3 M3 P2 P1 (P0 half, three half dummies, M0 half) M1 P2 M3 P3 |
 
-The three by two slots at the centre hold both mirror references and the zero cell, each split
-into parts that are placed point-symmetric about the centre, so that their centroids also fall
-at the centre. The main reference (1.5 units) is drawn as two stacks of three quarters of a unit,
-the pre-emphasis reference (2 units) as four half units like those of the LSB groups, and the
-zero cell as two halves. Every part keeps the units' finger widths and device heights, and its
-neighbours are units, other parts or the resistor's dummy strips, so the references need no
-dummies of their own. The inner nodes of the parts are joined on Metal3 in each row and on
-Metal4 between the rows, so LVS sees the schematic's stacks. The 200 ohm rsil unit and its two
-dummy strips stand in a column at the middle that spans both rows.
+The centre spans columns -1 to 1 of both middle rows, 70.2 um by 60 um. It holds both mirror
+references and the zero cell with its steering pair, each split into parts that are placed
+point-symmetric about the centre, so that every part's centroid falls at the centre. Each part
+keeps the units' finger widths and device heights. The 200 ohm rsil unit and its two dummy strips
+stand in a column at the middle that spans both rows.
+
+| Part | Devices | Drawn as |
+|---|---|---|
+| Pre-emphasis reference | XRPC, XRPW, XRPS (2 units) | four half units at 31.2 um either side of the middle, in both rows |
+| Main reference, always on | XRMC, XRMW, XRMS (half unit) | two quarter units, switch gate on VDD |
+| Main reference, full speed | XRFC, XRFW, XRFS (one unit) | two half units, switch gate on SPH |
+| Zero cell, dump column | a quarter of XZN each, half of XZSD and XZCD | next to the resistor, drains on VDD |
+| Zero cell, OUT column | a quarter of XZN each, half of XZSO and XZCO | outside the dump column, drains on an OUT strap |
 
 | Centre row | Left to right |
 |---|---|
-| 0.5 | pre-emphasis half unit, main part, rsil column, zero half, pre-emphasis half unit |
-| -0.5 | pre-emphasis half unit, zero half, rsil column, main part, pre-emphasis half unit |
+| 0.5 | pre-emphasis half, main full-speed half, main always-on quarter, rsil column, dump column, OUT column, pre-emphasis half |
+| -0.5 | pre-emphasis half, OUT column, dump column, rsil column, main always-on quarter, main full-speed half, pre-emphasis half |
+
+The zero cell and its steering pair take their sizes from `circuits/output_array.sp`. When you
+change a finger count there, `make layout` draws the new PCells and widens the columns to the
+widest device. A count that does not split into equal halves (quarters for XZN) stops the script.
+The OUT column leaves 3.2 um to the pre-emphasis half at the current sizes, and the control drops
+and VDD pads of the zero cell sit at fixed offsets (`CONTROL_DROPS`, `VDD_PADS`), which you may
+have to move if a column grows by more than that. DRC shows where they clash.
+
+The inner nodes of the parts are joined between the centre rows: each node has a Metal3 line at a
+height of its own in both rows and one Metal4 column between them, so LVS sees the schematic's
+stacks. The S nodes are joined below the mirror tracks (3.35 to 5.15 um above the row's bottom)
+and the X nodes above VCAS (18.0 to 20.4 um), so no join crosses a track or another join.
+
+## Straps and current paths
 
 Each slot has a 3 um Metal4 strap for OUT and one for PGND, joined by 10 um Metal5 trunks along
-the top and bottom edges. The kit allows 2 mA/um on Metal2 to Metal5, so the trunks carry the full
-18.2 mA. The gate and mirror lines run on Metal3 tracks only as far as the last unit of each group,
-with a PGND track between the mirror lines and the gate lines.
+the top and bottom edges, and column 0 has one of each. The kit allows 2 mA/um on Metal2 to
+Metal5, so the trunks carry the full 18.2 mA. The gate and mirror lines run on Metal3 tracks only
+as far as the last unit of each group, with a PGND track between the mirror lines and the gate
+lines.
 
 The reference currents enter on their own Metal5 feeds, which run from the left edge over PGND
 bands and drop on Metal4 stubs to the drains of every reference part. Each feed meets its mirror
 tracks at one place only, the drains of one part, which are joined to that part's gate. No DC
-therefore flows in the tracks, and every unit gate sits at the reference's own gate voltage. Had
-each row's 0.44 mA come in along its 0.24 um Metal3 track, the kit's 0.103 ohm per square would
-have put about 17 mV between the connector and the centre (an estimate by hand), which at gm/ID 11
-moves the unit current by about a fifth. Every path of the reference currents, the zero cell's 1 mA
+therefore flows in the tracks, and every unit gate sits at the reference's own gate voltage.
+
+ZO, ZD, SPH and VDD run on Metal5 lines of their own along both centre rows, joined at the left
+edge on Metal4, and drop on Metal4 lines to their gate straps. SPH runs between ZO and ZD, so the
+static line separates the steering pair's complementary gates. VDD also feeds the dump drains of
+each zero half through a Metal4 pad. Every path of the reference currents, the zero cell's 1 mA
 and their returns stays within the kit's limits at 105 C (1 mA/um on Metal1, 2 mA/um on Metal2 to
 Metal5, 0.4 mA a via).
 
 | Path | Current | Drawn |
 |---|---|---|
-| Reference feed, Metal5 | 0.88 mA (NBM), 0.97 mA (NBP) | 1 um wide |
+| Reference feed, Metal5 | 0.87 mA (NBM), 0.97 mA (NBP) | 1 um wide |
 | Stub to the drains, Metal4 | up to 0.49 mA | 0.8 um wide, four Via3 at each drain pad and four Via4 at the feed |
 | Drain strap of a part, Metal2 | up to 0.44 mA | 0.36 um wide, two Via2 to the stub's pad |
-| Return of a part to PGND | up to 0.44 mA | the units' tap strip, bands and straps, drawn for 0.6 mA |
-| Zero half to the resistor (ZS), Metal2 and Metal4 | 0.5 mA from each half | 0.6 um wide, two Via2 and two Via3 at each step |
+| Zero column, ZS strap and run to the resistor, Metal2 and Metal4 | 0.25 mA a column, 0.5 mA a half | 0.6 um wide, two Via2 and two Via3 at each step |
+| Zero column, ZM and ZX risers, Metal2 | up to 0.5 mA while one branch of the pair conducts | 0.36 um wide, a Via1 on every strip |
+| OUT column drains to their OUT strap, Metal3 | 0.5 mA a half | 0.6 um strap, 2.2 um band, Via3 array on the strap |
+| VDD line and pad to the dump drains, Metal5 and Metal4 | up to 0.5 mA a half | 1 um line, 1.2 um pad with Via3 and Via4 arrays |
 | Both ends of the resistor | 1 mA | three Via1 each |
+
+## Ports
 
 | Port | Metal | Place |
 |---|---|---|
 | OUT | Metal5 | top trunk |
 | PGND | Metal5 | bottom trunk |
 | NBM, NBP | Metal5 | left ends of the reference feeds |
+| ZO, ZD, SPH, VDD | Metal5 | left ends of their lines in the upper centre row |
 | MG0 to MG3, PG0 to PG3, VCAS, VCZ, ZG, ZS | Metal2 | connectors at the left edge, labelled at their lower ends |
+
+## Checks
 
 `signoff run signoff/output_array.toml` checks the drawn array on its own at the driver's three
 corners. Its one row is the one-level change from a 1.0 V to a 0.6 V output at the slow corner,
 from the bench `benches/output_array_compliance.sp`, which feeds the array alone through bench
-impedances and simulates Magic's extracted netlist. The bench feeds each reference from VDD
-through the Norton equivalent of out_bias's cascoded copy (881 uA into NBM and 973 uA into NBP in
-that run). The figures below come from `signoff run signoff/output_array.toml -j 2`, which ended
-with SIGNOFF PASS.
+impedances and simulates Magic's extracted netlist at full speed with the zero cell steered to
+OUT. The bench feeds each reference from VDD through the Norton equivalent of out_bias's cascoded
+copy. The figures below come from `signoff run signoff/output_array.toml -j 2`, which ended with
+SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck in KLayout | no violation |
-| LVS, Magic and netgen | 99 devices and 16 ports match |
-| Wiring capacitance, Magic | 2554 fF in all, 54 to 134 fF on each gate line, 670 fF on OUT |
+| LVS, Magic and netgen | 105 devices and 20 ports match |
+| Wiring capacitance, Magic | 2916 fF in all, 58 to 149 fF on each gate line, 56 fF on ZO, 71 fF on ZD, 700 fF on OUT |
 | Mirror line coupling to all gate lines, Magic | 2.0 fF (NBM), 3.5 fF (NBP) |
-| One-level change, slow corner, extracted array alone | 0.421% (at most 5%) |
+| One-level change, slow corner, extracted array alone | 0.432% (at most 5%) |
 | Planted fault, one pre-emphasis unit drawn as a main unit | caught by LVS |
 
-Magic's netlist holds every finger and dummy as its own device (2325 in all), which made the trim
+## Extracted netlist in the driver's benches
+
+Magic's netlist holds every finger and dummy as its own device (2621 in all), which made the trim
 bench five times slower than the schematic. `make pex` therefore merges its parallel fingers and
 drops the devices shorted to one net, keeping every wiring capacitor, and `signoff/led_driver.toml`
-takes the array from that netlist through its `extracted` key. The runs below compare it with the
-schematic with `signoff sim signoff/led_driver.toml BENCH --corner CORNER -j 1`, the compliance and
-trim benches with `--samples 0`, two runs at a time on the shared machine. Each time is that of
-the nominal run.
-
-| Bench, corner | Extracted array | Schematic |
-|---|---|---|
-| compliance, slow | 0.358%, 26 s | 0.358%, 27 s |
-| trim, tt | zero level 0.017%, settled in 4.158 us, 2934 points, 106 s | zero level 0.017%, settled in 4.158 us, 2928 points, 91 s |
-| link300, tt | eye 69.61%, one level 8.224 mA, core current 3.153 mA, 15353 points, 488 s | eye 69.80%, one level 8.224 mA, core current 3.145 mA, 15451 points, 477 s |
-
-The compliance figures agree to every printed digit because the extraction adds only capacitance.
-With the extracted array the 300 Mb/s eye closes by 0.18 points at the typical corner. The link
-benches have not been run with it at the slow and fast corners, nor link50 at any corner.
+takes the array from that netlist through its `extracted` key. For the array above it writes 104
+transistors and the resistor from 1322 fingers, and drops 1298 shorted dummies.
