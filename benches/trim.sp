@@ -15,7 +15,10 @@ rdn dn_source dn 200
 * Raise abstol to 100 pA, because with the default 1 pA the LED diode's iteration failed to
 * converge in one mismatch sample at tt, 11 ns before a clock edge of the search. Every current
 * that the bench reads is 10 uA or more.
-.option method=gear abstol=1e-10
+* Shunt every node with 1 Tohm. Without the shunts the extracted array with the steering pair
+* stopped in the LED diode at 3.596 us at the slow corner with VDD 1.32 V and VDDH 3.0 V. They
+* carry 1 pA per volt.
+.option method=gear abstol=1e-10 rshunt=1e12
 .tran 100n 6u
 .control
 set num_threads=1

@@ -32,3 +32,13 @@ The truncation tolerance of 7 that link50 sets (xtrtol) carried mismatch sample 
 the default abstol, in 2,018 time points, but stopped the crossing deck at 0.326 us, again naming
 the diode. The failure moves with the tolerances rather than going away, so the trim bench keeps
 the default truncation tolerance and the abstol above.
+
+With the zero cell's steering pair drawn into the extracted array, the run at the slow corner with
+VDD 1.32 V and VDDH 3.0 V stopped in the same diode at 3.596 us during the search, while the
+schematic array ran through it (0.284% after trim). A truncation tolerance of 7 stopped at the
+same instant. An rshunt of 1 Tohm on every node carried the deck through at code 20 in 3,024 time
+points, and the trim bench now sets it. `signoff sim signoff/led_driver.toml trim -j 2` on the
+extracted array then met every row in all sixteen runs: -0.027%, 0.777% and 0.965% after trim at
+tt, slow and fast, 0.284% to 0.983% at VDD 1.32 V and VDDH 3.0 V, and -0.921% to 0.851% over the
+ten samples at tt. The shunts carry 1 pA per volt, seven decades below the smallest current that
+the bench reads.
