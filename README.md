@@ -116,6 +116,29 @@ LVS and one row on the array alone, and every bench of the driver simulates its 
 netlist. `doc/output_array.md` describes the floorplan, the straps and the checks, and
 `doc/output_array_layout.png` shows it.
 
+## 50 Mb/s speed
+
+With SPEED low, SPH turns off one unit of the main mirror reference's one and a half, and out_bias
+cuts that reference's current to a third, so the half unit left runs at the units' density and
+every main unit keeps 0.6 mA. A bit lasts six times longer at 50 Mb/s while the mirror line's
+time constant grows only three times. `benches/compliance_low_speed.sp` runs the trim search in
+its own control section, so each corner is judged at the code that the trim would find there,
+and `benches/bias_lines_50.sp` reads the main current one bit after a rising edge at 50 Mb/s,
+after a long run of zeros and after a single zero. The design failure note "Main current at 50
+Mb/s across the corners" explains what it took to hold the main current at every corner.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Core current at 50 Mb/s | at most 1.0 mA | 0.845 mA (1.442 mA before) | | |
+| Eye at 50 Mb/s, pre-emphasis off | at least 97% | 99.967% | | |
+| Main current at code 12, SPEED low, after the search | 7.2 mA within 3% | 7.160 mA (code 14) | 7.106 mA (code 22) | 7.385 mA (code 6) |
+| Main current one bit after a rising edge at 50 Mb/s | within 1% of settled | 0.046% | 0.041% | 0.038% |
+
+The main current and line rows come from `signoff sim signoff/led_driver.toml compliance_low_speed
+bias_lines_50 -j 2` on the extracted array. The core current and eye come from `signoff sim
+signoff/led_driver.toml link50 --corner tt --schematic`, before the change at commit 192bc24 and
+after it.
+
 ## Trim logic
 
 The search is checked in Icarus and laid out with the kit's stock OpenROAD flow, as three
@@ -200,8 +223,8 @@ prints.
 | rx_cml | NMOS-input CML receiver with rppd loads and a CMOS converter, tail cut to a quarter at 50 Mb/s |
 | pulse_gen | three current-starved stages tuned by DLY[2:0], window WIN = D and not(delayed D), matched path DM |
 | predriver | MG[i] = DM and MAIN[i] and READY, PG[i] = WIN and PE[i] and READY, buffers scaled to each group |
-| output_array | 15 main and 15 pre-emphasis cascoded units, the zero cell with its 200 ohm rsil resistor, the two mirror references |
-| out_bias | VCAS through a follower, VCZ, and the cascoded mirrors of the trim current copy into the unit references |
+| output_array | 15 main and 15 pre-emphasis cascoded units, the zero cell with its 200 ohm rsil resistor and its steering pair to OUT or VDD, the two mirror references, two thirds of the main one switched off by SPH at 50 Mb/s |
+| out_bias | VCAS through a follower, VCZ, and the cascoded mirrors of the trim current copy into the unit references, the main one cut to a third at 50 Mb/s |
 | headroom | VDDH_OK and OUT_OK, resistor-ratio conditions with hysteresis that show the zero cell can regulate |
 | trim_dac | 5-bit current DAC with a half-step cell into a 20 kohm rsil resistor, and the copy IT |
 | zero_amp | two-stage Miller op-amp with PMOS input that forces ZS to VT |

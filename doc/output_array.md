@@ -120,3 +120,19 @@ bench five times slower than the schematic. `make pex` therefore merges its para
 drops the devices shorted to one net, keeping every wiring capacitor, and `signoff/led_driver.toml`
 takes the array from that netlist through its `extracted` key. For the array above it writes 104
 transistors and the resistor from 1322 fingers, and drops 1298 shorted dummies.
+
+The runs below compare it with the schematic, each from `signoff sim signoff/led_driver.toml
+BENCH` at the corner given, on the shared machine with up to two simulations at a time. A time is
+given where the command ran a single simulation.
+
+| Bench, corner | Extracted array | Schematic |
+|---|---|---|
+| compliance, slow | 0.410% | 0.410% |
+| trim, slow, VDD 1.32 V and VDDH 3.0 V | 0.284% after trim at code 20, 3024 points | 0.284% at code 20, 3049 points, 126 s, before the bench's shunts |
+| bias_lines, fast, VDDH 3.0 V | window history 1.011%, main current 0.217%, 8331 points | 0.089%, 0.287%, 8357 points, 296 s |
+| link50, tt | eye 99.974%, core current 0.846 mA, 8107 points, 399 s | eye 99.967%, 0.845 mA, 8432 points, 330 s |
+| link300, tt | eye 71.90%, no bit wrong, core current 3.181 mA, 17634 points, 1078 s for the whole command | not run |
+
+The compliance and trim figures agree because the extraction adds only capacitance. The window
+current's history at fast with VDDH 3.0 V misses its 1% on the extracted array, as the design
+failure note "Window current against its history on the widened array" explains.

@@ -42,3 +42,21 @@ extracted array then met every row in all sixteen runs: -0.027%, 0.777% and 0.96
 tt, slow and fast, 0.284% to 0.983% at VDD 1.32 V and VDDH 3.0 V, and -0.921% to 0.851% over the
 ten samples at tt. The shunts carry 1 pA per volt, seven decades below the smallest current that
 the bench reads.
+
+After the out_bias changes of the 50 Mb/s speed, link50 at the slow corner stopped in the same
+diode at 2.971 us, on the extracted and on the schematic array alike, and late_vddh at the slow
+corner stopped at 8.087 us on the extracted array, both during the search. With the IT bias
+diode XNV back at its former length, link50 ran through in 7,694 time points, so the failure
+follows the sequence of steps again rather than a change of the circuit. The failing decks were
+run by hand with one option added at a time:
+
+| Option | link50, slow | late_vddh, slow |
+|---|---|---|
+| minbreak = 1e-12 | stopped at 2.971 us on the schematic array | not run |
+| reltol = 1e-4 | stopped at its first time point | not run |
+| gmin = 1e-11 | through on the schematic array, stopped at 0.222 us on the extracted one | stopped at 8.087 us |
+| rshunt = 1e12 | stopped at 0.222 us | through, 4,461 points |
+| abstol = 1e-10 | through, 7,509 points | through, 4,438 points |
+
+Every bench of the driver now runs with abstol = 1e-10, set once in the configuration's spice
+options, which the trim bench had set for itself before.
