@@ -32,3 +32,31 @@ The truncation tolerance of 7 that link50 sets (xtrtol) carried mismatch sample 
 the default abstol, in 2,018 time points, but stopped the crossing deck at 0.326 us, again naming
 the diode. The failure moves with the tolerances rather than going away, so the trim bench keeps
 the default truncation tolerance and the abstol above.
+
+With the zero cell's steering pair drawn into the extracted array, the run at the slow corner with
+VDD 1.32 V and VDDH 3.0 V stopped in the same diode at 3.596 us during the search, while the
+schematic array ran through it (0.284% after trim). A truncation tolerance of 7 stopped at the
+same instant. An rshunt of 1 Tohm on every node carried the deck through at code 20 in 3,024 time
+points, and the trim bench now sets it. `signoff sim signoff/led_driver.toml trim -j 2` on the
+extracted array then met every row in all sixteen runs: -0.027%, 0.777% and 0.965% after trim at
+tt, slow and fast, 0.284% to 0.983% at VDD 1.32 V and VDDH 3.0 V, and -0.921% to 0.851% over the
+ten samples at tt. The shunts carry 1 pA per volt, seven decades below the smallest current that
+the bench reads.
+
+After the out_bias changes of the 50 Mb/s speed, link50 at the slow corner stopped in the same
+diode at 2.971 us, on the extracted and on the schematic array alike, and late_vddh at the slow
+corner stopped at 8.087 us on the extracted array, both during the search. With the IT bias
+diode XNV back at its former length, link50 ran through in 7,694 time points, so the failure
+follows the sequence of steps again rather than a change of the circuit. The failing decks were
+run by hand with one option added at a time:
+
+| Option | link50, slow | late_vddh, slow |
+|---|---|---|
+| minbreak = 1e-12 | stopped at 2.971 us on the schematic array | not run |
+| reltol = 1e-4 | stopped at its first time point | not run |
+| gmin = 1e-11 | through on the schematic array, stopped at 0.222 us on the extracted one | stopped at 8.087 us |
+| rshunt = 1e12 | stopped at 0.222 us | through, 4,461 points |
+| abstol = 1e-10 | through, 7,509 points | through, 4,438 points |
+
+Every bench of the driver now runs with abstol = 1e-10, set once in the configuration's spice
+options, which the trim bench had set for itself before.
