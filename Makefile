@@ -55,7 +55,7 @@ build/stimulus/prbs7_50.sp: measure/prbs.py Makefile | $(PYTHON)
 # Drawn output array
 layout: build/gds/output_array.gds
 
-build/gds/output_array.gds: layout/output_array.py layout/pcell.py | $(PYTHON)
+build/gds/output_array.gds: layout/output_array.py layout/pcell.py circuits/output_array.sp | $(PYTHON)
 	$(PYTHON) layout/output_array.py
 
 # Extracted array for the driver's benches

@@ -67,11 +67,12 @@ TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 
 # Slot grid: 9 by 4 active slots inside a ring of dummy slots
-# Column 0 is widened by GAP for the zero cell's steering pair. Outside the centre it holds five
+# Column 0 is widened by GAP for the zero cell's steering pair, whose two 12.5 um switch halves
+# side by side in each centre row need two and a half slots more. Outside the centre it holds seven
 # half slots, the split LSB units at its ends and dummies between them.
 SLOT_WIDTH = 15.6
 SLOT_HEIGHT = 30.0
-GAP = 1.5 * SLOT_WIDTH
+GAP = 2.5 * SLOT_WIDTH
 COLUMNS = range(-5, 6)
 ROWS = (-2.5, -1.5, -0.5, 0.5, 1.5, 2.5)
 ACTIVE_ROWS = (-1.5, -0.5, 0.5, 1.5)
@@ -114,7 +115,7 @@ PGND_BAND = (0.0, 1.4)
 # Vertical Metal4 straps inside each slot, and those of column 0 from the middle
 OUT_STRAP = (2.0, 5.0)
 PGND_STRAP = (10.6, 13.6)
-MIDDLE_STRAPS = {"OUT": -19.4, "PGND": 16.4}
+MIDDLE_STRAPS = {"OUT": -21.0, "PGND": 18.0}
 STRAP_WIDTH = 3.0
 LSB_LINES = {("M0", "X"): -2.2, ("M0", "S"): -1.2, ("P0", "X"): -0.2, ("P0", "S"): 0.8}
 LSB_PADS = {("M0", "X"): 16.4, ("P0", "X"): 15.79, ("M0", "S"): 12.64, ("P0", "S"): 13.29}
@@ -123,7 +124,7 @@ LSB_PADS = {("M0", "X"): 16.4, ("P0", "X"): 15.79, ("M0", "S"): 12.64, ("P0", "S
 # the lower row holds each at the opposite offset. RP is a pre-emphasis reference half unit,
 # RM and RF the always-on and the switched parts of the main reference, ZB and ZA the dump and
 # OUT columns of a zero half. The resistor column sits between them.
-RP_OFFSETS = (-31.2, 31.2)
+RP_OFFSETS = (-39.0, 39.0)
 RM_OFFSETS = {"RF": (-23.4, SLOT_WIDTH / 2), "RM": (-17.3, 4.4)}
 ZERO_LEFT = 5.3
 RESISTOR_LEFTS = (-4.0, -1.0, 2.0)
@@ -137,13 +138,13 @@ BAND_GAP = 4.55
 # are taken down and the X risers up to reach these heights, clear of the tracks and of VCAS.
 JOIN_Y = {"RPS": 3.35, "RMS": 3.95, "RFS": 4.55, "ZM": 5.15,
           "RPX": 18.0, "RMX": 18.6, "RFX": 19.2, "ZXO": 19.8, "ZXD": 20.4}
-JOIN_X = {"RPS": -29.2, "RPX": -28.4, "RMS": -13.4, "RMX": -12.6, "RFS": -11.8, "RFX": -11.0,
+JOIN_X = {"RPS": -37.0, "RPX": -36.2, "RMS": -13.4, "RMX": -12.6, "RFS": -11.8, "RFX": -11.0,
           "ZM": 3.0, "ZXO": 3.8, "ZXD": 4.6}
 
 # Reference current feeds: a 1 um Metal5 line from the port at the left edge, 0.7 um above a
 # PGND band, and a 0.8 um Metal4 stub down to each part's drain strap (stub centres by side)
 FEED_Y = {"NBM": 0.7, "NBP": 30.7}
-FEED_STUB = {("NBM", -1): -25.9, ("NBM", 1): 25.9, ("NBP", -1): -34.5, ("NBP", 1): 34.5}
+FEED_STUB = {("NBM", -1): -25.9, ("NBM", 1): 25.9, ("NBP", -1): -42.3, ("NBP", 1): 42.3}
 ZS_LINE = (1.7, 2.3)
 
 # Static and steering controls on Metal5 lines of their own in each centre row (heights above
@@ -153,10 +154,10 @@ ZS_LINE = (1.7, 2.3)
 # its Metal4 line, in um from the middle, placed clear of the straps, the joins and the risers.
 CONTROL_Y = {"ZO": 21.0, "SPH": 22.0, "ZD": 23.0, "VDD": 27.0}
 CONTROL_WIDTH = {"ZO": 0.5, "ZD": 0.5, "SPH": 0.5, "VDD": 1.0}
-CONTROL_DROPS = {(0.5, "SPH"): (-21.45, -20.55), (0.5, "VDD"): (-16.8, -15.9), (0.5, "ZD"): (7.1, 8.0),
-                 (0.5, "ZO"): (19.55, 20.45), (-0.5, "SPH"): (24.1, 25.0), (-0.5, "VDD"): (15.6, 14.7),
-                 (-0.5, "ZD"): (-7.4, -6.5), (-0.5, "ZO"): (-19.0, -19.9)}
-VDD_PADS = {0.5: (11.0, 12.2), -0.5: (-9.8, -8.6)}
+CONTROL_DROPS = {(0.5, "SPH"): (-21.45, -22.35), (0.5, "VDD"): (-16.8, -15.9), (0.5, "ZD"): (7.1, 8.0),
+                 (0.5, "ZO"): (20.6, 21.5), (-0.5, "SPH"): (24.1, 25.0), (-0.5, "VDD"): (15.6, 14.7),
+                 (-0.5, "ZD"): (-7.4, -6.5), (-0.5, "ZO"): (-23.1, -24.0)}
+VDD_PADS = {0.5: (11.0, 12.2), -0.5: (-10.5, -9.6)}
 
 GRID = 0.005
 

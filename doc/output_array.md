@@ -3,26 +3,27 @@
 `make layout` draws the output array into `build/gds/output_array.gds`. The script
 `layout/output_array.py` makes each of the kit's PCells (SG13_dev nmos, nmosHV and rsil) once
 through KLayout, reads them back with gdstk, and places and wires them for this array alone. The
-array is 212.9 um by 204.0 um (43,432 um2, from `signoff run signoff/output_array.toml`). Its
+array is 228.5 um by 204.0 um (46,614 um2, from `signoff run signoff/output_array.toml`). Its
 picture is `doc/output_array_layout.png`, written by `make layout_png`.
 
 ## Floorplan
 
 The units sit in slots of 15.6 um by 30 um, nine columns by four rows, inside a ring of dummy
 units tied to PGND. Main and pre-emphasis groups alternate so that every binary group has its
-centroid at the centre of the array, which the script prints as it runs. Column 0 is 1.5 slots
-wider than the others to make room for the zero cell's steering pair. Outside the centre it holds
-five half slots: the two halves of each LSB unit at its ends, joined on Metal4 across the array,
+centroid at the centre of the array, which the script prints as it runs. Column 0 is 2.5 slots
+wider than the others to make room for the zero cell's steering pair, whose switches of 144 um in
+48 fingers put 12.5 um of active area side by side in each column of the zero cell. Outside the
+centre it holds seven half slots: the two halves of each LSB unit at its ends, joined on Metal4 across the array,
 and half dummies between them.
 
 | Row | Columns -4 to 4 |
 |---|---|
-| 1.5 | P3 M3 P2 M1 (M0 half, three half dummies, P0 half) P1 P2 M3 P3 |
+| 1.5 | P3 M3 P2 M1 (M0 half, five half dummies, P0 half) P1 P2 M3 P3 |
 | 0.5 | M3 P3 M2 (centre) M2 P3 M3 |
 | -0.5 | M3 P3 M2 (centre) M2 P3 M3 |
-| -1.5 | P3 M3 P2 P1 (P0 half, three half dummies, M0 half) M1 P2 M3 P3 |
+| -1.5 | P3 M3 P2 P1 (P0 half, five half dummies, M0 half) M1 P2 M3 P3 |
 
-The centre spans columns -1 to 1 of both middle rows, 70.2 um by 60 um. It holds both mirror
+The centre spans columns -1 to 1 of both middle rows, 85.8 um by 60 um. It holds both mirror
 references and the zero cell with its steering pair, each split into parts that are placed
 point-symmetric about the centre, so that every part's centroid falls at the centre. Each part
 keeps the units' finger widths and device heights. The 200 ohm rsil unit and its two dummy strips
@@ -30,7 +31,7 @@ stand in a column at the middle that spans both rows.
 
 | Part | Devices | Drawn as |
 |---|---|---|
-| Pre-emphasis reference | XRPC, XRPW, XRPS (2 units) | four half units at 31.2 um either side of the middle, in both rows |
+| Pre-emphasis reference | XRPC, XRPW, XRPS (2 units) | four half units at 39.0 um either side of the middle, in both rows |
 | Main reference, always on | XRMC, XRMW, XRMS (half unit) | two quarter units, switch gate on VDD |
 | Main reference, full speed | XRFC, XRFW, XRFS (one unit) | two half units, switch gate on SPH |
 | Zero cell, dump column | a quarter of XZN each, half of XZSD and XZCD | next to the resistor, drains on VDD |
@@ -44,9 +45,12 @@ stand in a column at the middle that spans both rows.
 The zero cell and its steering pair take their sizes from `circuits/output_array.sp`. When you
 change a finger count there, `make layout` draws the new PCells and widens the columns to the
 widest device. A count that does not split into equal halves (quarters for XZN) stops the script.
-The OUT column leaves 3.2 um to the pre-emphasis half at the current sizes, and the control drops
-and VDD pads of the zero cell sit at fixed offsets (`CONTROL_DROPS`, `VDD_PADS`), which you may
-have to move if a column grows by more than that. DRC shows where they clash.
+The OUT column leaves 2.8 um to the pre-emphasis half at the current sizes, and the control drops,
+the middle straps and the VDD pads of the zero cell sit at fixed offsets (`CONTROL_DROPS`,
+`MIDDLE_STRAPS`, `VDD_PADS`), which you may have to move when a column grows. When the switches
+grew from 32 to 48 fingers, the OUT middle strap, the SPH and ZO drops, the lower VDD pad and the
+pre-emphasis joins had to move: LVS showed the OUT column of the lower row without an OUT strap
+and a join on a PGND strap, and DRC a Via3 past the end of the lower dump drains.
 
 The inner nodes of the parts are joined between the centre rows: each node has a Metal3 line at a
 height of its own in both rows and one Metal4 column between them, so LVS sees the schematic's
@@ -101,25 +105,25 @@ corners. Its one row is the one-level change from a 1.0 V to a 0.6 V output at t
 from the bench `benches/output_array_compliance.sp`, which feeds the array alone through bench
 impedances and simulates Magic's extracted netlist at full speed with the zero cell steered to
 OUT. The bench feeds each reference from VDD through the Norton equivalent of out_bias's cascoded
-copy. The figures below come from `signoff run signoff/output_array.toml -j 2`, which ended with
-SIGNOFF PASS.
+copy. The figures below come from `signoff run signoff/output_array.toml`, which ended with SIGNOFF
+PASS after the switches grew to 48 fingers.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck in KLayout | no violation |
 | LVS, Magic and netgen | 105 devices and 20 ports match |
-| Wiring capacitance, Magic | 2916 fF in all, 58 to 149 fF on each gate line, 56 fF on ZO, 71 fF on ZD, 700 fF on OUT |
-| Mirror line coupling to all gate lines, Magic | 2.0 fF (NBM), 3.5 fF (NBP) |
-| One-level change, slow corner, extracted array alone | 0.432% (at most 5%) |
+| Wiring capacitance, Magic | 3003 fF in all, 61 to 159 fF on each gate line (350 fF on MG0 to MG3, 346 fF on PG0 to PG3), 59 fF on ZO, 61 fF on ZD, 66 fF on SPH, 700 fF on OUT |
+| Mirror line coupling to all gate lines, SPH, ZO and ZD, Magic | 3.7 fF (NBM), 4.0 fF (NBP) |
+| One-level change, slow corner, extracted array alone | 0.428% (at most 5%) |
 | Planted fault, one pre-emphasis unit drawn as a main unit | caught by LVS |
 
 ## Extracted netlist in the driver's benches
 
-Magic's netlist holds every finger and dummy as its own device (2621 in all), which made the trim
+Magic's netlist holds every finger and dummy as its own device (2797 in all), which made the trim
 bench five times slower than the schematic. `make pex` therefore merges its parallel fingers and
 drops the devices shorted to one net, keeping every wiring capacitor, and `signoff/led_driver.toml`
 takes the array from that netlist through its `extracted` key. For the array above it writes 104
-transistors and the resistor from 1322 fingers, and drops 1298 shorted dummies.
+devices from 1354 fingers, and drops 1442 shorted dummies.
 
 The runs below compare it with the schematic, each from `signoff sim signoff/led_driver.toml
 BENCH` at the corner given, on the shared machine with up to two simulations at a time. A time is
