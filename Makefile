@@ -95,7 +95,7 @@ eye: all
 # The block benches run first and link50 last, CROSSING_JOBS simulations at a time. A bench that misses a
 # row leaves signoff sim failing, so its status is kept and the page still lists the miss.
 CROSSING_BENCHES := rx_cml pulse_gen predriver comparator trim_dac trim compliance compliance_full \
-    stability startup headroom enable_low bias_lines
+    stability startup headroom enable_low bias_lines zero_steer fall_current
 # The 50 Mb/s link at the model's main code runs at the locked slow and fast corners, which CI leaves out.
 CROSSING_JOBS ?= 3
 CROSSING_CORNERS := $(subst $(SPACE),,slow_cold,fast_hot_low_supply,ss_bcs_hot,ss_bcs_cold,ff_wcs_cold,ff_wcs_hot, \

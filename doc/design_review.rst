@@ -202,3 +202,84 @@ column says whether it runs in CI.
      - The dip bench, as for DR15. sar_bench holds the code through flag drops after READY and
        restarts only on an EN cycle.
      - Runs in CI at every corner. sar_bench runs in CI in Icarus.
+   * - DR19
+     - A falling window taken from the existing delay line lasts a tenth of a bit: the line slows
+       only the edges that a rising D causes, so after a falling D its delayed copy follows in 0.1
+       to 0.35 ns whatever DLY is.
+     - serious
+     - A second line of the same current-starved stages, fed with the inverted data, on its own
+       10 uA sink of the same bias generator, tuned by FDLY[2:0] as the first line is by DLY[2:0].
+       The falling window is FWIN = not D and not (delayed not D).
+     - The pulse_gen bench prints WIN and FWIN at every DLY and FDLY code; pulse_gen_range runs
+       the mismatch samples at the codes their rows read. Rows fall_window_shortest,
+       fall_window_longest, their mismatch twins, fall_window_tracking, fall_window_skew,
+       fall_window_off and fall_window_off_low_speed. The model fits the falling window's length
+       from the bench's fwin_ns figures.
+     - Runs in CI at every corner, the mismatch rows over ten samples at tt.
+   * - DR20
+     - A steering pair above the zero cell's hv cascode starves the cell at the slow corner even
+       with FALL low; a dump on VDDH puts 3.6 V across an lv gate.
+     - serious
+     - lv switches XZSO and XZSD between the zero cell's lv device and two hv cascodes, one to OUT
+       and one to a dump on VDD, 144 um in 48 fingers so that each stays under 30 ohm at ss with
+       wcs rsil from -20 to 85 C. The predriver steers them make before break.
+     - zero_steer reads each switch's resistance (zero_switch_out, zero_switch_dump and their
+       85 C twins), ZS one bit after a falling window (fall_zs_settling, fall_zs_peak), the
+       steering gates' skew and overlap and the current left on OUT in the window. compliance,
+       compliance_full, stability, vcas_stability, enable_high and enable_edge run with the pair
+       in place at FALL low; fall_current compares the settled zero level at FALL high.
+     - Runs in CI at every corner. The planted fault steer_on_win drives the dump switch from WIN
+       and is caught by zero_switch_dump.
+   * - DR21
+     - The CI budget could not hold: the link300 command ran 1153 to 1323 s a corner and the
+       pe_copy_half fault reran it at three corners, so a 2-core machine would need more than
+       120 minutes.
+     - serious
+     - link300 split into its fit with the FALL low link, link300_fall with its own fit at the
+       FALL high codes, link50_pick, and model_units, a small command that fits the model's unit
+       currents from the compliance deck alone; the pe_copy_half fault aims at model_units.
+       pulse_gen's mismatch samples run only the codes their rows read.
+     - .ci/run prints each bench's run time and time points and the CPU total; the README records
+       the starting commit and the end on the same machine.
+     - The split runs in CI. The CPU total and the 10-minute bench cap are in signoff/pending
+       while they are missed, with the figures of the last clean-clone run.
+   * - DR22
+     - At 50 Mb/s a reference current cut to a quarter with the reference device unchanged cuts
+       every unit to a quarter, and no row at full speed notices.
+     - serious
+     - SPH switches off one unit of the main reference's one and a half while out_bias cuts its
+       current to a third, so the half unit left runs at the units' density and every main unit
+       keeps 0.6 mA.
+     - compliance_low_speed runs the trim search and reads the main current at code 12 with SPEED
+       low (main_current_low_speed, 7.2 mA within 3%); bias_lines_50 reads the main line one bit
+       after an edge at 50 Mb/s (bias_main_settling_50); link50 reads the core current
+       (core_current_50_low_power).
+     - Runs in CI at every corner.
+   * - DR23
+     - A window fixed at half a bit gives 75.7% with FALL high against 76% at the fast corner, and
+       the model's agreement at FALL low leaves little room for a tight bound.
+     - serious
+     - The falling window has its own length code FDLY, swept by the model with PE and DLY; the
+       model's agreement with FALL high is held within 3 pp at every corner, and 78% is a stretch.
+     - link300_fall fits the model, sweeps and picks PE, DLY and FDLY for FALL high and runs the
+       transistors at that pick: eye_300_fall, eye_300_fall_stretch, function_fall,
+       model_agreement_fall and the picked codes.
+     - Runs in CI at every corner.
+   * - DR24
+     - Gate lines of equal length add the same wire capacitance to group 0 as to group 3, so group
+       0 slows most.
+     - minor
+     - Each predriver stage sized for its own extracted line, with the lines shielded from NBM and
+       NBP, when the predriver is drawn.
+     - group_skew on the predriver bench and window_alignment on bias_lines.
+     - The rows run in CI on the schematic predriver with estimated wire loads; the drawn predriver
+       is not built yet.
+   * - DR25
+     - The steered zero current is drawn from VDD, 0.13 to 0.25 mA on PRBS7 for windows of 0.5 to
+       1 bit, so a budget of 0.3 mA over FALL low is tight.
+     - minor
+     - A budget of 0.5 mA over FALL low.
+     - fall_current runs the output path and the data path with OUT held at 1.0 V through two
+       PRBS7 periods, FALL low then high, and reads core_current_fall_increase and
+       zero_level_fall; link300_fall reads the core current at its pick (core_current_fall).
+     - Runs in CI at every corner.

@@ -60,9 +60,9 @@ def run_eye(raw, bit_ns, first_bit_ns, preamble_bits, node):
     return vectors["time"], vectors[node.lower()], result
 
 
-def link_codes(folder):
-    """MAIN, PE and DLY codes of a link run, as printed by the run or else as set in its deck."""
-    names = ("main_code", "pe_code", "dly_code")
+def link_codes(folder, names=("main_code", "pe_code", "dly_code")):
+    """MAIN, PE and DLY codes (and FDLY where asked) of a link run, as printed by the run or else as
+    set in its deck."""
     codes = {}
     for log in ("run.log", "post.log", "command.log"):
         if (Path(folder) / log).is_file():
@@ -78,7 +78,7 @@ def link_codes(folder):
                         codes[name] = float(value)
     if len(codes) < len(names):
         raise PlotError(f"{folder}: no {', '.join(name for name in names if name not in codes)} printed or set")
-    return "MAIN {:.0f}, PE {:.0f}, DLY {:.0f}".format(*(codes[name] for name in names))
+    return ", ".join(f"{name.split('_')[0].upper()} {codes[name]:.0f}" for name in names)
 
 
 def signed_off_eyes(run, row):
@@ -87,7 +87,8 @@ def signed_off_eyes(run, row):
             if name == row}
 
 
-def plot_eyes(run, label, bench, raw_name, bit_ns, first_bit_ns, preamble_bits, row, output):
+def plot_eyes(run, label, bench, raw_name, bit_ns, first_bit_ns, preamble_bits, row, output,
+              codes=("main_code", "pe_code", "dly_code"), mode=""):
     """Eye diagrams of one link bench at each corner, checked against the run's own eye figures."""
     plt = pyplot()
     listed = signed_off_eyes(run, row)
@@ -104,11 +105,11 @@ def plot_eyes(run, label, bench, raw_name, bit_ns, first_bit_ns, preamble_bits, 
             raise PlotError(f"{bench} at {corner}: the plotted eye is {result['eye_pct']:.3f}% but the run "
                             f"gave {listed[corner]:.3f}%, so the plot's bit timing is not the bench's")
         eye.draw(axis, time, light, bit_ns * 1e-9, result, color=COLORS[corner])
-        axis.set_title(f"{corner}: {result['eye_pct']:.2f}%, {result['bit_errors']} bits wrong\n{link_codes(folder)}",
+        axis.set_title(f"{corner}: {result['eye_pct']:.2f}%, {result['bit_errors']} bits wrong\n{link_codes(folder, codes)}",
                        fontsize=9)
         if axis is not axes[0]:
             axis.set_ylabel("")
-    figure.suptitle(f"{bench}, light node over one PRBS7 period at {1e3 / bit_ns:.0f} Mb/s", fontsize=10)
+    figure.suptitle(f"{bench}, light node over one PRBS7 period at {1e3 / bit_ns:.0f} Mb/s{mode}", fontsize=10)
     save(figure, output, f"{label}; {bench} at tt, slow, fast; {view_words(folders)}")
 
 
@@ -223,8 +224,9 @@ def plot_loop_gain(run, label, corner, output):
     save(figure, output, f"{label}; stability; {view_words(folders)}")
 
 
-def window_runs(run, label, extra_runs, extra_labels):
-    """Window against DLY for each corner and the tt samples, with the run each came from."""
+def window_runs(run, label, extra_runs, extra_labels, prefix="win_ns"):
+    """Window against its code for each corner and the tt samples, with the run each came from;
+    prefix win_ns reads WIN against DLY, fwin_ns FWIN against FDLY."""
     curves = {}
     for folder, name in [(run, label)] + list(zip(extra_runs, extra_labels)):
         bench = Path(folder) / "spec" / "pulse_gen"
@@ -234,10 +236,11 @@ def window_runs(run, label, extra_runs, extra_labels):
             if entry.name in curves or not (entry.name in CORNERS or entry.name.startswith("tt_sample_")):
                 continue
             figures = read_figures(entry / "run.log")
-            missing = [code for code in range(8) if f"win_ns_{code}" not in figures]
+            missing = [code for code in range(8) if f"{prefix}_{code}" not in figures]
             if missing:
-                raise PlotError(f"{entry / 'run.log'}: no window at DLY {missing}")
-            curves[entry.name] = ([figures[f"win_ns_{code}"] for code in range(8)], name)
+                what = "window at DLY" if prefix == "win_ns" else "falling window at FDLY"
+                raise PlotError(f"{entry / 'run.log'}: no {what} {missing}")
+            curves[entry.name] = ([figures[f"{prefix}_{code}"] for code in range(8)], name)
     absent = [corner for corner in CORNERS if corner not in curves]
     if absent:
         raise PlotError(f"no pulse_gen run at {', '.join(absent)}")
@@ -245,26 +248,29 @@ def window_runs(run, label, extra_runs, extra_labels):
 
 
 def plot_window(run, label, extra_runs, extra_labels, output):
-    """Window width against the DLY code at each corner."""
+    """Window WIN against DLY and falling window FWIN against FDLY at each corner."""
     plt = pyplot()
-    curves = window_runs(run, label, extra_runs, extra_labels)
     codes = np.arange(8)
-    figure, axis = plt.subplots(figsize=(WIDTH_IN, 3.4))
-    samples = [name for name in curves if name.startswith("tt_sample_")]
-    for index, name in enumerate(samples):
-        axis.plot(codes, curves[name][0], color="0.7", linewidth=0.7,
-                  label="tt mismatch samples" if index == 0 else None)
-    for corner in CORNERS:
-        axis.plot(codes, curves[corner][0], "o-", color=COLORS[corner], markersize=4, label=corner)
-    axis.axhline(HALF_BIT_NS, color="0.3", linestyle="--", linewidth=0.8, label="half a bit at 300 Mb/s")
-    axis.set_xlabel("DLY code")
-    axis.set_ylabel("window (ns)")
-    axis.set_title("pulse_gen, window WIN against DLY, predriver as load", fontsize=10)
-    axis.legend(fontsize=8)
+    figure, axes = plt.subplots(1, 2, figsize=(WIDTH_IN, 3.4), sharey=True)
     sources = {}
-    for name, (_, source) in curves.items():
-        sources.setdefault(source, []).append("samples" if name.startswith("tt_sample_") else name)
-    footer = "; ".join(f"{', '.join(sorted(set(names)))}: {source}" for source, names in sources.items())
+    for axis, prefix, code_name, title in ((axes[0], "win_ns", "DLY", "WIN after a rising D"),
+                                           (axes[1], "fwin_ns", "FDLY", "FWIN after a falling D")):
+        curves = window_runs(run, label, extra_runs, extra_labels, prefix)
+        samples = [name for name in curves if name.startswith("tt_sample_")]
+        for index, name in enumerate(samples):
+            axis.plot(codes, curves[name][0], color="0.7", linewidth=0.7,
+                      label="tt mismatch samples" if index == 0 else None)
+        for corner in CORNERS:
+            axis.plot(codes, curves[corner][0], "o-", color=COLORS[corner], markersize=4, label=corner)
+        axis.axhline(HALF_BIT_NS, color="0.3", linestyle="--", linewidth=0.8, label="half a bit at 300 Mb/s")
+        axis.set_xlabel(f"{code_name} code")
+        axis.set_title(title, fontsize=9)
+        for name, (_, source) in curves.items():
+            sources.setdefault(source, set()).add("samples" if name.startswith("tt_sample_") else name)
+    axes[0].set_ylabel("window (ns)")
+    axes[0].legend(fontsize=8)
+    figure.suptitle("pulse_gen, both windows against their codes, predriver as load", fontsize=10)
+    footer = "; ".join(f"{', '.join(sorted(names))}: {source}" for source, names in sources.items())
     folders = [Path(folder) / "spec" / "pulse_gen" for folder in [run] + list(extra_runs)]
     views = {folder_view(entry) for folder in folders for entry in folder.iterdir()}
     save(figure, output, f"{footer}; view: {' and '.join(sorted(view for view in views if view))}")
@@ -318,6 +324,107 @@ def plot_model_sweep(run, label, output):
                          f"{view_words(folders)}")
 
 
+def read_fall_sweep(path):
+    """Model eyes at 300 Mb/s with FALL high from a link300_fall run's model_sweep.csv: the PE and DLY
+    grid at the FDLY code of the sweep's second stage, that code, and the eye against FDLY at each
+    PE and DLY pair that the first and third stages swept."""
+    import csv
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no model sweep")
+    points = {}
+    with path.open(newline="") as handle:
+        for line in csv.DictReader(handle):
+            if line.get("speed") == "300" and line.get("fall") == "1":
+                points[(int(line["pe_code"]), int(line["dly_code"]), int(line["fdly_code"]))] = float(line["eye_pct"])
+    if not points:
+        raise PlotError(f"{path}: no FALL high sweep")
+    counts = {}
+    for _, _, fdly in points:
+        counts[fdly] = counts.get(fdly, 0) + 1
+    grid_fdly = max(counts, key=counts.get)
+    grid = np.full((16, 8), np.nan)
+    for (pe, dly, fdly), value in points.items():
+        if fdly == grid_fdly:
+            grid[pe, dly] = value
+    if np.isnan(grid).any():
+        raise PlotError(f"{path}: the FALL high sweep does not cover every PE and DLY code at FDLY {grid_fdly}")
+    lines = {}
+    for (pe, dly, fdly), value in points.items():
+        lines.setdefault((pe, dly), {})[fdly] = value
+    lines = {pair: curve for pair, curve in lines.items() if len(curve) == 8}
+    return grid, grid_fdly, lines
+
+
+def plot_model_sweep_fall(run, label, output):
+    """Model eye at 300 Mb/s with FALL high against PE and DLY at each corner, and against FDLY."""
+    plt = pyplot()
+    folders = [Path(run) / "spec" / "link300_fall" / corner for corner in CORNERS]
+    figure, panels = plt.subplots(2, len(CORNERS) + 1, figsize=(WIDTH_IN, 6.0),
+                                  gridspec_kw={"width_ratios": [1] * len(CORNERS) + [0.06],
+                                               "height_ratios": [1.4, 1]})
+    axes, bar = panels[0][:-1], panels[0][-1]
+    panels[1][-1].axis("off")
+    for axis, line_axis, corner, folder in zip(axes, panels[1][:-1], CORNERS, folders):
+        grid, grid_fdly, lines = read_fall_sweep(folder / "model_sweep.csv")
+        figures = read_figures(folder / "command.log")
+        names = ("pe_code", "dly_code", "fdly_code", "model_eye_pct", "eye_pct")
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise PlotError(f"{folder / 'command.log'}: no {', '.join(missing)}")
+        image = axis.imshow(grid, origin="lower", aspect="auto", cmap="viridis", vmin=50, vmax=85,
+                            extent=(-0.5, 7.5, -0.5, 15.5))
+        contours = axis.contour(np.arange(8), np.arange(16), grid, levels=[70, 76], colors="white", linewidths=0.8)
+        axis.clabel(contours, fmt="%.0f%%", fontsize=7)
+        if figures["fdly_code"] == grid_fdly:
+            axis.plot(figures["dly_code"], figures["pe_code"], marker="x", color="red", markersize=9, mew=2)
+        axis.set_title(f"{corner}: model {figures['model_eye_pct']:.1f}% at PE {figures['pe_code']:.0f}, "
+                       f"DLY {figures['dly_code']:.0f}, FDLY {figures['fdly_code']:.0f}\n"
+                       f"transistors {figures['eye_pct']:.1f}%; grid at FDLY {grid_fdly}", fontsize=8)
+        axis.set_xlabel("DLY code")
+        axis.set_xticks(range(8))
+        axis.set_yticks(range(0, 16, 3))
+        if axis is not axes[0]:
+            axis.set_yticklabels([])
+        for (pe, dly), curve in sorted(lines.items()):
+            line_axis.plot(range(8), [curve[code] for code in range(8)], "o-", markersize=3,
+                           label=f"PE {pe}, DLY {dly}")
+        line_axis.set_xlabel("FDLY code")
+        line_axis.set_xticks(range(8))
+        line_axis.legend(fontsize=7)
+    axes[0].set_ylabel("PE code")
+    panels[1][0].set_ylabel("model eye (%)")
+    figure.colorbar(image, cax=bar, label="model eye, FALL high (%)")
+    save(figure, output, f"{label}; link300_fall at tt, slow, fast; model fitted at each corner, main code 12, "
+                         f"FALL high; {view_words(folders)}")
+
+
+def plot_core_current(run, label, output):
+    """Core current at 300 Mb/s with FALL low and high and at 50 Mb/s, by corner, from the run's rows."""
+    plt = pyplot()
+    values = {(name, where): value for name, where, value, _, _ in read_values(Path(run) / "spec" / "values.csv")}
+    bars = (("core_current_300", "300 Mb/s, FALL low (link300)"),
+            ("core_current_fall", "300 Mb/s, FALL high (link300_fall)"),
+            ("core_current_50", "50 Mb/s (link50)"))
+    figure, axis = plt.subplots(figsize=(WIDTH_IN, 3.0))
+    width = 0.8 / len(bars)
+    for index, (row, name) in enumerate(bars):
+        missing = [corner for corner in CORNERS if (row, corner) not in values]
+        if missing:
+            raise PlotError(f"{run}: values.csv has no {row} at {', '.join(missing)}")
+        heights = [values[(row, corner)] for corner in CORNERS]
+        places = np.arange(len(CORNERS)) + (index - (len(bars) - 1) / 2) * width
+        axis.bar(places, heights, width, label=name)
+        for place, height in zip(places, heights):
+            axis.text(place, height, f"{height:.2f}", ha="center", va="bottom", fontsize=7)
+    axis.set_xticks(range(len(CORNERS)))
+    axis.set_xticklabels(CORNERS)
+    axis.set_ylabel("core current from VDD (mA)")
+    axis.set_title("Core current on PRBS7 at the picked codes", fontsize=10)
+    axis.legend(fontsize=8)
+    save(figure, output, f"{label}; rows core_current_300, core_current_fall and core_current_50")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Plots of the datasheet from a sign-off run's folder")
     parser.add_argument("run", help="the sign-off run's folder, which holds spec/")
@@ -348,6 +455,11 @@ def main():
         print("drawing the 300 Mb/s eyes", flush=True)
         plot_eyes(arguments.run, arguments.label, "link300", arguments.link300_raw, arguments.link300_bit_ns,
                   arguments.link300_first_bit_ns, arguments.link300_preamble_bits, "eye_300", output / "eye_300.png")
+        print("drawing the 300 Mb/s eyes with FALL high", flush=True)
+        plot_eyes(arguments.run, arguments.label, "link300_fall", arguments.link300_raw, arguments.link300_bit_ns,
+                  arguments.link300_first_bit_ns, arguments.link300_preamble_bits, "eye_300_fall",
+                  output / "eye_300_fall.png", codes=("main_code", "pe_code", "dly_code", "fdly_code"),
+                  mode=", FALL high")
         print("drawing the 50 Mb/s eyes", flush=True)
         plot_eyes(arguments.run, arguments.label, "link50", arguments.link50_raw, arguments.link50_bit_ns,
                   arguments.link50_first_bit_ns, arguments.link50_preamble_bits, "eye_50", output / "eye_50.png")
@@ -359,6 +471,10 @@ def main():
         plot_loop_gain(stability, stability_label, arguments.stability_corner, output / "loop_gain.png")
         print("drawing the model's code sweep", flush=True)
         plot_model_sweep(arguments.run, arguments.label, output / "model_sweep.png")
+        print("drawing the model's FALL high sweep", flush=True)
+        plot_model_sweep_fall(arguments.run, arguments.label, output / "model_sweep_fall.png")
+        print("drawing the core current", flush=True)
+        plot_core_current(arguments.run, arguments.label, output / "core_current.png")
         print("drawing the window", flush=True)
         plot_window(arguments.run, arguments.label, arguments.window, arguments.window_label, output / "window.png")
     except (PlotError, ResultsError, rawfile.RawFileError, eye.EyeError) as error:

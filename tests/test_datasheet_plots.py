@@ -173,3 +173,17 @@ def test_model_sweep_missing_code_fails(tmp_path):
     write_sweep(tmp_path / "model_sweep.csv", skip=(9, 5))
     with pytest.raises(datasheet_plots.PlotError):
         datasheet_plots.read_sweep(tmp_path / "model_sweep.csv")
+
+
+def test_falling_window_read_by_its_own_prefix(tmp_path):
+    print("the falling window is read from the fwin_ns figures, and a missing FDLY code fails")
+    run = pulse_gen_run(tmp_path / "run", {"tt": 0.8, "slow": 1.25, "fast": 0.6})
+    for corner in ("tt", "slow", "fast"):
+        log = run / "spec" / "pulse_gen" / corner / "run.log"
+        log.write_text(log.read_text() + "".join(f"fwin_ns_{code} = {1 + code / 2}\n" for code in range(8)))
+    curves = datasheet_plots.window_runs(run, "whole run", [], [], "fwin_ns")
+    assert curves["slow"][0][7] == pytest.approx(4.5)
+    log = run / "spec" / "pulse_gen" / "fast" / "run.log"
+    log.write_text(log.read_text().replace("fwin_ns_2 =", "fwin_ns_2 :"))
+    with pytest.raises(datasheet_plots.PlotError, match=r"no falling window at FDLY \[2\]"):
+        datasheet_plots.window_runs(run, "whole run", [], [], "fwin_ns")

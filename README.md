@@ -110,15 +110,15 @@ results.
 | Bench | Corners in CI | Fit | Sweep and pick | Transistor run |
 |---|---|---|---|---|
 | link300 (`model/link300.py`) | tt, slow, fast | trim, compliance, pulse_gen and model_edges decks | every PE and DLY code at 300 Mb/s, every MAIN code at 50 Mb/s | the 300 Mb/s link at the FALL low picks |
-| link300_fall (`model/link300_fall.py`) | tt, slow, fast | the same decks, with the falling windows | PE and DLY with FALL low, then FDLY, PE and DLY, then FDLY with FALL high | one PRBS7 period with FALL low and the same bits with FALL high, at the FALL high picks |
+| link300_fall (`model/link300_fall.py`) | tt, slow, fast | the same decks, with the falling windows | PE and DLY with FALL low, then FDLY, PE and DLY, then FDLY with FALL high | the 300 Mb/s link at the FALL high picks with FALL high |
 | link50_pick (`model/link50.py`) | tt (slow and fast under `make crossings`) | the same decks | PE and DLY at the half-bit DLY codes, every MAIN code at 50 Mb/s | the 50 Mb/s link at the picked MAIN code |
 | model_units (`model/units.py`) | tt | the compliance deck | none | none, the units are read back from the model's output current |
 
-The FALL high link prints the eye, the bits wrong, the core current, the picked codes and the model's
-eye and error, all from the FALL high period, and the core-current increase and the zero level with
-FALL high against the FALL low period of the same run. Until the falling-edge circuits are finished,
-its rows are listed in `signoff/pending`. The datasheet gives the equations, where each parameter comes from and
-how the codes are picked.
+The FALL high link prints the eye, the bits wrong, the core current, the picked codes and the
+model's eye and error. The core-current increase and the settled zero level with FALL high against
+FALL low come from `benches/fall_current.sp`, which runs the data path and the output path with OUT
+held at 1.0 V through two PRBS7 periods, FALL low and then FALL high, at FDLY 7. The datasheet gives
+the equations, where each parameter comes from and how the codes are picked.
 
 `signoff sim signoff/led_driver.toml link300 --corner tt` at commit 0295b0c, after the split, gave the
 same figures as the CI run of b2df848: eye 71.520% at PE 15 and DLY 3, model eye 72.979%, model
@@ -129,28 +129,14 @@ signoff/led_driver.toml model_units --corner tt` gave model units of 0.6000 mA a
 0.2598 mA for the pre-emphasis unit on a copy with the fault `tests/faults/out_bias_pe_copy_half.patch`
 applied.
 
-After the merge of the falling-edge pins, the drawn array's extracted netlist still has the old port
-list, so the driver's benches run only with `--schematic` until the array is drawn again.
-`signoff sim signoff/led_driver.toml link50_pick --corner tt --schematic` at commit b6e5f31 picked
-MAIN 4 at 50 Mb/s and gave a transistor eye of 99.928% with no bit wrong, a model eye of 99.960%
-(0.032 pp apart), a mean LED current of 2.214 mA over the judged period and a core current of
-1.436 mA. Its 300 Mb/s pick on the schematic array was PE 13 and DLY 3.
+With the steering pair drawn (commit 4b6acfc and after), single benches at tt on the extracted
+array gave these figures:
 
-The two-period run of link300_fall was run at fixed codes, PE 13, DLY 3 and FDLY 7, as the bench
-`fall_current` of commit b6e5f31 (`signoff sim signoff/led_driver.toml fall_current --corner tt
---schematic`, the levels read afterwards from its raw file by `measure/zero_shift.py`). These are the
-first transistor figures with FALL high, on the schematic array with its steering pair.
-
-| Figure | FALL low period | FALL high period |
-|---|---|---|
-| Eye at 300 Mb/s | 72.010% | 79.870% |
-| Bits wrong | 0 | 0 |
-| Core current | 3.1672 mA | 3.4432 mA, 0.276 mA more |
-| Zero level in the longest run of zeros | 1.00371 mA | 1.00512 mA, 0.140% more |
-
-The zero level just before the data was 0.99956 mA, so against that idle level the FALL high zero
-level lay 0.557% higher, beyond the 0.5% of the falling-edge budget, while against the same bits
-with FALL low it lay 0.140% higher. The run took 37,225 time points.
+| Command | Figures |
+|---|---|
+| `signoff sim signoff/led_driver.toml link300_fall --corner tt` | eye 80.483% with FALL high, no bit wrong, at PE 6, DLY 7 and FDLY 7 (falling window 2.844 ns); model eye 81.215%, 0.733 pp apart; core current 3.484 mA; zero level in the longest run of zeros 0.367% above the idle level; 21,620 time points, 1241 CPU s for the whole command |
+| `signoff sim signoff/led_driver.toml fall_current --corner tt` | core current 0.334 mA higher with FALL high, settled zero level -0.043% against FALL low, 392 CPU s |
+| `signoff sim signoff/led_driver.toml link50_pick --corner tt` | MAIN 4 picked, eye 99.934% with no bit wrong, model 0.025 pp apart, mean LED current 2.209 mA, 624 CPU s |
 
 ## Falling-edge mode
 

@@ -156,6 +156,57 @@ with a weaker PE code serves about as well as the nominal pair.
 
 At SPEED 0 the PE code has no effect.
 
+## Falling-edge mode
+
+With FALL high and SPEED high, after READY, the zero cell's current leaves OUT for a falling window
+after each falling edge of the data, so the light falls toward dark at the LED's own time constant
+instead of toward the zero level. A second delay line in the pulse generator, of the same stages as
+the first and on its own sink of the same bias generator, delays the inverted data; the falling
+window is FWIN = not D and not (delayed not D), and FDLY[2:0] sets its length as DLY[2:0] sets the
+rising window's. In the window, a make-before-break pair of lv switches under the zero cell's hv
+cascodes steers the cell's current from OUT to a dump on VDD, so the cell keeps its current and its
+regulation and the zero level returns within a bit. FALL low keeps the specification's behaviour,
+and every locked row runs with FALL low. With SPEED low the second line is held and FWIN stays
+low.
+
+| Quantity | Value |
+|---|---|
+| Falling window at FDLY 0 to 7 | about 0.84 to 2.84 ns at tt, 1.29 to 4.08 ns at slow and 0.62 to 2.24 ns at fast, from `signoff sim signoff/led_driver.toml pulse_gen --schematic` at each corner |
+| Steering switch resistance | at most 30 ohm at 1 mA at every corner and at 85 C (rows zero_switch_out, zero_switch_dump and their hot twins) |
+| Core current with FALL high | at most 0.5 mA above FALL low (row core_current_fall_increase) |
+| Settled zero level with FALL high | within 0.5% of FALL low (row zero_level_fall) |
+| Eye at 300 Mb/s with FALL high | at least 76% at the model's FALL high codes, 78% as a stretch (rows eye_300_fall, eye_300_fall_stretch) |
+
+The results page gives each row's figure at each corner. Take FDLY from the link300_fall pick at
+your corner; the model's FALL high sweep in the Behavioural model section shows how the eye moves
+with FDLY there.
+
+![Both windows against their codes](datasheet/window.png)
+
+The window WIN against DLY and the falling window FWIN against FDLY at each corner, with the ten
+mismatch samples at the typical corner, from the pulse generator's bench with the predriver as its
+load.
+
+![300 Mb/s eye with FALL high at each corner](datasheet/eye_300_fall.png)
+
+The light node over the judged PRBS7 period at 300 Mb/s with FALL high, at the codes that each
+panel gives, from link300_fall.
+
+## 50 Mb/s speed
+
+With SPEED low, SPH turns off one unit of the main mirror reference's one and a half, and out_bias
+cuts that reference's current to a third, so the half unit left runs at the units' density and
+every main unit keeps 0.6 mA while the main reference draws a third of its full-speed current. The
+receiver's tail drops to a quarter and the pre-emphasis and falling windows stay off. The rows
+main_current_low_speed (the main current at code 12 with SPEED low within 3% of 7.2 mA, from the
+trim search's code at each corner), bias_main_settling_50 (the main line within 1% one bit after an
+edge) and core_current_50_low_power (at most 1.0 mA at tt) hold it.
+
+![Core current at both speeds](datasheet/core_current.png)
+
+The core current from VDD on PRBS7 at each corner: at 300 Mb/s with FALL low and FALL high at the
+model's picks, and at 50 Mb/s at MAIN 12.
+
 ## Behavioural model
 
 `model/led_driver.va` is a Verilog-A model of the whole link, from DP and DN to the LED's light node,
@@ -226,16 +277,24 @@ pick is the widest eye of all those runs, a tie going to the weaker PE code and 
 falling window. With FALL high the DLY code is not held to half a bit, so the pick may take a longer
 rising window.
 
-The transistors then run one PRBS7 period with FALL low and the same bits with FALL high, at the
-picked codes, in one run (`benches/link300_fall.sp`). FALL rises in the middle of a run of four ones,
-where no window is open, and the second period starts 10.5 bits later. The eye, the bits wrong and
-the core current come from the FALL high period. The core-current increase is the difference of the
-two periods, and the zero level with FALL high is compared with the same bits with FALL low and not
-with the idle level before the data, because with FALL low the zero level in the longest run of
-zeros already lies 0.40% above the idle level at tt, in the
-link300 run recorded in the design failure note "Cost of a time point in the link decks". In the
-first run with FALL high (the README's Behavioural model section), the FALL high zero level lay
-0.140% above the FALL low one and 0.557% above the idle level.
+The transistors then run the link300 deck at the picked codes with FALL high (`link300_fall`, one
+PRBS7 period after the same preamble as link300). That run gives the eye, the bits wrong, the core
+current and the zero level in the longest run of zeros against the idle level before the data
+(zero_level_fall_idle). The settled zero level and the core-current increase with FALL high are
+read by `benches/fall_current.sp`, which runs the data path and the output path with OUT held at
+1.0 V through two PRBS7 periods, FALL low and then FALL high. FALL rises in the middle of a run of
+four ones, where no window is open, and the bench runs at FDLY 7, the longest falling window, which
+keeps the zero current on the dump the longest. It compares the zero level with FALL high with the
+same bits with FALL low, and not with the idle level before the data, because with FALL low the zero
+level in the longest run of zeros already lies 0.40% above the idle level at tt (design failure
+note "Cost of a time point in the link decks").
+
+![Model eye with FALL high against PE, DLY and FDLY](datasheet/model_sweep_fall.png)
+
+The model's eye with FALL high at each corner: above, against PE and DLY at the FDLY code of the
+sweep's second stage, with the pick marked where it lies at that code; below, against FDLY at the
+pairs that the first and third stages swept. Each title gives the pick and the transistors' eye
+there.
 
 The picks keep the window within 10% of half a bit (1.5 to 1.83 ns), as the pulse generator is
 specified, and the row picked_window_half_bit holds that at every corner. In the run of `.ci/run`
@@ -315,10 +374,6 @@ joins two points and does not show the shape of the curve between them.
 ![Regulator loop gain](datasheet/loop_gain.png)
 
 The zero-level regulator's loop gain, broken at ZG, with OUT held at 0.6 V and 2.0 V.
-
-![Window against DLY](datasheet/window.png)
-
-The window at each DLY code and corner, with the ten mismatch samples at the typical corner.
 
 ![Drawn output array](output_array_layout.png)
 

@@ -46,11 +46,16 @@ about 400 iterations at tt and fast, to within 2e-5 of each current, but failed 
 and fell back to a transient operating point that took three minutes, so the deck was left as it
 is.
 
-The falling-edge link takes its cost from these figures. `benches/link300_fall.sp` compares two
-PRBS7 periods of the same bits in one run, 296 bits in all. Run at tt on the present circuits with
-both periods at FALL low (the deck by hand, before the pins existed), it took 33,816 points, 1.87
-times the link, and its two periods gave core currents within 0.00001 mA, zero levels within 0.001%
-and eyes of 71.520% and 71.554%. A version that ran the trim at a tolerance of 1 and the data at 7,
-by `stop` and `resume`, stopped with "Too many iterations without convergence" at the start of the
-data at PE 13 and DLY 3, although the same split had run through at PE 15, so the bench keeps the
-tolerance of 1 throughout, and its transistor run costs about 12 CPU minutes a corner.
+The falling-edge link takes its cost from these figures. A first version compared two PRBS7 periods
+of the same bits in one run, FALL low then FALL high, 296 bits in all. Run at tt on the circuits of
+that time with both periods at FALL low (the deck by hand, before the pins existed), it took 33,816
+points, 1.87 times the link, and its two periods gave core currents within 0.00001 mA, zero levels
+within 0.001% and eyes of 71.520% and 71.554%. A version that ran the trim at a tolerance of 1 and
+the data at 7, by `stop` and `resume`, stopped with "Too many iterations without convergence" at
+the start of the data at PE 13 and DLY 3, although the same split had run through at PE 15.
+link300_fall therefore runs the link300 deck once at its FALL high pick, one PRBS7 period, and the
+comparison of FALL high with FALL low moved to `benches/fall_current.sp`, which holds OUT at 1.0 V
+and runs the data path and the output path without the trim search. At tt on the extracted array,
+`signoff sim signoff/led_driver.toml link300_fall --corner tt` took 1241 CPU s for the whole command
+with 21,620 time points in its transistor link, and `signoff sim signoff/led_driver.toml
+fall_current --corner tt` took 392 s.

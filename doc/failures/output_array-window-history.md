@@ -29,3 +29,9 @@ reliable fix. The PG lines grew from 294 fF to 326 fF with the wider centre. The
 that drive them, which are sized for the schematic's estimated loads, set how fast the window
 opens, and the bench's mean over 0.4 ns of a ringing current sets how much that timing counts.
 The row is listed in `signoff/pending` until the predriver is sized for its extracted lines.
+
+With the centre widened again to two and a half slots for the 48-finger steering switches, the PG
+lines came to 346 fF, and `signoff sim signoff/led_driver.toml bias_lines --corner fast` on the
+extracted array gave 0.396% at VDDH 3.0 V and 0.362% at 3.3 V, within the 1%, with the window
+gates 42 ps from the main gates. The row is met again, but for the reason above it may move when
+the predriver is sized for its extracted lines.
