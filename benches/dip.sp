@@ -27,7 +27,10 @@ rdp dp_source dp 200
 rdn dn_source dn 200
 
 .csparam half_supply={vdd / 2}
-.option method=gear
+* Shunt every node with 1 Tohm, 1 pA per volt, as the trim bench does: without the shunts the
+* operating point at the slow corner failed in the LED diode on the array drawn for the 48-finger
+* steering switches, after gmin and source stepping.
+.option method=gear rshunt=1e12
 .tran 100n 10u
 .control
 set num_threads=1

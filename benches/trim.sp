@@ -15,10 +15,11 @@ rdn dn_source dn 200
 * Raise abstol to 100 pA, because with the default 1 pA the LED diode's iteration failed to
 * converge in one mismatch sample at tt, 11 ns before a clock edge of the search. Every current
 * that the bench reads is 10 uA or more.
-* Shunt every node with 1 Tohm. Without the shunts the extracted array with the steering pair
-* stopped in the LED diode at 3.596 us at the slow corner with VDD 1.32 V and VDDH 3.0 V. They
-* carry 1 pA per volt.
-.option method=gear abstol=1e-10 rshunt=1e12
+* Shunt every node with 100 Gohm. Without shunts the extracted array with the steering pair
+* stopped in the LED diode at 3.596 us at the slow corner with VDD 1.32 V and VDDH 3.0 V, and with
+* shunts of 1 Tohm the array drawn for the 48-finger switches stopped there at 3.581 us in mismatch
+* sample 4 at tt. They carry 10 pA per volt, six decades below the 10 uA that the bench reads.
+.option method=gear abstol=1e-10 rshunt=1e11
 .tran 100n 6u
 .control
 set num_threads=1

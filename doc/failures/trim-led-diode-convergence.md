@@ -60,3 +60,23 @@ run by hand with one option added at a time:
 
 Every bench of the driver now runs with abstol = 1e-10, set once in the configuration's spice
 options, which the trim bench had set for itself before.
+
+The first clean-clone run of `.ci/run` with the array drawn for the 48-finger steering switches
+(commit 1af6659) stopped twice in the same diode: the trim bench in mismatch sample 4 at tt with a
+time step too small at 3.581 us, and the dip bench at the slow corner in its operating point, after
+gmin stepping and source stepping had failed. The two decks of that run were run again by hand with
+one option changed at a time:
+
+| Deck | Option | Result |
+|---|---|---|
+| dip, slow | abstol back to 1 pA | operating point failed |
+| dip, slow | rshunt = 1e12 | through, 4,468 points |
+| dip, slow | gmin = 1e-11 | through, 4,475 points |
+| trim, tt sample 4 | abstol back to 1 pA, shunts of 1 Tohm | through, 2,913 points |
+| trim, tt sample 4 | shunts of 100 Gohm | through, 2,920 points |
+| trim, tt sample 4 | abstol 1 nA | through, 2,892 points |
+
+Every change carried its deck through, which shows how near the edge the diode's iteration sits
+in these decks rather than a cure. The dip bench now shunts every node with 1 Tohm as the trim bench
+did, and the trim bench's shunts are 100 Gohm, 10 pA per volt, six decades below the 10 uA that it
+reads.
