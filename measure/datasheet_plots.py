@@ -378,8 +378,8 @@ def plot_model_sweep_fall(run, label, output):
         axis.clabel(contours, fmt="%.0f%%", fontsize=7)
         if figures["fdly_code"] == grid_fdly:
             axis.plot(figures["dly_code"], figures["pe_code"], marker="x", color="red", markersize=9, mew=2)
-        axis.set_title(f"{corner}: model {figures['model_eye_pct']:.1f}% at PE {figures['pe_code']:.0f}, "
-                       f"DLY {figures['dly_code']:.0f}, FDLY {figures['fdly_code']:.0f}\n"
+        axis.set_title(f"{corner}: model {figures['model_eye_pct']:.1f}% at\nPE {figures['pe_code']:.0f}, "
+                       f"DLY {figures['dly_code']:.0f}, FDLY {figures['fdly_code']:.0f};\n"
                        f"transistors {figures['eye_pct']:.1f}%; grid at FDLY {grid_fdly}", fontsize=8)
         axis.set_xlabel("DLY code")
         axis.set_xticks(range(8))
@@ -400,19 +400,21 @@ def plot_model_sweep_fall(run, label, output):
 
 
 def plot_core_current(run, label, output):
-    """Core current at 300 Mb/s with FALL low and high and at 50 Mb/s, by corner, from the run's rows."""
+    """Core current at 300 Mb/s with FALL low and high and at 50 Mb/s, by corner, as each link run
+    printed it (the rows hold it at tt only)."""
     plt = pyplot()
-    values = {(name, where): value for name, where, value, _, _ in read_values(Path(run) / "spec" / "values.csv")}
-    bars = (("core_current_300", "300 Mb/s, FALL low (link300)"),
-            ("core_current_fall", "300 Mb/s, FALL high (link300_fall)"),
-            ("core_current_50", "50 Mb/s (link50)"))
+    bars = (("link300", "command.log", "300 Mb/s, FALL low (link300)"),
+            ("link300_fall", "command.log", "300 Mb/s, FALL high (link300_fall)"),
+            ("link50", "run.log", "50 Mb/s (link50)"))
     figure, axis = plt.subplots(figsize=(WIDTH_IN, 3.0))
     width = 0.8 / len(bars)
-    for index, (row, name) in enumerate(bars):
-        missing = [corner for corner in CORNERS if (row, corner) not in values]
-        if missing:
-            raise PlotError(f"{run}: values.csv has no {row} at {', '.join(missing)}")
-        heights = [values[(row, corner)] for corner in CORNERS]
+    for index, (bench, log, name) in enumerate(bars):
+        heights = []
+        for corner in CORNERS:
+            figures = read_figures(Path(run) / "spec" / bench / corner / log)
+            if "core_current_ma" not in figures:
+                raise PlotError(f"{Path(run) / 'spec' / bench / corner / log}: no core_current_ma")
+            heights.append(figures["core_current_ma"])
         places = np.arange(len(CORNERS)) + (index - (len(bars) - 1) / 2) * width
         axis.bar(places, heights, width, label=name)
         for place, height in zip(places, heights):
@@ -420,9 +422,9 @@ def plot_core_current(run, label, output):
     axis.set_xticks(range(len(CORNERS)))
     axis.set_xticklabels(CORNERS)
     axis.set_ylabel("core current from VDD (mA)")
-    axis.set_title("Core current on PRBS7 at the picked codes", fontsize=10)
+    axis.set_title("Core current on PRBS7 at the picked codes, 50 Mb/s at MAIN 12", fontsize=10)
     axis.legend(fontsize=8)
-    save(figure, output, f"{label}; rows core_current_300, core_current_fall and core_current_50")
+    save(figure, output, f"{label}; link300, link300_fall and link50 at tt, slow, fast")
 
 
 def main():

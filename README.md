@@ -60,6 +60,15 @@ DLY codes that the behavioural model picks at each corner, and the link at 50 Mb
 | Trim search bench, reset test and routed violations | 0 each | 0, 0, 0 | | | met |
 | Trim logic setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | 7.41, 0.38 ns (slow) | | 8.56, 0.10 ns (fast) | met |
 
+Since then the array was drawn again with the steering pair and the SPEED-switched main reference.
+The `.ci/run` of commit 1af6659 on a clean clone gave, at tt, slow and fast: eye at 300 Mb/s 71.98%,
+72.79% and 70.50% at PE 14, 14, 13 and DLY 3, 1, 5 with no bit wrong, model error 1.18, 0.48 and
+2.22 pp; core current 3.18 mA at 300 Mb/s and 0.846 mA at 50 Mb/s; eye at 50 Mb/s 99.97%, 99.98%
+and 99.95%; zero level after trim -0.03%, 0.78% and 0.96%; one-level change 0.41% and 0.30% at full
+codes at slow; regulator phase margin 88.4 to 92.3 deg; main current at code 12 7.16 mA and
+pre-emphasis current at code 13 6.50 mA at tt. The falling-edge mode's rows are in the section
+Falling-edge mode below.
+
 The project's own rows hold the statements of the specification that no locked row checks, and the
 cases of the design review. The main figures, from the same run:
 
@@ -162,48 +171,47 @@ The request passes through a copy of the unit switch drivers' slew stage, so the
 OUT while the main units turn off. VCZ is where it was before the switches came in, because raising
 it lifted the switch's source with it and its resistance rose.
 
-The figures below come from `signoff sim signoff/led_driver.toml BENCH --corner CORNER --schematic
---samples 0 -j 1` with BENCH pulse_gen, zero_steer or compliance, on the schematics, because the
-drawn output array has no steering pair yet. The zero_steer bench holds OUT at 1.0 V through the
-bond wire and pad, runs FDLY code 5 and reads falling edges after eight ones, a single one and a
-burst. It was also run once at the slow corner with OUT at 0.6 V, which gave 0.23% for ZS one bit
-after a window.
+The figures below come from the whole sign-off of `.ci/run` on a clean clone of commit 1af6659
+with an empty HOME, on the extracted array with the steering pair drawn and the other blocks as
+schematics. The zero_steer bench holds OUT at 1.0 V through the bond wire and pad, runs FDLY code 5
+and reads falling edges after eight ones, a single one and a burst. fall_current runs the data path
+and the output path with OUT held at 1.0 V through two PRBS7 periods, FALL low and then high, at
+FDLY 7. link300_fall fits the model, picks PE, DLY and FDLY with FALL high and runs the transistor
+link there. That run ended with SIGNOFF FAIL only because two runs stopped in the LED diode (a trim
+mismatch sample and the dip bench at slow), which commit c9c157e addressed; no row below depends on
+them.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
+| Eye at 300 Mb/s with FALL high, at the model's FALL high codes | at least 76% (78% stretch) | 80.48% | 81.52% | 76.44% | met, stretch met at tt and slow |
+| Bits wrong with FALL high | 0 | 0 | 0 | 0 | met |
+| Model against transistor eye with FALL high | within 3 pp | 0.73 pp | 2.02 pp | 1.65 pp | met |
+| Picked PE, DLY, FDLY with FALL high (falling window) | printed | 6, 7, 7 (2.84 ns) | 8, 3, 7 (4.08 ns) | 13, 5, 7 (2.24 ns) | printed |
+| Core current with FALL high, at the pick | printed | 3.48 mA | 3.39 mA | 3.72 mA | printed |
+| Core current with FALL high over FALL low, FDLY 7 | at most 0.5 mA | 0.334 mA | 0.367 mA | 0.311 mA | met |
+| Settled zero level with FALL high against FALL low | within 0.5% | -0.043% | -0.036% | -0.040% | met |
+| Zero level in the longest run of zeros against idle, FALL high link | printed | 0.37% | 0.67% | 0.39% | printed |
 | Falling window at FDLY 0 | at most 1.67 ns | 0.843 ns | 1.286 ns | 0.624 ns | met |
 | Falling window at FDLY 7 | at least 1.67 ns | 2.844 ns | 4.082 ns | 2.236 ns | met |
-| Falling window at FDLY 3 against the window at DLY 3 | printed | 0.01% | 0.26% | -0.34% | printed |
 | Falling window at FDLY 0 and 7, 10 mismatch samples at tt | at most and at least 1.67 ns | 0.780 to 0.872 ns, 2.586 to 2.961 ns | | | met |
 | FWIN with FALL low, and with SPEED low | at most 0.1 V | 1.9, 2.2 mV | 1.4, 1.5 mV | 2.5, 2.6 mV | met |
-| ZS one bit after a falling window | within 1% | 0.12% | 0.05% | 0.08% | met |
-| Zero current leaving OUT against the main units' fall | -100 to 100 ps | -15 ps | 68 ps | -80 ps | met |
-| Overlap of the switch gates | at least 0 | 85 ps | 134 ps | 63 ps | met |
-| Zero current left on OUT in the window | at most 2% | -0.16% | 0.01% | 0.50% | met |
-| Dump current in the window | at least 95% | 98.6% | 98.9% | 98.4% | met |
-| Largest ZS excursion through a window | printed | 37.5% | 40.9% | 35.2% | printed |
-| Switch to OUT, and to the dump, -20 C | at most 30 ohm | 10.3, 10.5 ohm | 17.5, 17.7 ohm | | met at slow |
-| The same at 85 C | at most 30 ohm | | 26.0, 26.3 ohm | | met |
+| ZS one bit after a falling window | within 1% | 0.05% | 0.07% | 0.20% | met |
+| Zero current leaving OUT against the main units' fall | -100 to 100 ps | -41 ps | 185 ps | -115 ps | missed at slow and fast, on the pending list |
+| Overlap of the switch gates | at least 0 | 88 ps | 142 ps | 64 ps | met |
+| Zero current left on OUT in the window | at most 2% | 0.36% | -0.06% | 0.93% | met |
+| Dump current in the window | at least 95% | 98.7% | 98.9% | 98.5% | met |
+| Switch to OUT, and to the dump, -20 C | at most 30 ohm | | 17.6, 17.8 ohm | | met |
+| The same at 85 C | at most 30 ohm | | 25.9, 26.2 ohm | | met |
 
-The mismatch samples come from `signoff sim signoff/led_driver.toml pulse_gen --samples 10
---schematic -j 2`. Over those samples the falling window at FDLY 3 lies 10.1% below to 4.2% above
-the window at DLY 3, because each line has its own sink and diodes (the bench feeds the falling line
-from a kit mirror of its own), so a part needs its own FDLY code as it needs its own DLY code. The
-window at DLY 3 is 1.646 ns at tt again, with FALL low and high. Note that the longest falling
-window at the fast corner is 2.24 ns, about 0.67 bit. The rows that need the whole link with FALL
-high (eye, model error, core current, settled zero level) are not run here.
+The steering skew met its bound on the schematic array (-15, 68 and -80 ps) but not on the drawn
+one: the three attempts under `doc/failures/attempts/steer_skew_1.md` to `steer_skew_3.md` show
+that the zero request's path spreads about 330 ps over the corners against the main path's 80 ps, so
+the row stays in `signoff/pending` until a request that tracks the main path is built. The FALL
+high eye meets its rows at every corner with it.
 
 The planted fault `tests/faults/predriver_steer_on_win.patch` feeds the steering gate with WIN in
-place of FWIN. Applied by hand to a copy of the project, it gave 619 ohm for the dump switch at the
-slow corner, so the row zero_switch_dump fails.
-
-| Bench | Runs | Seconds per run | Time points |
-|---|---|---|---|
-| zero_steer | tt, slow, fast | 192, 195, 207 | 10,474, 10,444, 10,523 |
-| pulse_gen, with the FDLY sweep | tt, slow, fast | 226, 205, 232 | not printed |
-
-These run times were taken on the developers' machine with two simulations at a time and other
-work beside them.
+place of FWIN, and the row zero_switch_dump catches it in the sign-off's fault run (619 ohm for the
+dump switch at the slow corner when it was first applied by hand).
 
 ## Drawn output array
 
@@ -226,15 +234,17 @@ Mb/s across the corners" explains what it took to hold the main current at every
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Core current at 50 Mb/s | at most 1.0 mA | 0.845 mA (1.442 mA before) | | |
-| Eye at 50 Mb/s, pre-emphasis off | at least 97% | 99.967% | | |
-| Main current at code 12, SPEED low, after the search | 7.2 mA within 3% | 7.160 mA (code 14) | 7.106 mA (code 22) | 7.385 mA (code 6) |
-| Main current one bit after a rising edge at 50 Mb/s | within 1% of settled | 0.046% | 0.041% | 0.038% |
+| Core current at 50 Mb/s | at most 1.0 mA | 0.846 mA (1.442 mA before) | | |
+| Eye at 50 Mb/s, pre-emphasis off, MAIN 12 | at least 97% | 99.97% | 99.98% | 99.95% |
+| Main current at code 12, SPEED low, after the search | 7.2 mA within 3% | 7.160 mA | 7.106 mA | 7.385 mA |
+| Main current one bit after a rising edge at 50 Mb/s | within 1% of settled | 0.047% | 0.042% | 0.038% |
+| Eye at 50 Mb/s at the model's MAIN code (MAIN 4) | at least 90% | 99.93%, no bit wrong | | |
+| Model's error at that code, and mean LED current | printed | 0.025 pp, 2.21 mA | | |
 
-The main current and line rows come from `signoff sim signoff/led_driver.toml compliance_low_speed
-bias_lines_50 -j 2` on the extracted array. The core current and eye come from `signoff sim
-signoff/led_driver.toml link50 --corner tt --schematic`, before the change at commit 192bc24 and
-after it.
+All of these come from the `.ci/run` of commit 1af6659 on the extracted array; the core current
+before the change is from `signoff sim signoff/led_driver.toml link50 --corner tt --schematic` at
+commit 192bc24. link50_pick runs at slow and fast only under `make crossings`, which has not been
+run again since the falling-edge mode (see Continuous integration).
 
 ## Trim logic
 
@@ -410,23 +420,40 @@ the fast corner ran over its 20-minute limit and enable_high at the fast corner 
 Every run took about twice its time in the table above. The CPU total that `.ci/run` prints follows
 the load of the machine as much as the benches.
 
-### Cost with the falling-edge benches
+### Cost with the falling-edge mode
 
-The benches since b2df848 change the total as follows. Each figure is an estimate at the rates of
-the first run above, from the points and times of the runs named in the design failure notes "Cost
-of a time point in the link decks" and "Model eye against the model's time step". `.ci/run` has not
-been run with them.
+Both runs below are clean clones with an empty HOME on this machine (8 cores).
 
-| Bench | Runs | CPU seconds a run | Change of the CI total |
+| Commit | Wall time | CPU total printed | Verdicts |
 |---|---|---|---|
-| pe_copy_half fault, before on link300, now on model_units | 3 corners | 268 before, about 30 now | -12 minutes |
-| model_units | tt | about 30 | +0.5 minutes |
-| link300, 50 Mb/s model runs at a 100 ps step | tt, slow, fast | about 640, 620, 680 | -1 minute |
-| link300_fall, fit, staged sweep and a run of two periods | tt, slow, fast | about 980 to 1100 | +52 minutes |
-| link50_pick, fit, sweep and link50 at the picked code | tt | about 460 | +8 minutes |
+| b2df848, before the falling-edge mode, while other simulations shared the machine | 3908 s | 259.3 min | SIGNOFF FAIL, link300 and enable_high at fast over their time-outs |
+| 1af6659, with the falling-edge mode, nothing else running | 3919 s | 421.2 min | SIGNOFF FAIL, one trim mismatch sample and dip at slow stopped in the LED diode; output_array SIGNOFF PASS |
 
-With the falling-edge benches the total comes to about 175 CPU minutes, against the 100 minutes
-that a 2-core machine needs, and link300 and link300_fall take more than 10 CPU minutes at some or
-all corners. A time point of the link decks costs 4.6 Newton iterations over 503 PSP devices,
-and neither the solver, the tolerances of Newton's convergence nor the operating-point method gave a
-cheaper point that kept the figures, as the note on the cost of a time point records.
+On another machine of the same kind, with nothing else on it, b2df848 took 2919 s and 269.6 CPU
+minutes. The largest runs of 1af6659, timed by `.ci/bench_times.py`:
+
+| Bench | Runs | Seconds per run | Time points |
+|---|---|---|---|
+| link300_fall, whole command | tt, slow, fast | 1490, 1529, 1437 | |
+| link300_fall, transistor link | tt, slow, fast | 1050, 1072, 1073 | 21,620, 21,699, 23,911 |
+| link300, whole command | tt, slow, fast | 1338, 1264, 1330 | |
+| link300, transistor link | tt, slow, fast | 957, 891, 974 | 17,566, 15,916, 17,806 |
+| link50_pick, whole command | tt | 764 | |
+| fall_current | tt, slow, fast | 576, 562, 617 | 15,205, 14,482, 15,913 |
+| link50 | tt, slow, fast | 534, 544, 533 | 8,055, 7,448, 8,347 |
+| ramp | tt, slow, fast | 506, 492, 562 | 12,829 to 13,037 |
+| bias_lines | 3 corners and fast at VDDH 3.0 V | 455 to 511 | 7,372 to 8,087 |
+| pulse_gen, with the FDLY sweep | tt, slow, fast | 296, 256, 238 | 24,703 to 25,560 |
+| zero_steer | tt, slow, fast | 253, 224, 221 | 10,465, 10,441, 10,517 |
+
+The CPU total is four times the 100 minutes that a 2-core machine needs to finish within CI's 120
+minutes, and link300, link300_fall and link50_pick each take more than 10 CPU minutes. Both are in
+`signoff/pending` (keys ci_cpu_total and ci_bench_cap). A time point of the link decks costs 4.6
+Newton iterations over 503 PSP devices, and neither the solver, the tolerances of Newton's
+convergence, the operating-point method nor a smoother clock gave a cheaper point that kept the
+figures (design failure note "Cost of a time point in the link decks"). Each link command runs its
+own fit because benches share no results; the pe_copy_half fault now runs on model_units and the
+window generator's mismatch samples only at the codes their rows read, which by the estimate from earlier runs
+took about 30 CPU minutes out. The run of commit c9c157e, with the two LED-diode stops addressed, was started but its
+figures are not recorded here.
+

@@ -171,7 +171,7 @@ low.
 
 | Quantity | Value |
 |---|---|
-| Falling window at FDLY 0 to 7 | about 0.84 to 2.84 ns at tt, 1.29 to 4.08 ns at slow and 0.62 to 2.24 ns at fast, from `signoff sim signoff/led_driver.toml pulse_gen --schematic` at each corner |
+| Falling window at FDLY 0 to 7 | 0.84 to 2.84 ns at tt, 1.29 to 4.08 ns at slow and 0.62 to 2.24 ns at fast, from the pulse_gen bench in the `.ci/run` of commit 1af6659 |
 | Steering switch resistance | at most 30 ohm at 1 mA at every corner and at 85 C (rows zero_switch_out, zero_switch_dump and their hot twins) |
 | Core current with FALL high | at most 0.5 mA above FALL low (row core_current_fall_increase) |
 | Settled zero level with FALL high | within 0.5% of FALL low (row zero_level_fall) |
@@ -325,12 +325,14 @@ mismatch samples, and the rows and parts that are still open with their reasons 
 drawn output array's extracted netlist with the other blocks as schematics, the schematic view has
 no drawn block, and a figure whose name begins with model_ comes from the behavioural model.
 
-Each plot names the run that made it along its bottom edge. The plots and the results page of this
-revision come from the release run `signoff run signoff/led_driver.toml --release` at commit 392710c,
-whose figures equal the README's results. That run keeps the regulator's loop gain curve in each
-stability run.
-The sign-off runs the pulse generator's bench at the typical corner alone, so `make datasheet` runs
-it at the slow and fast corners itself, and the window plot and table name that run.
+Each plot names the run that made it along its bottom edge. The eye, window, one-level, loop-gain,
+model-sweep and core-current plots of this revision come from the whole sign-off run of `.ci/run`
+on a clean clone of commit 1af6659, on the array drawn with the 48-finger steering switches, drawn
+by the functions of `measure/datasheet_plots.py` one at a time. That run lost one of the ten trim
+mismatch samples to a time step too small in the LED diode (design failure note "Trim bench stopped
+in the LED diode"), so the trim plot and the results page `doc/datasheet_results.md` still come from
+the release run `signoff run signoff/led_driver.toml --release` at commit 392710c, before the
+falling-edge mode; they have not been made again.
 
 ### Rows not met
 
@@ -343,10 +345,11 @@ release. The results page gives the figures of each.
 |---|---|
 | enable_edge_vds | the headroom string's cascode briefly exceeds the hv drain-source limit at the rising edge of EN with VDDH at the top of its range |
 | output_rise, output_fall | the output current edges are faster than the range that the project sets at the typical corner |
+| fall_steer_skew | with FALL high, the zero current leaves OUT 185 ps after the main units' fall at the slow corner and 115 ps before it at the fast corner, against 100 ps; three attempts are on record and the row is not marked out of reach |
 
 Two stretch rows are printed as missed and gate nothing: the stretch eye of 72% at 300 Mb/s at the
-typical and fast corners (71.52% and 71.09%), and the main current one bit after a rising edge with
-the window on at the slow corner (1.51% against 1%).
+typical and fast corners (71.98% and 70.50% in the run of 1af6659), and the main current one bit
+after a rising edge with the window on at the slow corner (1.39% against 1%).
 
 ### Plots
 
