@@ -82,7 +82,7 @@ XCP3 BP3 PG3 VDD VSS predriver_slew wn=4.84u ngn=12 wp=9.8u ngp=6 ; 8 unit switc
 XGZ FWIN READY NZ VDD VSS predriver_nand2 wn=0.6u wp=0.6u ; gates the falling window with READY
 XCZ NZ CZ VDD VSS predriver_inv wn=0.7u wp=1.4u ; as XBM0
 XRZ CZ RZ VDD VSS predriver_slew wn=0.74u ngn=2 wp=1.5u ngp=1 ; as XCM0
-XLZ VSS RZ VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; sets the lead, from runs of the zero_steer bench at the three corners
+XLZ VSS RZ VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; gate load on the request's slew node, sets how far the zero request leads the main gates
 XSZ RZ SZ VDD VSS predriver_inv wn=0.6u wp=2.4u ; turns near 0.7 V, where the unit switches start to turn off
 XTZ SZ TZ VDD VSS predriver_inv wn=4u wp=8u ng=2 ; drives the ZD gate's NAND
 XUZ TZ UZ VDD VSS predriver_inv wn=2u wp=4u ; drives the ZO gate's NAND

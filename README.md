@@ -428,6 +428,7 @@ Both runs below are clean clones with an empty HOME on this machine (8 cores).
 |---|---|---|---|
 | b2df848, before the falling-edge mode, while other simulations shared the machine | 3908 s | 259.3 min | SIGNOFF FAIL, link300 and enable_high at fast over their time-outs |
 | 1af6659, with the falling-edge mode, nothing else running | 3919 s | 421.2 min | SIGNOFF FAIL, one trim mismatch sample and dip at slow stopped in the LED diode; output_array SIGNOFF PASS |
+| c9c157e, the same design with the LED-diode stops addressed, nothing else running | 3607 s | 386.2 min | green: SIGNOFF OPEN for the driver, every miss on the pending list; output_array SIGNOFF PASS |
 
 On another machine of the same kind, with nothing else on it, b2df848 took 2919 s and 269.6 CPU
 minutes. The largest runs of 1af6659, timed by `.ci/bench_times.py`:
@@ -446,7 +447,7 @@ minutes. The largest runs of 1af6659, timed by `.ci/bench_times.py`:
 | pulse_gen, with the FDLY sweep | tt, slow, fast | 296, 256, 238 | 24,703 to 25,560 |
 | zero_steer | tt, slow, fast | 253, 224, 221 | 10,465, 10,441, 10,517 |
 
-The CPU total is four times the 100 minutes that a 2-core machine needs to finish within CI's 120
+The CPU total is nearly four times the 100 minutes that a 2-core machine needs to finish within CI's 120
 minutes, and link300, link300_fall and link50_pick each take more than 10 CPU minutes. Both are in
 `signoff/pending` (keys ci_cpu_total and ci_bench_cap). A time point of the link decks costs 4.6
 Newton iterations over 503 PSP devices, and neither the solver, the tolerances of Newton's
@@ -454,6 +455,7 @@ convergence, the operating-point method nor a smoother clock gave a cheaper poin
 figures (design failure note "Cost of a time point in the link decks"). Each link command runs its
 own fit because benches share no results; the pe_copy_half fault now runs on model_units and the
 window generator's mismatch samples only at the codes their rows read, which by the estimate from earlier runs
-took about 30 CPU minutes out. The run of commit c9c157e, with the two LED-diode stops addressed, was started but its
-figures are not recorded here.
+took about 30 CPU minutes out. The figures of the tables above come from the run of 1af6659; the run of c9c157e changed only
+the trim and dip benches' shunts, and its trim mismatch sample 4 ended at a zero error of
+-0.168%.
 

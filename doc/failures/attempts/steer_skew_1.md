@@ -9,7 +9,7 @@ bench at slow with `--schematic` gave 53.9 ps, so the extracted array moves the 
 131 ps; the gates ZD and ZO switch within 1 ps of the schematic run, and the difference is in the
 OUT current after them.
 
-The request to the steering drivers was made earlier: the lead capacitor XLZ on the request's slew
-node was removed and that slew stage's pull-down doubled (wn 1.48 um in 4 fingers). On a copy with
+The request to the steering drivers was advanced: the gate load XLZ on the request's slew node was
+removed and that slew stage's pull-down doubled (wn 1.48 um in 4 fingers). On a copy with
 that change, the same bench gave 136.2 ps at slow and -164.7 ps at fast: both corners moved earlier,
 the fast one past its bound. The change was not kept.
