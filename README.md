@@ -61,7 +61,8 @@ DLY codes that the behavioural model picks at each corner, and the link at 50 Mb
 | Trim logic setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | 7.41, 0.38 ns (slow) | | 8.56, 0.10 ns (fast) | met |
 
 Since then the array was drawn again with the steering pair and the SPEED-switched main reference.
-The `.ci/run` of commit 1af6659 on a clean clone gave, at tt, slow and fast: eye at 300 Mb/s 71.98%,
+The `.ci/run` of commit 1af6659 on a clean clone, with the extracted array and the other blocks as
+schematics, gave at tt, slow and fast: eye at 300 Mb/s 71.98%,
 72.79% and 70.50% at PE 14, 14, 13 and DLY 3, 1, 5 with no bit wrong, model error 1.18, 0.48 and
 2.22 pp; core current 3.18 mA at 300 Mb/s and 0.846 mA at 50 Mb/s; eye at 50 Mb/s 99.97%, 99.98%
 and 99.95%; zero level after trim -0.03%, 0.78% and 0.96%; one-level change 0.41% and 0.30% at full

@@ -171,7 +171,7 @@ low.
 
 | Quantity | Value |
 |---|---|
-| Falling window at FDLY 0 to 7 | 0.84 to 2.84 ns at tt, 1.29 to 4.08 ns at slow and 0.62 to 2.24 ns at fast, from the pulse_gen bench in the `.ci/run` of commit 1af6659 |
+| Falling window at FDLY 0 to 7 | 0.84 to 2.84 ns at tt, 1.29 to 4.08 ns at slow and 0.62 to 2.24 ns at fast, from the pulse_gen bench (schematic pulse generator and predriver) in the `.ci/run` of commit 1af6659 |
 | Steering switch resistance | at most 30 ohm at 1 mA at every corner and at 85 C (rows zero_switch_out, zero_switch_dump and their hot twins) |
 | Core current with FALL high | at most 0.5 mA above FALL low (row core_current_fall_increase) |
 | Settled zero level with FALL high | within 0.5% of FALL low (row zero_level_fall) |
