@@ -283,3 +283,10 @@ column says whether it runs in CI.
        PRBS7 periods, FALL low then high, and reads core_current_fall_increase and
        zero_level_fall; link300_fall reads the core current at its pick (core_current_fall).
      - Runs in CI at every corner.
+   * - DR26
+     - The window tables' slow and fast figures assume an ideal 10 uA bias; the bias generator's
+       current follows the rsil corner.
+     - minor
+     - The documents name that bias.
+     - The pulse_gen testbench.
+     - Documents only.

@@ -375,7 +375,10 @@ def build(run, config, root, pending_path, command, overrides, window_folders=()
         window_lines, sources = window_table(window_folders, window_labels, corner_names)
         lines += ["## Window against DLY", "",
                   "The window is measured at the pulse generator's output with the predriver as its load, at",
-                  "each corner's nominal run without mismatch. The corners come from these runs:", "",
+                  "each corner's nominal run without mismatch. The pulse generator runs on an ideal 10 uA bias",
+                  "in place of the bias generator. The bias generator's current follows the rsil corner, so the",
+                  "chip's window is shorter than the table at the fast corner and longer at the slow corner.",
+                  "The corners come from these runs:", "",
                   *(f"- {source}" for source in sources), "", *window_lines, ""]
     return "\n".join(lines)
 

@@ -80,7 +80,7 @@ cases of the design review. The main figures, from the same run:
 | Pre-emphasis current at code 13, window open | 6.5 mA within 3% | 6.47 mA | | | met |
 | Pre-emphasis unit current, transistors and fitted model | 0.5 mA within 3% | 0.498, 0.498 mA | | | met |
 | Window at DLY 3 | about half a bit, 1.5 to 1.83 ns | 1.65 ns | | | met |
-| Window at the DLY code that the model picks | 1.5 to 1.83 ns | 1.65 ns (PE 15, DLY 3) | 1.65 ns (PE 14, DLY 1) | 1.74 ns (PE 13, DLY 5) | met |
+| Window at the DLY code that the model picks (pulse_gen testbench, ideal 10 uA bias) | 1.5 to 1.83 ns | 1.65 ns (PE 15, DLY 3) | 1.65 ns (PE 14, DLY 1) | 1.74 ns (PE 13, DLY 5) | met |
 | Main current one bit after a rising edge | within 1% of settled | 0.07% | 0.12% | 0.19% | met |
 | Window current against its history | within 1% | 0.54% | 0.64% | 0.10% | met, 0.66% at fast with VDDH 3.0 V |
 | VCAS follower phase margin | at least 55 deg | 102 deg | 102 deg | 102 deg | met |

@@ -141,8 +141,8 @@ DLY sets the length of the pre-emphasis window, and code 0 gives the shortest wi
 should last about half a bit at 300 Mb/s, where the overdrive brings the light to its settled one
 level. Because the delay line is current-starved, its delay moves with the process corner, so each
 corner needs its own code. Code 3 holds the window near half a bit at the typical corner. The window
-at every code and corner is tabulated at the end of the results page and drawn in the window plot
-below.
+at every code and corner, with an ideal 10 uA bias, is tabulated at the end of the results page and
+drawn in the window plot below.
 
 The behavioural model described below picks the PE and DLY codes for 300 Mb/s at each corner, and
 the sign-off runs the transistors at the codes it picked. The eye against PE and DLY is nearly flat
@@ -171,7 +171,7 @@ low.
 
 | Quantity | Value |
 |---|---|
-| Falling window at FDLY 0 to 7 | 0.84 to 2.84 ns at tt, 1.29 to 4.08 ns at slow and 0.62 to 2.24 ns at fast, from the pulse_gen bench (schematic pulse generator and predriver) in the `.ci/run` of commit 1af6659 |
+| Falling window at FDLY 0 to 7 | 0.84 to 2.84 ns at tt, 1.29 to 4.08 ns at slow and 0.62 to 2.24 ns at fast, from the pulse_gen bench (schematic pulse generator and predriver) with an ideal 10 uA bias in the `.ci/run` of commit 1af6659 |
 | Steering switch resistance | at most 30 ohm at 1 mA at every corner and at 85 C (rows zero_switch_out, zero_switch_dump and their hot twins) |
 | Core current with FALL high | at most 0.5 mA above FALL low (row core_current_fall_increase) |
 | Settled zero level with FALL high | within 0.5% of FALL low (row zero_level_fall) |
@@ -185,7 +185,7 @@ with FDLY there.
 
 The window WIN against DLY and the falling window FWIN against FDLY at each corner, with the ten
 mismatch samples at the typical corner, from the pulse generator's bench with the predriver as its
-load.
+load and with an ideal 10 uA bias.
 
 ![300 Mb/s eye with FALL high at each corner](datasheet/eye_300_fall.png)
 
@@ -248,8 +248,8 @@ unit currents, from the compliance run, and reads them back from the model's own
 |---|---|
 | i_zero | the trim testbench, zero level after the search |
 | i_main, i_pe | the compliance testbench, unit currents at MAIN 12 and PE 13 with OUT at 1.0 V, times the code |
-| window at each DLY code | the pulse_gen testbench, width of WIN at codes 0 to 7 |
-| fall_window at each FDLY code | the same run, width of FWIN at codes 0 to 7 (fwin_ns_0 to fwin_ns_7), in link300_fall only |
+| window at each DLY code | the pulse_gen testbench, width of WIN at codes 0 to 7, with an ideal 10 uA bias, so the model's window at the slow and fast corners is not the chip's |
+| fall_window at each FDLY code | the same run, width of FWIN at codes 0 to 7 (fwin_ns_0 to fwin_ns_7), in link300_fall only, with an ideal 10 uA bias, so the model's window at the slow and fast corners is not the chip's |
 | rise_20_80, fall_80_20 | a testbench of the data path and output stage (`benches/model_edges.sp`), 20 to 80% edges of the output current at MAIN 12 and PE 0 with OUT held at 1.0 V |
 | path_tau, path_threshold | the same testbench, delay from the DP and DN crossing to half the output step for rising and falling data, less half of each edge |
 | c_out | the same testbench, the output's capacitance at 100 MHz less the 1 pF pad |

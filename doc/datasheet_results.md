@@ -142,7 +142,10 @@ Each sample is one fixed-seed mismatch draw at the corner and settings that the 
 ## Window against DLY
 
 The window is measured at the pulse generator's output with the predriver as its load, at
-each corner's nominal run without mismatch. The corners come from these runs:
+each corner's nominal run without mismatch. The pulse generator runs on an ideal 10 uA bias
+in place of the bias generator. The bias generator's current follows the rsil corner, so the
+chip's window is shorter than the table at the fast corner and longer at the slow corner.
+The corners come from these runs:
 
 - tt from `signoff run signoff/led_driver.toml --release, at commit 392710c` (schematic)
 - slow and fast from `signoff sim signoff/led_driver.toml pulse_gen --corner slow,fast --samples 0 -j 1 --out build/datasheet/pulse_gen` (schematic)
