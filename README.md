@@ -423,13 +423,14 @@ the load of the machine as much as the benches.
 
 ### Cost with the falling-edge mode
 
-Both runs below are clean clones with an empty HOME on this machine (8 cores).
+Every run below is a clean clone with an empty HOME on this machine (8 cores).
 
 | Commit | Wall time | CPU total printed | Verdicts |
 |---|---|---|---|
 | b2df848, before the falling-edge mode, while other simulations shared the machine | 3908 s | 259.3 min | SIGNOFF FAIL, link300 and enable_high at fast over their time-outs |
 | 1af6659, with the falling-edge mode, nothing else running | 3919 s | 421.2 min | SIGNOFF FAIL, one trim mismatch sample and dip at slow stopped in the LED diode; output_array SIGNOFF PASS |
 | c9c157e, the same design with the LED-diode stops addressed, nothing else running | 3607 s | 386.2 min | green: SIGNOFF OPEN for the driver, every miss on the pending list; output_array SIGNOFF PASS |
+| c486d38, the design of c9c157e with documents changed, nothing else running after its first minute | 3751 s | 412.6 min | green: SIGNOFF OPEN for the driver, every miss on the pending list; output_array SIGNOFF PASS |
 
 On another machine of the same kind, with nothing else on it, b2df848 took 2919 s and 269.6 CPU
 minutes. The largest runs of 1af6659, timed by `.ci/bench_times.py`:
