@@ -9,7 +9,7 @@ CROSSINGS := signoff/crossings/led_driver_crossings.toml
 SPACE := $(subst ,, )
 export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl stimulus layout pex layout_png sizing test eye crossings datasheet datasheet_plots \
+.PHONY: all venv rtl stimulus layout latchup pex layout_png sizing test eye crossings datasheet datasheet_plots \
     datasheet_results signoff clean sar_bench sar_reset sar_flow
 
 all: rtl stimulus layout pex
@@ -57,6 +57,10 @@ layout: build/gds/output_array.gds
 
 build/gds/output_array.gds: layout/output_array.py layout/pcell.py circuits/output_array.sp | $(PYTHON)
 	$(PYTHON) layout/output_array.py
+
+# Substrate tie reach of the drawn array, by the kit's rule LU.b taken part by part
+latchup: build/gds/output_array.gds
+	klayout -zz -rd gds=$< -rd top=output_array -r layout/latchup.py
 
 # Extracted array for the driver's benches
 # Magic's netlist holds every finger and dummy as its own device, which made the trim bench 5.6

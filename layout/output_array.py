@@ -794,6 +794,11 @@ def build():
             bands[row] = [(left_edge + 0.1, MIDDLE - BAND_GAP), (MIDDLE + BAND_GAP, right_edge - 0.1)]
         for x0, x1 in bands[row]:
             draw_pgnd_band(drawing, x0, x1, y)
+    # The row bands sit at each row's bottom, so the top row's cascodes reach 26.3 um above the
+    # last of them; a band along the top edge keeps every part of their active area within the
+    # kit's 20 um of a substrate tie (rule LU.b)
+    top_band = (left_edge + 0.1, right_edge - 0.1)
+    draw_pgnd_band(drawing, *top_band, top_edge)
     out_bands = {}
     for row in ACTIVE_ROWS:
         _, y = slot(0, row)
@@ -809,7 +814,6 @@ def build():
     out_trunk = (top_edge + 2.0, top_edge + 12.0)
     pgnd_trunk = (ORIGIN_Y - 12.0, ORIGIN_Y - 2.0)
     _, lowest = slot(0, ACTIVE_ROWS[0])
-    _, highest = slot(0, ROWS[-1])
     for x, kind in strap_positions():
         if kind == "OUT":
             drawing.rect(METAL[4], x, lowest + OUT_BAND[0], x + STRAP_WIDTH, out_trunk[1])
@@ -819,14 +823,13 @@ def build():
                 if any(x0 <= x and x + STRAP_WIDTH <= x1 for x0, x1 in spans):
                     drawing.via_array(3, x, y + OUT_BAND[0], x + STRAP_WIDTH, y + OUT_BAND[1])
         else:
-            drawing.rect(METAL[4], x, pgnd_trunk[0], x + STRAP_WIDTH, highest + PGND_BAND[1])
+            drawing.rect(METAL[4], x, pgnd_trunk[0], x + STRAP_WIDTH, top_edge + PGND_BAND[1])
             drawing.via_array(4, x, pgnd_trunk[0], x + STRAP_WIDTH, pgnd_trunk[1])
-            for row in ROWS:
-                _, y = slot(0, row)
-                for x0, x1 in bands[row]:
-                    low, high = max(x0, x), min(x1, x + STRAP_WIDTH)
-                    if high - low > 0.5:
-                        drawing.via_array(3, low, y + PGND_BAND[0], high, y + PGND_BAND[1])
+            spans = [(slot(0, row)[1], span) for row in ROWS for span in bands[row]] + [(top_edge, top_band)]
+            for y, (x0, x1) in spans:
+                low, high = max(x0, x), min(x1, x + STRAP_WIDTH)
+                if high - low > 0.5:
+                    drawing.via_array(3, low, y + PGND_BAND[0], high, y + PGND_BAND[1])
     drawing.rect(METAL[5], left_edge, out_trunk[0], right_edge, out_trunk[1])
     drawing.rect(METAL[5], left_edge, pgnd_trunk[0], right_edge, pgnd_trunk[1])
     drawing.label(5, "OUT", left_edge, out_trunk[0], left_edge + 10.0, out_trunk[1])

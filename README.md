@@ -219,7 +219,9 @@ dump switch at the slow corner when it was first applied by hand).
 The output array is the drawn core. `make layout` draws it common-centroid with a ring of dummy
 units into `build/gds/output_array.gds`, `signoff run signoff/output_array.toml` checks its DRC,
 LVS and one row on the array alone, and every bench of the driver simulates its extracted
-netlist. `doc/output_array.md` describes the floorplan, the straps and the checks, and
+netlist. `make latchup` checks that every part of its N+Activ lies within the kit's 20 um of a
+substrate tie (rule LU.b, which the kit's deck checks shape by shape only), and `make test` runs
+it. `doc/output_array.md` describes the floorplan, the straps and the checks, and
 `doc/output_array_layout.png` shows it.
 
 ## 50 Mb/s speed
@@ -318,7 +320,7 @@ prints.
 | `measure/` | the eye, settling and compliance measurements, the raw-file reader and the datasheet's plots and results page |
 | `model/` | the Verilog-A model of the link, its fit from block runs, its code sweep and the link300 command bench |
 | `sizing/` | gm/ID and delay table sweeps that the device sizes come from |
-| `layout/` | the output array's layout script, its PCell helper, picture script and netlist reduction |
+| `layout/` | the output array's layout script, its PCell helper, picture script, substrate tie reach check and netlist reduction |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, their input cases and the planted faults |
 | `doc/` | the datasheet, the design review, notes on design failures and plots |

@@ -60,7 +60,15 @@ and the X nodes above VCAS (18.0 to 20.4 um), so no join crosses a track or anot
 ## Straps and current paths
 
 Each slot has a 3 um Metal4 strap for OUT and one for PGND, joined by 10 um Metal5 trunks along
-the top and bottom edges, and column 0 has one of each. The kit allows 2 mA/um on Metal2 to
+the top and bottom edges, and column 0 has one of each.
+
+Substrate tap strips of pSD on Activ run along the bottom of every row and along the top edge,
+each under a Metal1 to Metal3 PGND band that Via3 arrays join to every PGND strap. The units
+stand 30 um high, so without the strip along the top edge the upper 6.3 um of the top row's
+cascodes would lie more than the kit's 20 um from a tie (rule LU.b). The kit's KLayout deck flags
+only an N+Activ shape that lies wholly beyond its ties' reach, so `make latchup` takes the rule
+part by part: `layout/latchup.py` grows the ties by 20 um and lists every part of N+Activ in PWell
+left outside. The kit allows 2 mA/um on Metal2 to
 Metal5, so the trunks carry the full 18.2 mA. The gate and mirror lines run on Metal3 tracks only
 as far as the last unit of each group, with a PGND track between the mirror lines and the gate
 lines.
@@ -111,8 +119,9 @@ PASS after the switches grew to 48 fingers.
 | Check | Result |
 |---|---|
 | DRC, kit deck in KLayout | no violation |
+| Substrate tie reach, rule LU.b part by part (`make latchup`) | no part of the 12,383 um2 of N+Activ in PWell beyond 20 um of the eight tap strips |
 | LVS, Magic and netgen | 105 devices and 20 ports match |
-| Wiring capacitance, Magic | 3003 fF in all, 61 to 159 fF on each gate line (350 fF on MG0 to MG3, 346 fF on PG0 to PG3), 59 fF on ZO, 61 fF on ZD, 66 fF on SPH, 700 fF on OUT |
+| Wiring capacitance, Magic | 3015 fF in all, 61 to 159 fF on each gate line (350 fF on MG0 to MG3, 346 fF on PG0 to PG3), 59 fF on ZO, 61 fF on ZD, 66 fF on SPH, 712 fF on OUT |
 | Mirror line coupling to all gate lines, SPH, ZO and ZD, Magic | 3.7 fF (NBM), 4.0 fF (NBP) |
 | One-level change, slow corner, extracted array alone | 0.428% (at most 5%) |
 | Planted fault, one pre-emphasis unit drawn as a main unit | caught by LVS |
