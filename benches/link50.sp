@@ -7,6 +7,9 @@
 .param bit_s=20n data_start_s=4.7u preamble_bits=16
 * The default tolerance of 7 moved the eye at tt by 0.01 points and the core current by under 0.1%.
 .param truncation_tolerance=7
+* Time steps of at most 10 ns, half a bit: with the longer steps of the search's quiet stretches,
+* ngspice stops in the LED's diode at the slow corner (design failure note on that diode).
+.param max_step_s=10n
 
 * PRBS7 data
 .include $ROOT/build/stimulus/prbs7_50.sp

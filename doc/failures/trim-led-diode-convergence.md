@@ -80,3 +80,15 @@ Every change carried its deck through, which shows how near the edge the diode's
 in these decks rather than a cure. The dip bench now shunts every node with 1 Tohm as the trim bench
 did, and the trim bench's shunts are 100 Gohm, 10 pA per volt, six decades below the 10 uA that it
 reads.
+
+With the array's tap strip along its top edge, which adds 12 fF from OUT to PGND in the extracted
+netlist, the clean-clone run of `.ci/run` at commit 2c8171f stopped link50 at the slow corner in the
+same diode at 1.588 us, during the search, after its time step had grown to 16 ns while every node
+settled. Its deck, run by hand with one option at a time, still stopped at the same instant with
+itl4 = 50 and with maxord = 2, so more Newton iterations do not rescue the step, and stopped earlier
+with rshunt = 1e12 (0.592 us) and with vntol = 1e-5 (0.220 us). It ran through with gmin = 1e-11,
+with cshunt = 1e-17, with abstol = 1e-9 and with time steps of at most 10 ns (7,559 points). The
+link decks now take their longest time step from the deck: 10 ns, half a bit, in link50, and the
+100 ns that ngspice takes by default in link300, which is unchanged. `signoff sim
+signoff/led_driver.toml link50 --corner slow` then ran through in 7,559 points, with a 99.98% eye
+and 0.774 mA of core current.
