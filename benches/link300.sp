@@ -7,8 +7,6 @@
 .param bit_s=3.3333n data_start_s=4.7u preamble_bits=18
 * The eye at 300 Mb/s is judged at the tolerance of 1 that ngspice sets for XSPICE decks.
 .param truncation_tolerance=1
-* The longest time step is ngspice's default for this run, the 100 ns print step.
-.param max_step_s=100n
 
 * PRBS7 data
 .include $ROOT/build/stimulus/prbs7_300.sp

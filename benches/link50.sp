@@ -7,9 +7,10 @@
 .param bit_s=20n data_start_s=4.7u preamble_bits=16
 * The default tolerance of 7 moved the eye at tt by 0.01 points and the core current by under 0.1%.
 .param truncation_tolerance=7
-* Time steps of at most 10 ns, half a bit: with the longer steps of the search's quiet stretches,
-* ngspice stops in the LED's diode at the slow corner (design failure note on that diode).
-.param max_step_s=10n
+* A current tolerance of 1 nA, four decades below the 10 uA reference and ten times the other
+* benches': at 100 pA ngspice stops in the LED's diode during the search at some corners (design
+* failure note on that diode).
+.option abstol=1e-9
 
 * PRBS7 data
 .include $ROOT/build/stimulus/prbs7_50.sp

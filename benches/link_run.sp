@@ -11,7 +11,7 @@ rdn dn_source dn 200
 .csparam judged_to={data_start_s + (preamble_bits + 127) * bit_s} data_start={data_start_s}
 .csparam truncation={truncation_tolerance}
 .option method=gear
-.tran 100n {data_start_s + (preamble_bits + 133) * bit_s} 0 {max_step_s}
+.tran 100n {data_start_s + (preamble_bits + 133) * bit_s}
 .control
 set num_threads=1
 

@@ -87,8 +87,14 @@ same diode at 1.588 us, during the search, after its time step had grown to 16 n
 settled. Its deck, run by hand with one option at a time, still stopped at the same instant with
 itl4 = 50 and with maxord = 2, so more Newton iterations do not rescue the step, and stopped earlier
 with rshunt = 1e12 (0.592 us) and with vntol = 1e-5 (0.220 us). It ran through with gmin = 1e-11,
-with cshunt = 1e-17, with abstol = 1e-9 and with time steps of at most 10 ns (7,559 points). The
-link decks now take their longest time step from the deck: 10 ns, half a bit, in link50, and the
-100 ns that ngspice takes by default in link300, which is unchanged. `signoff sim
-signoff/led_driver.toml link50 --corner slow` then ran through in 7,559 points, with a 99.98% eye
-and 0.774 mA of core current.
+with cshunt = 1e-17, with abstol = 1e-9 and with time steps of at most 10 ns (7,559 points).
+
+The 10 ns cap went into link50 first (commit 5af11cc), and its clean-clone run then stopped link50 at
+tt in the same diode at 2.789 us, again during the search. With the cap, cshunt = 1e-17 stopped tt at
+the same instant and the slow corner at 0.224 us. Without the cap, gmin = 1e-11 and abstol = 1e-9
+each carried link50 through at tt, slow and fast and the link at MAIN 4 that link50_pick runs at tt,
+run by hand from that run's decks: 8,039, 7,430, 8,321 and 7,363 points with abstol = 1e-9, and core
+currents of 0.846, 0.774, 0.954 and 0.839 mA, equal to four digits with either option. link50 now
+sets abstol = 1e-9, 1 nA, four decades below the 10 uA reference, and has no step cap. As before,
+every change carried its deck through or stopped it at another instant, so the cause is still not
+traced.
