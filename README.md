@@ -433,6 +433,9 @@ Every run below is a clean clone with an empty HOME on this machine (8 cores).
 | 1af6659, with the falling-edge mode, nothing else running | 3919 s | 421.2 min | SIGNOFF FAIL, one trim mismatch sample and dip at slow stopped in the LED diode; output_array SIGNOFF PASS |
 | c9c157e, the same design with the LED-diode stops addressed, nothing else running | 3607 s | 386.2 min | green: SIGNOFF OPEN for the driver, every miss on the pending list; output_array SIGNOFF PASS |
 | c486d38, the design of c9c157e with documents changed, nothing else running after its first minute | 3751 s | 412.6 min | green: SIGNOFF OPEN for the driver, every miss on the pending list; output_array SIGNOFF PASS |
+| 2c8171f, the array with its tap strip along the top edge | 4335 s | 460.6 min | SIGNOFF FAIL for the driver, link50 at slow stopped in the LED diode; output_array SIGNOFF PASS |
+| 5af11cc, link50 with a 10 ns step cap | stopped by hand after 44 min | | no verdict: link50 at tt had stopped in the LED diode |
+| 09084f5, link50 at a current tolerance of 1 nA, a 13-minute link50 run beside it for its first 13 minutes | 5205 s | 526.8 min | green: SIGNOFF OPEN for the driver, every miss on the pending list; output_array SIGNOFF PASS |
 
 On another machine of the same kind, with nothing else on it, b2df848 took 2919 s and 269.6 CPU
 minutes. The largest runs of 1af6659, timed by `.ci/bench_times.py`:

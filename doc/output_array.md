@@ -113,8 +113,9 @@ corners. Its one row is the one-level change from a 1.0 V to a 0.6 V output at t
 from the bench `benches/output_array_compliance.sp`, which feeds the array alone through bench
 impedances and simulates Magic's extracted netlist at full speed with the zero cell steered to
 OUT. The bench feeds each reference from VDD through the Norton equivalent of out_bias's cascoded
-copy. The figures below come from `signoff run signoff/output_array.toml`, which ended with SIGNOFF
-PASS after the switches grew to 48 fingers.
+copy. The figures below come from `signoff run signoff/output_array.toml` in the clean-clone run of
+`.ci/run` at commit 09084f5, which ended with SIGNOFF PASS, the wiring capacitances from its
+extracted netlist and the substrate tie reach from `make latchup` on the same layout.
 
 | Check | Result |
 |---|---|
