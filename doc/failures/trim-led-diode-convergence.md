@@ -93,8 +93,11 @@ The 10 ns cap went into link50 first (commit 5af11cc), and its clean-clone run t
 tt in the same diode at 2.789 us, again during the search. With the cap, cshunt = 1e-17 stopped tt at
 the same instant and the slow corner at 0.224 us. Without the cap, gmin = 1e-11 and abstol = 1e-9
 each carried link50 through at tt, slow and fast and the link at MAIN 4 that link50_pick runs at tt,
-run by hand from that run's decks: 8,039, 7,430, 8,321 and 7,363 points with abstol = 1e-9, and core
+run by hand from that run's decks on the extracted array: 8,039, 7,430, 8,321 and 7,363 points with abstol = 1e-9, and core
 currents of 0.846, 0.774, 0.954 and 0.839 mA, equal to four digits with either option. link50 now
-sets abstol = 1e-9, 1 nA, four decades below the 10 uA reference, and has no step cap. As before,
+sets abstol = 1e-9, 1 nA, four decades below the 10 uA reference, and has no step cap. `signoff sim
+signoff/led_driver.toml link50 --corner tt` on the extracted array then ran through in 8,039
+points with a 99.968% eye margin and 0.846 mA of core current, and the clean-clone run of 09084f5
+met every link50 row at the three corners. As before,
 every change carried its deck through or stopped it at another instant, so the cause is still not
 traced.
